@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------------
+# build.py    writes schematics and layouts of the primitives
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import PRIMITIVE_CELLS, primitive
+from .layout.magic import run_magic
+from .layout.mos import LayoutInputError, multi_finger, ratioed_pair
+from .templates import render
+
+
+def schematic(made):
+    return render("primitive.spice.j2", cell=made.cell.name, ports=made.ports,
+                  transistors=made.transistors)
+
+
+BENCHES = {
+    "mirror.sp": ("bench_mirror.sp.j2", {
+        "iref": "20u",
+        "nfet_pair": "pair_nfet_8to1_w2p00_l0p35",
+        "pfet_pair": "pair_pfet_8to1_w2p00_l0p35",
+    }),
+}
+
+
+def write_benches(out):
+    folder = Path(out) / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (template, values) in BENCHES.items():
+        (folder / name).write_text(render(template, **values))
+
+
+def write(primitives, out):
+    """Write schematics and Magic scripts, then run Magic once for all layouts."""
+    out = Path(out)
+    folders = {name: out / name for name in ("schematic", "tcl", "mag", "gds", "magic")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+
+    script = []
+    for made in primitives:
+        name = made.cell.name
+        (folders["schematic"] / f"{name}.spice").write_text(schematic(made))
+        tcl = made.cell.tcl(folders["mag"].resolve(), folders["gds"].resolve())
+        (folders["tcl"] / f"{name}.tcl").write_text(tcl)
+        script.append(tcl)
+    run_magic("".join(script), folders["magic"])
+
+    missing = [made.cell.name for made in primitives
+               if not (folders["gds"] / f"{made.cell.name}.gds").is_file()]
+    if missing:
+        raise RuntimeError(f"magic wrote no GDS for {', '.join(missing)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m coabias.build")
+    parser.add_argument("--out", default="build")
+    sub = parser.add_subparsers(dest="what")
+    sub.add_parser("all")
+    for kind in ("mos", "pair"):
+        one = sub.add_parser(kind)
+        one.add_argument("--device", required=True)
+        one.add_argument("--w", type=float, required=True)
+        one.add_argument("--l", type=float, required=True)
+        one.add_argument("--nf" if kind == "mos" else "--ratio", type=int, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.what == "mos":
+            made = [multi_finger(args.device, args.w, args.l, args.nf)]
+        elif args.what == "pair":
+            made = [ratioed_pair(args.device, args.w, args.l, args.ratio)]
+        else:
+            made = [primitive(name) for name in PRIMITIVE_CELLS]
+    except LayoutInputError as error:
+        print(f"coabias: {error}", file=sys.stderr)
+        return 2
+    write(made, args.out)
+    if args.what in (None, "all"):
+        write_benches(args.out)
+    for item in made:
+        print(f"built {item.cell.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

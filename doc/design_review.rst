@@ -1,0 +1,153 @@
+=================================
+classd_bias design review record
+=================================
+
+1. Scope
+========
+
+The first plan of ``classd_bias`` failed its review on ordinary operation, on
+limits and modes, and on its budgets. The table below keeps each finding with
+the case that showed it, the change the plan now carries and the run that has
+to hold it. No limit of the specification was changed by any finding.
+
+None of the covering runs exists yet. The block, its benches and its layout
+belong to milestones 2 and 3, and every row they cover stands in
+signoff/pending under ``classd_bias:spec`` or ``classd_bias:drc``, ``lvs`` and
+``pex`` until it passes.
+
+2. Findings
+===========
+
+The findings DR1 to DR8 come from the first round, DR9 to DR13 from the
+second look at the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (part of the plan)
+   * - DR1
+     - fs, 125 C, no drive: the wide L = 0.35 um pull-up leaked 0.4 mA to
+       0.65 mA with its gate at VDD, so vq and iq both failed.
+     - high
+     - M2, MBP, ITH and MS use L = 1 um; M2 is a switched current source and
+       its leakage has a line in the current budget.
+     - vq and iq rows at fs and ff, 125 C, both supplies, schematic and
+       extracted (milestones 2 and 3)
+   * - DR2
+     - tt, 27 C: M2 leakage lifted the rail, which biased M1 harder, which
+       turned M2 on further; the block had two stable states and latched
+       up to 1.9 V at fs, 125 C.
+     - high
+     - M1 takes its bias from its own replica, not from the rail; the rail
+       is a buffered copy of VQ0 that sinks what returns.
+     - power-up run at all 20 points and a release of OUT from 1.0 V, both
+       settling inside the vq row (milestone 2)
+   * - DR3
+     - tt, fall bench: 20 pF shared onto a 100 pF diode-held rail left 17 %
+       of the step, and the rail took 90 ns to 200 ns to recover, so the
+       fall took 62 ns to 165 ns.
+     - high
+     - VQBUF holds the rail with under 25 ohm up to 30 MHz; CQ stays for its
+       stability and the edge charge.
+     - fall row at all points, with a probe that the rail is within 5 % of
+       the step 3 ns after the 10 % crossing (milestone 2)
+   * - DR4
+     - fs, -40 C, 1.35 V: M3's gate idled below VDD and VQ sat at 0.762 V,
+       leaving 0.47 V to 0.59 V of gate drive; the fall took 53 ns to over
+       400 ns.
+     - high
+     - an inverter drives M3's gate to VDD; VQ0 comes from a scaled replica
+       near the zero-TC density, at most 0.735 V; M3 is sized at that
+       corner.
+     - fall row at fs, -40 C, 1.35 V after extraction, and a sizing unit
+       test at that point (milestones 2 and 3)
+   * - DR5
+     - tt, strongest drive: the pull-up sourced about 6 mA and the clamp
+       could not hold OUT under 1.00 V (1.27 V, up to 1.88 V at ff).
+     - high
+     - the injection is a bounded mirror current into RL, so the top is
+       VQ + I2MAX RL by construction.
+     - vout_max row at all points, and b_swing at 1.35 V to show M2 stays
+       saturated at the top (milestone 2)
+   * - DR6
+     - -40 C, 1.35 V, nominal drive: the threshold rode on the pfet
+       threshold, and no R1 put B inside the window at both sf and tt.
+     - high
+     - the threshold is a current comparison of I1 against ITH = 1.3 I1q
+       from the same reference; B = I2MAX RL.
+     - b_swing and ripple rows at sf and fs at both temperature ends, and a
+       sizing check that the nominal drive crosses ITH at the weakest
+       corner (milestone 2)
+   * - DR7
+     - tt, nominal drive: b_v was 0.258 V while the amplitude at the spacing
+       was 0.112 V; eq. (6) gives a two-sided amplitude, the block injects
+       on one side.
+     - medium
+     - the sizing generator sets b_v from eq. (6), clipped to the window,
+       and reports eq. (6), b_v, the measured amplitude and the shortfall.
+     - a unit test of that report, and the r_ratio stretch row (milestone
+       2, study:sizing_generator)
+   * - DR8
+     - milestone 2 has no layout, so every row fails; a fault aimed at a
+       failing item cannot be caught; a short fall window voids the run.
+     - medium
+     - milestones are not releases; each fault enters with the part it
+       tests; the fall bench runs 500 ns after the drive stops.
+     - the faults check once the entries exist, and a unit test that the
+       fall measurement reads a fall ten times the limit (milestones 2 and
+       3)
+   * - DR9
+     - fs, -40 C, 1.35 V, res high: M3 at 70 um with 0.612 V of drive was a
+       current-limited sink and the fall took 18.2 ns with an ideal rail.
+     - high
+     - M3 is sized from the fall transient at fs and ss, -40 C, 1.35 V, res
+       high, with wiring and the rail impedance (about 160 um).
+     - fall row at those points after extraction, and the sizing unit test
+       (milestones 2 and 3)
+   * - DR10
+     - 1.35 V, 50 uA bias: a flipped voltage follower sat at 0.48 V to
+       0.65 V in triode and could not sink 350 uA inside VDD.
+     - high
+     - VQBUF is an error amplifier driving an nfet sink MQ and a small
+       source device, with CQ and a damping resistor.
+     - vq row at the 20 points, the fall row, and an impedance run of the
+       rail at ss and ff (milestone 2)
+   * - DR11
+     - MBP sized as W2 / 8 shrank together with M2 under the 1:1 fault, so
+       B held and the fault went uncaught.
+     - high
+     - MBP is sized from IBP at its own density and W2 follows from the
+       ratio; m3_one_finger draws a single unit finger.
+     - the faults check once pullup_1to1 and m3_one_finger exist
+       (milestones 2 and 3)
+   * - DR12
+     - sf, -40 C, 1.35 V, 10 MHz: switching M2's gate onto VBP raised VBP by
+       48 mV and cut B to 0.167 V; drain mismatch raised B to 0.264 V at fs,
+       125 C.
+     - medium
+     - M2's gate stays at VBP and the switch MS sits in its drain path; M2
+       and MBP see matched drains and the IBP sink is long or cascoded.
+     - b_swing at sf, -40 C, 1.35 V, 10 MHz and vout_max at fs, 125 C,
+       1.95 V (milestone 2)
+   * - DR13
+     - tt and sf, 27 C, 1.35 V, slow envelope ramp: hysteresis added to ITH
+       while the injection was on made the comparison oscillate near
+       150 MHz.
+     - medium
+     - the hysteresis current is taken off ITH while the injection is on.
+     - a slow-ramp bench that counts the output edges (milestone 2)
+
+3. Primitives
+=============
+
+Two of the fixes rest on the primitives. The long-channel pfets of DR1 and
+the matched mirrors of DR12 are drawn with the multi-finger MOS and the
+ratioed pair, whose DRC, LVS and extraction pass in ``signoff run
+signoff/primitives.toml``, and whose 8:1 ratio is held by the own rows
+``ratio_nfet_pair`` and ``ratio_pfet_pair`` at the five locked corners. M3 of
+DR4 and DR9 needs the DNW-isolated nfet, which stands open in signoff/pending.
