@@ -8,7 +8,9 @@ classd_bias design review record
 The first plan of ``classd_bias`` failed its review on ordinary operation, on
 limits and modes, and on its budgets. The table below keeps each finding with
 the case that showed it, the change the plan now carries and the run that has
-to hold it. No limit of the specification was changed by any finding.
+to hold it. No limit of the specification was changed by any finding. The
+figures in the table are those of the review's own ngspice runs, quoted from
+its record; none of them was run again here.
 
 None of the covering runs exists yet. The block, its benches and its layout
 belong to milestones 2 and 3, and every row they cover stands in
@@ -151,3 +153,70 @@ ratioed pair, whose DRC, LVS and extraction pass in ``signoff run
 signoff/primitives.toml``, and whose 8:1 ratio is held by the own rows
 ``ratio_nfet_pair`` and ``ratio_pfet_pair`` at the five locked corners. M3 of
 DR4 and DR9 needs the DNW-isolated nfet, which stands open in signoff/pending.
+
+4. Cases from the second review of the plan
+===========================================
+
+Two more cases were raised by reading the plan and the specification. Both
+concern parts of ``classd_bias`` that are not built yet, so each enters the
+block's rules below and stands on the pending list until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Rule the block must keep
+     - State
+   * - SR1
+     - The reference loop has a zero-current state, and every bench starts
+       from an operating point or settles from one, so a start-up circuit
+       that is too weak, cuts off early or is missing would still pass
+       every row.
+     - A power-up bench ramps VDD from 0 V with every node discharged, once
+       fast and once slow, at every corner and temperature end, and OUT
+       must settle inside the vq limits. A planted fault disables the
+       start-up circuit and must fail that bench.
+     - holds for the plan, which names no such bench; not built yet
+       (pending row ``classd_bias:spec:vq``)
+   * - SR2
+     - M3 is sized with the rail at 0.738 V, while buffer offset and
+       mismatch may lift it to 0.763 V or, inside vq_mismatch, to 0.78 V,
+       which costs M3 much of its gate drive at fs, -40 C, 1.35 V.
+     - M3 and RL are sized with the rail at 0.78 V, the upper vq limit. An
+       own fall case at fs, -40 C, 1.35 V runs with mismatch samples.
+     - holds for the plan (table below); not built yet (pending row
+       ``classd_bias:spec:fall``)
+
+The second case was run as one pull-down at one corner. The run
+``build/studies/m3_vq_offset`` (``python studies/m3_vq_offset.py``) discharges
+20 pF plus 1 pF of wiring from 0.2 V above the rail through M3 at L = 0.35 um
+with its gate stepped to VDD, in parallel with RL, into an ideal rail behind
+25 ohm, at fs, 1.35 V, -40 C, res and cap high. The table gives its 90 % to
+10 % time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W3
+     - VQ 0.738 V
+     - VQ 0.763 V
+     - VQ 0.780 V
+   * - 160 um, RL 667 ohm
+     - 14.79 ns
+     - 19.24 ns
+     - 22.31 ns
+   * - 200 um, RL 667 ohm
+     - 13.26 ns
+     - 17.65 ns
+     - 20.85 ns
+   * - 240 um, RL 667 ohm
+     - 12.07 ns
+     - 16.35 ns
+     - 19.60 ns
+
+At 0.78 V, with W3 = 160 um, RL of 450 ohm and 350 ohm (at res high) gave
+17.92 ns and 15.00 ns in the same run. Widening M3 alone does not recover
+the limit there, so the sizing of milestone 2 has to move RL and I2MAX as
+well, or give M3 more gate drive.

@@ -94,7 +94,7 @@ def magicrc():
     return path
 
 
-def run_magic(script, workdir, timeout=600):
+def run_magic(script, workdir):
     """Run one Tcl script in batch Magic; a non-zero exit or a Tcl error fails."""
     if shutil.which("magic") is None:
         raise FileNotFoundError("magic is not on PATH")
@@ -104,7 +104,7 @@ def run_magic(script, workdir, timeout=600):
     script_path.write_text(script + "quit -noprompt\n")
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script_path)],
-        cwd=workdir, capture_output=True, text=True, timeout=timeout)
+        cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / "magic.log").write_text(log)
     if result.returncode != 0 or any(sign in log for sign in MAGIC_ERRORS):

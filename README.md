@@ -60,6 +60,8 @@ served by the registry, so none is replaced.
 |--------------------|---------------------------------------------------------|
 | coabias/layout/    | rule table, rectangles, Magic Tcl writer, primitives    |
 | coabias/templates/ | Jinja2 templates of schematics and benches              |
+| coabias/sim/       | batch ngspice runner and corner headers                 |
+| studies/           | study scripts, run by hand, whose results the docs quote |
 | signoff/           | sign-off configurations, locked limits, pending list    |
 | tests/             | unit tests; tests/misses lists failing cases kept in    |
 | doc/               | datasheets and the design review table                  |
