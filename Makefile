@@ -8,26 +8,32 @@ VENV    := $(BUILD)/venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv unit signoff test clean
+.PHONY: all venv unit check-layout test clean
 
 all: venv
 	$(PY) -m coabias.build --out $(BUILD)
 
 venv: $(VENV)/ready
 
-$(VENV)/ready: pyproject.toml
+# The package itself is not installed: every command runs from the root, so
+# that a patched copy of the tree runs its own sources.
+$(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 unit: venv
 	$(PY) -m pytest tests
+
+check-layout: all
+	$(PY) -m coabias.checks.structure $(BUILD)/gds/*.gds
 
 # every configuration runs even after a failure, and the pending list is
 # printed last
 test: all
 	@status=0; \
 	$(PY) -m pytest tests || status=1; \
+	$(PY) -m coabias.checks.structure $(BUILD)/gds/*.gds || status=1; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

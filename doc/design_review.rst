@@ -152,7 +152,8 @@ the matched mirrors of DR12 are drawn with the multi-finger MOS and the
 ratioed pair, whose DRC, LVS and extraction pass in ``signoff run
 signoff/primitives.toml``, and whose 8:1 ratio is held by the own rows
 ``ratio_nfet_pair`` and ``ratio_pfet_pair`` at the five locked corners. M3 of
-DR4 and DR9 needs the DNW-isolated nfet, which stands open in signoff/pending.
+DR4 and DR9 is drawn with the DNW-isolated nfet, whose cell with the body tied
+to the drain also passes there.
 
 4. Cases from the second review of the plan
 ===========================================
@@ -190,7 +191,7 @@ block's rules below and stands on the pending list until its run exists.
        ``classd_bias:spec:fall``)
 
 The second case was run as one pull-down at one corner. The run
-``build/studies/m3_vq_offset`` (``python studies/m3_vq_offset.py``) discharges
+``build/studies/m3_vq_offset`` (``build/venv/bin/python -m studies.m3_vq_offset``) discharges
 20 pF plus 1 pF of wiring from 0.2 V above the rail through M3 at L = 0.35 um
 with its gate stepped to VDD, in parallel with RL, into an ideal rail behind
 25 ohm, at fs, 1.35 V, -40 C, res and cap high. The table gives its 90 % to

@@ -242,11 +242,11 @@ class RowDrawer:
         return diff, bar
 
 
-def draw_ring(cell, kind, inner, links):
+def draw_ring(cell, tap, tap_contact, inner, links=()):
     """Closed tap ring around inner; links are li bars stretched to reach it."""
     tap_sides = ring(inner, RING_TAP)
     for side in tap_sides:
-        cell.paint(kind.tap, side)
+        cell.paint(tap, side)
     metal_inner = inner.grow((RING_TAP - RING_METAL) // 2)
     metal_sides = ring(metal_inner, RING_METAL)
     for side in metal_sides:
@@ -256,23 +256,36 @@ def draw_ring(cell, kind, inner, links):
     across = (RING_TAP - c) // 2
     end = rule("licon.7")
     for index, side in enumerate(tap_sides):
-        horizontal = index < 2
-        if horizontal:
+        if index < 2:
             strip = Rect(side.x0 + end, side.y0 + across, side.x1 - end, side.y1 - across)
         else:
             strip = Rect(side.x0 + across, side.y0 + end, side.x1 - across, side.y1 - end)
-        cell.paint(kind.tap_contact, strip)
+        cell.paint(tap_contact, strip)
         cell.paint("mcon", strip)
     for link in links:
-        if link.x1 <= inner.x0:
-            continue
         if link.cx < inner.cx:
             cell.paint("li", Rect(metal_inner.x0 - RING_METAL // 2, link.y0, link.x0, link.y1))
         else:
             cell.paint("li", Rect(link.x1, link.y0, metal_inner.x1 + RING_METAL // 2, link.y1))
-    outer = inner.grow(RING_TAP)
-    if kind.well:
-        cell.paint(kind.well, outer.grow(rule("difftap.10")))
+    return metal_sides, inner.grow(RING_TAP)
+
+
+# deep n-well isolation, nm
+NW_GAP     = 300       # p-tap ring to the n-well ring, difftap.11 with margin
+NW_INSIDE  = 1030      # nwell.5a, n-well over the deep n-well edge, inside
+NW_OUTSIDE = 400       # nwell.5a, n-well beyond the deep n-well edge
+
+
+def draw_isolation(cell, ptap_outer):
+    """Deep n-well under the p-well, closed n-well ring with its n-tap ring on top."""
+    nwell_inner = ptap_outer.grow(NW_GAP)
+    dnwell = nwell_inner.grow(NW_INSIDE)
+    nwell_width = NW_INSIDE + NW_OUTSIDE
+    cell.paint("dnwell", dnwell)
+    for side in ring(nwell_inner, nwell_width):
+        cell.paint("nwell", side)
+    tap_inner = nwell_inner.grow((nwell_width - RING_TAP) // 2)
+    metal_sides, _ = draw_ring(cell, "nsd", "nsc", tap_inner)
     return metal_sides
 
 
@@ -310,12 +323,7 @@ def _draw_row(name, kind, w, l, fingers, body):
     return cell, drawer, (left_bar, right_bar)
 
 
-def multi_finger(device, w_um, l_um, nf, name=None):
-    kind = device_kind(device)
-    w, l = to_nm(w_um, "w"), to_nm(l_um, "L")
-    check_size(w, l, nf)
-    name = name or f"mos_{device.split('_')[0]}_w{_tag(w)}_l{_tag(l)}_nf{nf}"
-
+def _mos_row(name, kind, w, l, nf):
     fingers = [Finger("M", "G", "D", "S") for _ in range(nf)]
     cell, drawer, links = _draw_row(name, kind, w, l, fingers, "B")
     pads = drawer.strap("G", {"S"})
@@ -324,8 +332,19 @@ def multi_finger(device, w_um, l_um, nf, name=None):
     top_bar_y0 = w + STRAP_GAP + STRAP_HEIGHT // 2 + PAD // 2 + rule("m1.2")
     s_bar, d_bar = _bars(cell, drawer, "S", "D", top_bar_y0)
     inner = bounding(rect for _, rect in cell.shapes).grow(RING_SPACE)
-    ring_sides = draw_ring(cell, kind, inner, links)
+    ring_sides, ring_outer = draw_ring(cell, kind.tap, kind.tap_contact, inner, links)
+    if kind.well:
+        cell.paint(kind.well, ring_outer.grow(rule("difftap.10")))
+    return cell, pads, d_bar, s_bar, ring_sides, ring_outer
 
+
+def multi_finger(device, w_um, l_um, nf, name=None):
+    kind = device_kind(device)
+    w, l = to_nm(w_um, "w"), to_nm(l_um, "L")
+    check_size(w, l, nf)
+    name = name or f"mos_{device.split('_')[0]}_w{_tag(w)}_l{_tag(l)}_nf{nf}"
+
+    cell, pads, d_bar, s_bar, ring_sides, _ = _mos_row(name, kind, w, l, nf)
     cell.label("D", "m1", d_bar)
     cell.label("G", "m1", pads[len(pads) // 2])
     cell.label("S", "m1", s_bar)
@@ -335,6 +354,33 @@ def multi_finger(device, w_um, l_um, nf, name=None):
     transistors = [Transistor(f"M{i + 1}", "D", "G", "S", "B", kind.model, w, l) for i in range(nf)]
     transistors += _dummies(kind, w, l)
     return Primitive(cell, ["D", "G", "S", "B"], transistors)
+
+
+def dnw_nfet(w_um, l_um, nf, body_to_drain=False, name=None):
+    """nfet_01v8_lvt in an isolated p-well; the n-well ring is its own port NW."""
+    kind = DEVICES["nfet_01v8_lvt"]
+    w, l = to_nm(w_um, "w"), to_nm(l_um, "L")
+    check_size(w, l, nf)
+    name = name or f"dnw_nfet_w{_tag(w)}_l{_tag(l)}_nf{nf}" + ("_bd" if body_to_drain else "")
+
+    cell, pads, d_bar, s_bar, ring_sides, ring_outer = _mos_row(name, kind, w, l, nf)
+    nw_sides = draw_isolation(cell, ring_outer)
+    body = "B"
+    if body_to_drain:
+        # drain bar strapped up into the p-tap ring
+        cell.paint("m1", Rect(d_bar.x0, d_bar.y1, d_bar.x1, ring_sides[1].y1))
+        body = "D"
+    cell.label("D", "m1", d_bar)
+    cell.label("G", "m1", pads[len(pads) // 2])
+    cell.label("S", "m1", s_bar)
+    if not body_to_drain:
+        cell.label("B", "m1", ring_sides[0])
+    cell.label("NW", "m1", nw_sides[0])
+    normalise(cell)
+
+    transistors = [Transistor(f"M{i + 1}", "D", "G", "S", body, kind.model, w, l) for i in range(nf)]
+    transistors += [Transistor(f"MDUMMY{i}", body, body, body, body, kind.model, w, l) for i in (1, 2)]
+    return Primitive(cell, [label.text for label in cell.labels], transistors)
 
 
 def ratioed_pair(device, w_um, l_um, ratio, name=None):
@@ -360,7 +406,9 @@ def ratioed_pair(device, w_um, l_um, ratio, name=None):
     s_bar = _source_bar(cell, drawer, "S")
     da_bar, db_pad = _pair_drains(cell, drawer, top_y0)
     inner = bounding(rect for _, rect in cell.shapes).grow(RING_SPACE)
-    ring_sides = draw_ring(cell, kind, inner, links)
+    ring_sides, ring_outer = draw_ring(cell, kind.tap, kind.tap_contact, inner, links)
+    if kind.well:
+        cell.paint(kind.well, ring_outer.grow(rule("difftap.10")))
 
     cell.label("DA", "m2", da_bar)
     cell.label("DB", "m1", db_pad)

@@ -1,0 +1,272 @@
+# ----------------------------------------------------------------------------
+# structure.py    guard ring and dummy check on Magic's GDS
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via":    (68, 44),
+    "met2":   (69, 20),
+    "nwell":  (64, 20),
+    "dnwell": (64, 18),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+}
+
+# a cell without these cannot hold a judged device; a missing tap is a
+# violation of its own, not a reason to stop
+REQUIRED = ("diff", "poly", "licon", "li")
+
+# the nwell must cover this band on both sides of the deep n-well edge
+DNW_BAND = 5
+
+
+class StructureError(RuntimeError):
+    """The check cannot run on this input."""
+
+
+@dataclass(frozen=True)
+class Violation:
+    rule: str
+    message: str
+    x: float
+    y: float
+
+    def __str__(self):
+        return f"{self.rule}: {self.message} at ({self.x:.3f}, {self.y:.3f}) um"
+
+
+@dataclass
+class Gate:
+    box: db.Box
+    kind: str            # "n" or "p"
+
+
+def load(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise StructureError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise StructureError(f"{path}: not a readable GDS ({error})") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        tops = ", ".join(top.name for top in layout.top_cells()) or "none"
+        raise StructureError(f"{path}: no cell {cell_name} (top cells: {tops})")
+    return layout, cell
+
+
+class Structure:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+        self.index = {}
+        self.regions = {}
+        for name, (layer, datatype) in LAYERS.items():
+            found = layout.find_layer(layer, datatype)
+            region = db.Region()
+            if found is not None:
+                self.index[name] = found
+                region = db.Region(cell.begin_shapes_rec(found)).merged()
+            self.regions[name] = region
+        missing = [name for name in REQUIRED if self.regions[name].is_empty()]
+        if missing:
+            listed = ", ".join(f"{name} {LAYERS[name][0]}/{LAYERS[name][1]}" for name in missing)
+            raise StructureError(f"cell {cell.name} has no shapes on {listed}")
+        self.l2n = self._connectivity()
+
+    def _connectivity(self):
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
+        made = {}
+        for name in LAYERS:
+            if name in self.index:
+                made[name] = l2n.make_layer(self.index[name], name)
+        made["sd"] = made["diff"] - made["poly"]
+        l2n.register(made["sd"], "sd")
+        chain = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"),
+                 ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+        for name in {name for pair in chain for name in pair} & made.keys():
+            l2n.connect(made[name])
+        for lower, upper in chain:
+            if lower in made and upper in made:
+                l2n.connect(made[lower], made[upper])
+        l2n.extract_netlist()
+        self.conn = made
+        return l2n
+
+    def net(self, layer, x, y):
+        if layer not in self.conn:
+            return None
+        net = self.l2n.probe_net(self.conn[layer], db.Point(x, y))
+        return None if net is None else net.cluster_id
+
+    # ------------------------------------------------------------------
+    # gates and rows
+    # ------------------------------------------------------------------
+
+    def gates(self):
+        found = []
+        channels = (self.regions["poly"] & self.regions["diff"]).merged()
+        n_diff = self.regions["diff"] & self.regions["nsdm"]
+        for polygon in channels.each():
+            box = polygon.bbox()
+            probe = db.Region(box)
+            kind = "n" if not (probe & n_diff).is_empty() else "p"
+            found.append(Gate(box, kind))
+        return found
+
+    @staticmethod
+    def rows(gates):
+        """Gates whose channels overlap in y share a row; rows run left to right."""
+        ordered = sorted(gates, key=lambda gate: (gate.box.bottom, gate.box.left))
+        rows = []
+        for gate in ordered:
+            for row in rows:
+                if any(gate.box.bottom < other.box.top and other.box.bottom < gate.box.top for other in row):
+                    row.append(gate)
+                    break
+            else:
+                rows.append([gate])
+        return [sorted(row, key=lambda gate: gate.box.left) for row in rows]
+
+    # ------------------------------------------------------------------
+    # rings
+    # ------------------------------------------------------------------
+
+    def rings(self, tap):
+        """Closed rings of one tap type ("ptap" or "ntap"), innermost first."""
+        implant = self.regions["psdm"] if tap == "ptap" else self.regions["nsdm"]
+        taps = (self.regions["tap"] & implant).merged()
+        found = []
+        for polygon in taps.each():
+            for hole in range(polygon.holes()):
+                inside = db.Polygon(list(polygon.each_point_hole(hole)))
+                found.append((inside, polygon))
+        return sorted(found, key=lambda pair: pair[0].area())
+
+    def enclosing_ring(self, box, tap):
+        for inside, polygon in self.rings(tap):
+            if (db.Region(box) - db.Region(inside)).is_empty():
+                return polygon
+        return None
+
+    def ring_net(self, polygon):
+        piece = polygon.decompose_trapezoids()[0]
+        centre = piece.bbox().center()
+        return self.net("tap", centre.x, centre.y)
+
+    # ------------------------------------------------------------------
+    # rules
+    # ------------------------------------------------------------------
+
+    def check(self):
+        violations = []
+        gates = self.gates()
+        if not gates:
+            raise StructureError(f"cell {self.cell.name} has no transistor gate (poly over diff)")
+        for row in self.rows(gates):
+            violations += self.check_row(row)
+        violations += self.check_deep_nwell(gates)
+        return violations
+
+    def here(self, box):
+        centre = box.center()
+        return centre.x * self.dbu, centre.y * self.dbu
+
+    def check_row(self, row):
+        violations = []
+        bare = [gate for gate in row if self.enclosing_ring(gate.box, self.body_tap(gate)) is None]
+        if bare:
+            tap = "p-tap" if bare[0].kind == "n" else "n-tap"
+            spread = bare[0].box + bare[-1].box
+            violations.append(Violation("ring", f"{len(bare)} of {len(row)} fingers of the row have no closed "
+                                                f"{tap} ring around them", *self.here(spread)))
+        ends = [("left", row[0]), ("right", row[-1])]
+        if len(row) == 1:
+            ends = [("only", row[0])]
+        for side, gate in ends:
+            fault = self.dummy_fault(gate)
+            if fault:
+                violations.append(Violation("dummy", f"{side} end finger of the row {fault}", *self.here(gate.box)))
+        return violations
+
+    @staticmethod
+    def body_tap(gate):
+        return "ptap" if gate.kind == "n" else "ntap"
+
+    def dummy_fault(self, gate):
+        """Why the finger is no dummy tied to its ring, or None when it is one."""
+        ring = self.enclosing_ring(gate.box, self.body_tap(gate))
+        if ring is None:
+            return "has no ring, so its ties cannot be judged"
+        body = self.ring_net(ring)
+        box = gate.box
+        step = max(1, round(0.01 / self.dbu))
+        terminals = [
+            self.net("poly", box.center().x, box.center().y),
+            self.net("sd", box.left - step, box.center().y),
+            self.net("sd", box.right + step, box.center().y),
+        ]
+        if body is None or not all(terminal == body for terminal in terminals):
+            return "is not a dummy: gate, source and drain are not all on its ring"
+        return None
+
+    def check_deep_nwell(self, gates):
+        violations = []
+        dnwell = self.regions["dnwell"]
+        for polygon in dnwell.each():
+            shape = db.Region(polygon)
+            band = shape.sized(DNW_BAND) - shape.sized(-DNW_BAND)
+            uncovered = band - self.regions["nwell"]
+            if not uncovered.is_empty():
+                violations.append(Violation("dnwell", "deep n-well edge is not under a closed n-well ring",
+                                            *self.here(uncovered.bbox())))
+            inside = [gate for gate in gates if (db.Region(gate.box) - shape).is_empty()]
+            if any(self.enclosing_ring(gate.box, "ntap") is None for gate in inside):
+                violations.append(Violation("dnwell", "deep n-well has no closed n-tap ring around its p-well",
+                                            *self.here(polygon.bbox())))
+        return violations
+
+
+def check_gds(path, cell_name):
+    layout, cell = load(path, cell_name)
+    return Structure(layout, cell).check()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m coabias.checks.structure")
+    parser.add_argument("gds", nargs="+", help="GDS files, each checked on the cell of its own name")
+    args = parser.parse_args(argv)
+    status = 0
+    for path in args.gds:
+        name = Path(path).stem
+        try:
+            violations = check_gds(path, name)
+        except StructureError as error:
+            print(f"{name}: cannot check: {error}")
+            status = 2
+            continue
+        for violation in violations:
+            print(f"{name}: {violation}")
+        print(f"{name}: {'FAIL' if violations else 'pass'}, {len(violations)} violations")
+        if violations and status == 0:
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# layouts.py    small synthetic GDS layouts for the structural check
+# ----------------------------------------------------------------------------
+import klayout.db as db
+
+from coabias.checks.structure import LAYERS
+
+# nm; a finger is its own diffusion island, FINGER apart
+FINGER = 1200
+DIFF_W = 800
+GATE_L = 350
+HEIGHT = 2000
+
+
+class Sketch:
+    def __init__(self, name="sketch"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(x0, y0, x1, y1))
+
+    def ring(self, x0, y0, x1, y1, width=400, tap="ptap", gap=0, li=True):
+        """Tap ring with li on top; gap cuts the tap of the bottom side."""
+        implant = "psdm" if tap == "ptap" else "nsdm"
+        sides = [
+            (x0 - width, y0 - width, x1 + width, y0),
+            (x0 - width, y1, x1 + width, y1 + width),
+            (x0 - width, y0, x0, y1),
+            (x1, y0, x1 + width, y1),
+        ]
+        for index, side in enumerate(sides):
+            if index == 0 and gap:
+                middle = (x0 + x1) // 2
+                self.box("tap", side[0], side[1], middle, side[3])
+                self.box("tap", middle + gap, side[1], side[2], side[3])
+            else:
+                self.box("tap", *side)
+            self.box(implant, *side)
+            if li:
+                self.box("li", *side)
+        if li:
+            self.box("licon", x0 - 300, y0 - 300, x0 - 130, y0 - 130)
+
+    def finger(self, x, dummy, kind="n", ring_y=None):
+        """One finger on its own island; a dummy ties poly and both sides to ring_y by li."""
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box("diff", x, 0, x + DIFF_W, HEIGHT)
+        self.box(implant, x - 125, -125, x + DIFF_W + 125, HEIGHT + 125)
+        gate_x = x + (DIFF_W - GATE_L) // 2
+        self.box("poly", gate_x, -600, gate_x + GATE_L, HEIGHT + 130)
+        self.box("licon", gate_x + 90, -500, gate_x + 260, -330)
+        for side in (x + 30, x + DIFF_W - 200):
+            self.box("licon", side, 500, side + 170, 670)
+        if dummy:
+            self.box("li", x + 30, ring_y, x + 200, 800)
+            self.box("li", x + DIFF_W - 200, ring_y, x + DIFF_W - 30, 800)
+            self.box("li", x + 30, ring_y, x + DIFF_W - 30, -300)
+        else:
+            self.box("li", x + 30, 400, x + 200, 800)
+            self.box("li", x + DIFF_W - 200, 400, x + DIFF_W - 30, 800)
+            self.box("li", gate_x + 40, -550, gate_x + 310, -280)
+
+    def row(self, pattern, x0=0, kind="n", ring_y=-2000):
+        """Fingers from a pattern such as 'DAAD' (D dummy, A active)."""
+        for index, letter in enumerate(pattern):
+            self.finger(x0 + index * FINGER, letter == "D", kind, ring_y)
+        return x0 + len(pattern) * FINGER
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def ringed_row(pattern, gap=0, name="sketch"):
+    sketch = Sketch(name)
+    x1 = sketch.row(pattern)
+    sketch.ring(-600, -1900, x1 + 200, HEIGHT + 600, gap=gap)
+    return sketch

@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# test_structure.py    guard ring and dummy check on synthetic layouts
+# ----------------------------------------------------------------------------
+import pytest
+
+from coabias.checks.structure import StructureError, check_gds, main
+from layouts import FINGER, HEIGHT, Sketch, ringed_row
+
+
+def rules(violations):
+    return sorted(violation.rule for violation in violations)
+
+
+def test_clean_row_passes(tmp_path):
+    path = ringed_row("DAAAD").write(tmp_path / "sketch.gds")
+    assert check_gds(path, "sketch") == []
+
+
+def test_ring_gap_of_one_grid_step_fails(tmp_path):
+    path = ringed_row("DAAAD", gap=5).write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert "ring" in rules(violations)
+
+
+def test_missing_right_dummy_fails(tmp_path):
+    path = ringed_row("DAAAA").write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == ["dummy"]
+    assert "right end" in violations[0].message
+
+
+def test_dummy_one_pitch_in_from_the_end_fails(tmp_path):
+    path = ringed_row("ADAAD").write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == ["dummy"]
+    assert "left end" in violations[0].message
+    assert violations[0].x == pytest.approx((FINGER * 0 + 400) / 1000, abs=0.3)
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_rows_in_both_orders(tmp_path, bad_first):
+    sketch = Sketch()
+    patterns = ["DAAA", "DAAD"] if bad_first else ["DAAD", "DAAA"]
+    offsets = {}
+    for index, pattern in enumerate(patterns):
+        y = index * (HEIGHT + 6000)
+        x1 = FINGER * len(pattern)
+        for letter_index, letter in enumerate(pattern):
+            sketch_row_finger(sketch, letter_index * FINGER, y, letter == "D")
+        sketch.ring(-600, y - 1900, x1 + 200, y + HEIGHT + 600)
+        offsets[pattern] = y
+    path = sketch.write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == ["dummy"]
+    assert violations[0].y == pytest.approx((offsets["DAAA"] + HEIGHT / 2) / 1000, abs=0.01)
+
+
+def sketch_row_finger(sketch, x, y, dummy):
+    """One finger drawn at height y, copied in from a sketch of its own."""
+    shifted = Sketch()
+    shifted.finger(x, dummy, ring_y=-2000)
+    for layer_index in shifted.layout.layer_indexes():
+        info = shifted.layout.get_info(layer_index)
+        target = sketch.layout.layer(info.layer, info.datatype)
+        for shape in shifted.cell.shapes(layer_index).each():
+            sketch.cell.shapes(target).insert(shape.box.moved(0, y))
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_nearest_ring_sets_the_body(tmp_path, inner_first):
+    """Dummies tied to the inner ring pass, whichever ring is drawn first."""
+    sketch = Sketch()
+    x1 = sketch.row("DAAD")
+    inner = (-600, -1900, x1 + 200, HEIGHT + 600)
+    outer = (-2600, -3900, x1 + 2200, HEIGHT + 2600)
+    for box in ([inner, outer] if inner_first else [outer, inner]):
+        sketch.ring(*box)
+    path = sketch.write(tmp_path / "sketch.gds")
+    assert check_gds(path, "sketch") == []
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_dummy_tied_to_outer_ring_only_fails(tmp_path, inner_first):
+    """The inner ring carries no li, so the dummies' li crosses it to the outer ring."""
+    sketch = Sketch()
+    x1 = sketch.row("DAAD", ring_y=-4000)
+    inner = (-600, -1900, x1 + 200, HEIGHT + 600)
+    outer = (-2600, -3900, x1 + 2200, HEIGHT + 2600)
+    for box in ([inner, outer] if inner_first else [outer, inner]):
+        sketch.ring(*box, li=box is outer)
+    path = sketch.write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == ["dummy", "dummy"]
+
+
+def test_pfet_needs_ntap_ring(tmp_path):
+    sketch = Sketch()
+    x1 = sketch.row("DAAD", kind="p")
+    sketch.ring(-600, -1900, x1 + 200, HEIGHT + 600, tap="ptap")
+    path = sketch.write(tmp_path / "sketch.gds")
+    assert "ring" in rules(check_gds(path, "sketch"))
+
+
+@pytest.mark.parametrize("gap", [0, 5])
+def test_deep_nwell_ring(tmp_path, gap):
+    sketch = ringed_row("DAAD")
+    x1 = FINGER * 4
+    ring_box = (-2000, -3300, x1 + 1600, HEIGHT + 2000)
+    sketch.box("dnwell", *ring_box)
+    x0, y0, x2, y2 = ring_box
+    sides = [(x0 - 400, y0 - 400, x2 + 400, y0 + 1030), (x0 - 400, y2 - 1030, x2 + 400, y2 + 400),
+             (x0 - 400, y0, x0 + 1030, y2), (x2 - 1030, y0, x2 + 400, y2)]
+    for index, side in enumerate(sides):
+        if index == 0 and gap:
+            sketch.box("nwell", side[0], side[1], 0, side[3])
+            sketch.box("nwell", gap, side[1], side[2], side[3])
+        else:
+            sketch.box("nwell", *side)
+    sketch.ring(x0 + 300, y0 + 300, x2 - 300, y2 - 300, width=410, tap="ntap")
+    path = sketch.write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == (["dnwell"] if gap else [])
+
+
+def test_deep_nwell_without_ntap_ring_fails(tmp_path):
+    sketch = ringed_row("DAAD")
+    sketch.box("dnwell", -3000, -4300, FINGER * 4 + 2600, HEIGHT + 3000)
+    sketch.box("nwell", -3400, -4700, FINGER * 4 + 3000, HEIGHT + 3400)
+    path = sketch.write(tmp_path / "sketch.gds")
+    assert "dnwell" in rules(check_gds(path, "sketch"))
+
+
+# inputs that cannot be checked
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(StructureError, match="no such file"):
+        check_gds(tmp_path / "none.gds", "sketch")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "sketch.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a stream")
+    with pytest.raises(StructureError):
+        check_gds(path, "sketch")
+
+
+def test_missing_cell_fails(tmp_path):
+    path = ringed_row("DAAD").write(tmp_path / "sketch.gds")
+    with pytest.raises(StructureError, match="no cell other"):
+        check_gds(path, "other")
+
+
+def test_missing_layer_fails(tmp_path):
+    sketch = Sketch()
+    sketch.box("poly", 0, 0, 350, 2000)
+    sketch.box("li", 0, 0, 350, 2000)
+    path = sketch.write(tmp_path / "sketch.gds")
+    with pytest.raises(StructureError, match="diff 65/20"):
+        check_gds(path, "sketch")
+
+
+def test_command_line_exit_codes(tmp_path):
+    clean = ringed_row("DAAD", name="clean").write(tmp_path / "clean.gds")
+    broken = ringed_row("DAAA", name="broken").write(tmp_path / "broken.gds")
+    assert main([str(clean)]) == 0
+    assert main([str(clean), str(broken)]) == 1
+    assert main([str(tmp_path / "none.gds"), str(broken)]) == 2

@@ -22,7 +22,8 @@ Two commands do all set-up on a fresh machine, from a clean clone.
 | `make test` | runs `make`, the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make test` fails when a unit test fails that is not listed in tests/misses,
-or when a sign-off run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI runs
+when the structural layout check finds a violation (`make check-layout` runs
+it alone), or when a sign-off run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI runs
 `.ci/run`, which installs the system packages it needs and calls `make test`.
 
 ## 2. Sign-off
@@ -61,7 +62,8 @@ served by the registry, so none is replaced.
 | coabias/layout/    | rule table, rectangles, Magic Tcl writer, primitives    |
 | coabias/templates/ | Jinja2 templates of schematics and benches              |
 | coabias/sim/       | batch ngspice runner and corner headers                 |
-| studies/           | study scripts, run by hand, whose results the docs quote |
+| coabias/checks/    | structural layout check (guard rings, dummies, deep n-well) |
+| studies/           | study scripts whose results the docs quote, run as `build/venv/bin/python -m studies.NAME` |
 | signoff/           | sign-off configurations, locked limits, pending list    |
 | tests/             | unit tests; tests/misses lists failing cases kept in    |
 | doc/               | datasheets and the design review table                  |
