@@ -7,13 +7,15 @@ from pathlib import Path
 
 from .cells import PRIMITIVE_CELLS, primitive
 from .layout.magic import run_magic
+from .layout.mcap import mos_capacitor
 from .layout.mos import LayoutInputError, multi_finger, ratioed_pair
+from .layout.resistor import poly_divider, poly_resistor
 from .templates import render
 
 
 def schematic(made):
     return render("primitive.spice.j2", cell=made.cell.name, ports=made.ports,
-                  transistors=made.transistors)
+                  devices=made.devices)
 
 
 BENCHES = {
@@ -21,6 +23,14 @@ BENCHES = {
         "iref": "20u",
         "nfet_pair": "pair_nfet_8to1_w2p00_l0p35",
         "pfet_pair": "pair_pfet_8to1_w2p00_l0p35",
+    }),
+    "passives.sp": ("bench_passives.sp.j2", {
+        "header": "",
+        "resistor": "res_hpo_rl570",
+        "divider": "res_hpo_vqdiv",
+        "capacitor": "mcap_nfet_5p",
+        "rail_capacitor": "mcap_nfet_100p",
+        "frequency": "1e6",
     }),
 }
 
@@ -59,12 +69,25 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     sub = parser.add_subparsers(dest="what")
     sub.add_parser("all")
-    for kind in ("mos", "pair"):
+    for kind in ("mos", "pair", "mcap"):
         one = sub.add_parser(kind)
         one.add_argument("--device", required=True)
         one.add_argument("--w", type=float, required=True)
         one.add_argument("--l", type=float, required=True)
-        one.add_argument("--nf" if kind == "mos" else "--ratio", type=int, required=True)
+        if kind == "mcap":
+            one.add_argument("--columns", type=int, required=True)
+            one.add_argument("--rows", type=int, required=True)
+        else:
+            one.add_argument("--nf" if kind == "mos" else "--ratio", type=int, required=True)
+    res = sub.add_parser("res")
+    res.add_argument("--value", type=float, required=True)
+    res.add_argument("--mode", choices=("series", "parallel"), required=True)
+    divider = sub.add_parser("divider")
+    divider.add_argument("--top", type=int, required=True)
+    divider.add_argument("--bottom", type=int, required=True)
+    for one in (res, divider):
+        one.add_argument("--width", type=float, required=True)
+        one.add_argument("--length", type=float, required=True)
     args = parser.parse_args(argv)
 
     try:
@@ -72,6 +95,12 @@ def main(argv=None):
             made = [multi_finger(args.device, args.w, args.l, args.nf)]
         elif args.what == "pair":
             made = [ratioed_pair(args.device, args.w, args.l, args.ratio)]
+        elif args.what == "mcap":
+            made = [mos_capacitor(args.device, args.w, args.l, args.columns, args.rows)]
+        elif args.what == "res":
+            made = [poly_resistor(args.value, args.width, args.length, args.mode)]
+        elif args.what == "divider":
+            made = [poly_divider(args.top, args.bottom, args.width, args.length)]
         else:
             made = [primitive(name) for name in PRIMITIVE_CELLS]
     except LayoutInputError as error:

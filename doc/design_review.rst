@@ -153,7 +153,10 @@ ratioed pair, whose DRC, LVS and extraction pass in ``signoff run
 signoff/primitives.toml``, and whose 8:1 ratio is held by the own rows
 ``ratio_nfet_pair`` and ``ratio_pfet_pair`` at the five locked corners. M3 of
 DR4 and DR9 is drawn with the DNW-isolated nfet, whose cell with the body tied
-to the drain also passes there.
+to the drain also passes there. RL, the VQ0 divider, CQ and the smaller
+capacitors of DR3 and DR10 come from the poly-resistor and MOS-capacitor
+arrays, whose own rows hold RL, the 7/8 divider ratio and both capacitors at
+the same corners.
 
 4. Cases from the second review of the plan
 ===========================================

@@ -11,7 +11,7 @@ writes Magic Tcl; Magic streams the GDS that sign-off reads. No kit device
 generator is called and no kit cell is copied. Rule values come from the
 table in ``coabias/layout/rules.py``, each under the kit's rule name.
 
-All transistor primitives share one row layout. Fingers stand vertically in a
+All transistor primitives, the MOS capacitor included, share one row layout. Fingers stand vertically in a
 horizontal row, source and drain columns carry licon, li, mcon and metal 1,
 the gates are strapped in poly and li above the row, sources are collected by
 a metal 1 bar below it and drains by a bar above it. One dummy finger stands
@@ -46,6 +46,18 @@ labelled on metal in the top cell.
    * - ``dnw_nfet_w2p00_l0p35_nf8_bd``
      - DNW-isolated nfet, body tied to the drain as M3 uses it
      - D G S NW
+   * - ``res_hpo_rl570``
+     - poly-resistor array, 2 bars of 1.41 x 3.6 um in parallel (RL)
+     - P N B
+   * - ``res_hpo_vqdiv``
+     - poly-resistor divider, 1 bar over 7 bars of 0.69 x 20 um (VQ0 divider)
+     - P M N B
+   * - ``mcap_nfet_5p``
+     - MOS-capacitor array, 7 x 4 units of 5 x 5 um
+     - A B
+   * - ``mcap_nfet_100p``
+     - MOS-capacitor array, 14 x 10 units of 10 x 10 um (CQ)
+     - A B
 
 2. Multi-finger MOS
 ===================
@@ -115,8 +127,52 @@ simulated, which is safe while the p-well stays below NW, as it does for M3
 with NW at VDD. In the LVS comparison NW carries no device in either netlist
 and netgen matches it as a port only.
 
-5. Structural check
-===================
+5. Poly-resistor array
+======================
+
+``poly_resistor(value, width, length, mode)`` and ``poly_divider(top, bottom,
+width, length)`` draw res_high_po bars of one width from the kit's set (0.35,
+0.69, 1.41, 2.85 and 5.73 um) standing side by side, each with a 2.16 um xpc
+head at both ends, and one dummy bar at each end of the row whose heads are
+tied by li to a closed p-tap ring. Every net is a metal 2 track above or
+below the row, reached from its heads by metal 1 and via1, so tracks of a
+chain that skips a bar never cross. Ports are labelled on their tracks and B
+on the ring.
+
+One bar's value is taken from the kit model's terms at nominal: 325 ohm per
+square over the drawn length plus 0.407 um, and a head term of 345.8 ohm um
+over the width plus 0.156 um. A resistor takes the whole number of bars, in
+series or in parallel, nearest its value, and a value that rounds to no bar
+is refused. A divider chains its two resistors through M, with the top
+resistor's bars at the centre of the bottom one's (for 1 over 7: three
+bottom bars, the top bar, four bottom bars).
+
+The 570 ohm cell is two bars of 1.41 x 3.6 um in parallel, 572 ohm by the
+hand calculation. The divider cell is one 10.0 kOhm bar of 0.69 x 20 um over
+seven, a ratio of 7/8, which takes VQ0 to 0.70 V from a replica VGS of 0.80 V.
+Magic extracts each bar as ``sky130_fd_pr__res_high_po_<width>`` with l equal
+to the drawn body length plus 0.16 um, and the schematics are written to
+match.
+
+6. MOS-capacitor array
+======================
+
+``mos_capacitor(device, w, l, columns, rows)`` draws columns x rows unit
+capacitors of width w and length L, gate against source, drain and body. Each
+row is one diffusion with a dummy finger at both ends, and a row of dummies
+lies above and below the units, so every unit sees the same neighbours. The
+gates of a row are strapped in poly and li under a metal 1 bar, and metal 2
+spines join the bars of all rows to the port A. The source and drain columns
+of each row run down to a metal 1 bar over a tap strip under the row, which
+keeps every diffusion within the 15 um of LU.2, and the bars run out to the
+tap ring, the port B. The dummies' gates are tied to B below their row.
+
+One unit's value by hand is the oxide capacitance, 3.9 e0 over the kit's
+4.148 nm, times its area, plus the overlap of 0.239 fF per um of width on
+both edges. In inversion at 0.70 V the simulated value is about 85 % of that.
+
+7. Structural check
+====================
 
 ``python -m coabias.checks.structure CELL.gds ...`` reads the GDS that Magic
 writes and checks the cell of the file's name. ``make check-layout`` runs it
@@ -131,19 +187,25 @@ below.
    * - ring
      - every gate (poly over diffusion) lies in the hole of a closed tap
        ring of its body type, a p-tap ring for an nfet (nsdm) and an n-tap
-       ring for a pfet
+       ring for a pfet; every resistor body (poly under 66/13) lies in a
+       closed p-tap ring, or an n-tap ring inside an n-well
    * - dummy
-     - in each row (gates whose channels overlap in y), the leftmost and
-       rightmost fingers have gate, source and drain on the net of the
+     - in each row (devices of one kind whose boxes overlap in y), the
+       leftmost and rightmost fingers have gate, source and drain, and the
+       leftmost and rightmost bars have both heads, on the net of the
        innermost ring around them, traced through licon, li, mcon and the
        metals
+   * - edge
+     - where one ring holds several rows, every device of its top and
+       bottom rows is such a dummy
    * - dnwell
-     - the n-well covers the deep n-well edge on both sides, and every gate
-       inside the deep n-well has a closed n-tap ring around it
+     - the n-well covers the deep n-well edge on both sides, and every
+       device inside the deep n-well has a closed n-tap ring around it
 
 Each violation is printed with its place in um. The command exits with 1 on
 any violation and with 2 when a cell cannot be checked: a missing file, an
-unreadable GDS, a missing cell, or no shapes on diff, poly, licon or li.
+unreadable GDS, a missing cell, no shapes on poly, licon or li, no device
+at all, or a crash of the check itself.
 
 Two planted faults are ``[[fault]]`` entries of ``signoff/primitives.toml``,
 each a patch on the generator. ``no_guard_ring`` paints the body ring of the
@@ -167,7 +229,7 @@ signoff/primitives.toml --only drc,lvs``, with the results below.
      - not caught
      - not caught: netgen drops the shorted dummy on both sides
 
-6. Comparison with the kit generator
+8. Comparison with the kit generator
 ====================================
 
 The study ``build/venv/bin/python -m studies.kit_nfet_compare`` draws the same
@@ -201,12 +263,13 @@ rules give it 48 metal 1 minimum-area markers when it stands alone. The own
 cell's extra area is the two dummy islands, the source and drain bars and
 the 0.4 um clearance inside its ring.
 
-7. Sign-off figures
+9. Sign-off figures
 ===================
 
-The figures below are those of ``signoff run signoff/primitives.toml``
-(report in ``build/signoff/primitives/report.json``), in which DRC, LVS and
-extraction pass for every cell listed.
+The figures below are those of one ``signoff run signoff/primitives.toml``
+(report in ``build/signoff/primitives/report.json``), which ended in SIGNOFF
+PASS: DRC, LVS and extraction pass for every cell, the own rows hold at the
+five locked corners, and both planted faults are caught.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +295,82 @@ extraction pass for every cell listed.
    * - ``dnw_nfet_w2p00_l0p35_nf8_bd``
      - 111.62
      - 32.11
+   * - ``res_hpo_rl570``
+     - 149.77
+     - 2.93
+   * - ``res_hpo_vqdiv``
+     - 584.09
+     - 10.34
+   * - ``mcap_nfet_5p``
+     - 2174.3
+     - 87.59
+   * - ``mcap_nfet_100p``
+     - 24391
+     - 846.22
+
+The own rows are measured by the bench ``passives`` on the extracted
+netlists, each at its working point: RL with 0.2 V across it above a 0.70 V
+rail, the divider from 0.8 V, and the capacitors with their gate plate at
+0.70 V at 1 MHz. Their limits and the reason for each are written beside the
+rows in ``signoff/primitives.toml``. The table gives the same run's values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - rl_resistance, ohm
+     - 428 to 713
+     - 571.9
+     - 676.7
+     - 482.4
+     - 478.7
+     - 681.9
+   * - vq_divider_ratio
+     - 0.8654 to 0.8846
+     - 0.875
+     - 0.875
+     - 0.875
+     - 0.875
+     - 0.875
+   * - cap_5p, pF
+     - 4.0 to 6.0
+     - 5.081
+     - 4.975
+     - 5.172
+     - 5.179
+     - 4.965
+   * - cap_100p, pF
+     - 80 to 120
+     - 101.65
+     - 99.73
+     - 103.27
+     - 103.44
+     - 99.51
+   * - ratio_nfet_pair
+     - 7.84 to 8.16
+     - 8.000
+     - 8.000
+     - 8.000
+     - 8.000
+     - 8.000
+   * - ratio_pfet_pair
+     - 7.84 to 8.16
+     - 8.000
+     - 8.000
+     - 8.000
+     - 8.000
+     - 8.000
+
+Each kind of figure is compared once with a hand calculation in
+``tests/test_passives.py``, which runs the same bench on the schematics at
+tt: RL within 2 % of two bars by sheet resistance and heads, the divider
+within 0.2 % of 7/8, and both capacitors within 25 % of the oxide and edge
+value. The extracted netlists carry no mismatch, so the divider and the
+pairs read their ideal ratios; their matching is left to the block's
+mismatch rows.

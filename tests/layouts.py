@@ -69,6 +69,31 @@ class Sketch:
             self.finger(x0 + index * FINGER, letter == "D", kind, ring_y)
         return x0 + len(pattern) * FINGER
 
+    def bar(self, x, dummy, ring_top, ring_bottom):
+        """A resistor bar, body 0 to 3 um; a dummy's heads run by li to the ring rows given."""
+        self.box("poly", x, -1000, x + 700, 4000)
+        self.box("polyres", x, 0, x + 700, 3000)
+        for y0, y1 in ((-800, -200), (3200, 3800)):
+            self.box("licon", x + 265, y0, x + 435, y1)
+        if dummy:
+            self.box("li", x + 200, ring_bottom, x + 500, -100)
+            self.box("li", x + 200, 3100, x + 500, ring_top)
+        else:
+            self.box("li", x + 200, -900, x + 500, -100)
+            self.box("li", x + 200, 3100, x + 500, 3900)
+
+    def grid_row(self, pattern, y, rail_x0):
+        """A row of fingers at height y whose dummies tie to an li rail reaching rail_x0."""
+        for index, letter in enumerate(pattern):
+            shifted = Sketch()
+            shifted.finger(index * FINGER, letter == "D", ring_y=-2000)
+            for layer_index in shifted.layout.layer_indexes():
+                info = shifted.layout.get_info(layer_index)
+                target = self.layout.layer(info.layer, info.datatype)
+                for shape in shifted.cell.shapes(layer_index).each():
+                    self.cell.shapes(target).insert(shape.box.moved(0, y))
+        self.box("li", rail_x0, y - 2100, len(pattern) * FINGER, y - 1900)
+
     def write(self, path):
         self.layout.write(str(path))
         return path

@@ -25,8 +25,8 @@ def test_bad_input_stops_and_writes_nothing(tmp_path, capsys, args, message):
 
 
 def test_smallest_legal_sizes_pass():
-    assert len(multi_finger("nfet_01v8_lvt", 0.42, 0.35, 1).transistors) == 3
-    assert len(ratioed_pair("pfet_01v8_lvt", 0.42, 0.35, 1).transistors) == 4
+    assert len(multi_finger("nfet_01v8_lvt", 0.42, 0.35, 1).devices) == 3
+    assert len(ratioed_pair("pfet_01v8_lvt", 0.42, 0.35, 1).devices) == 4
 
 
 def test_schematic_lines():

@@ -23,7 +23,7 @@ def channels(cell, device):
 
 def dummy_channels(made):
     """Channels whose transistor has every terminal on the body, found by position."""
-    gates = channels(made.cell, made.transistors[0].model)
+    gates = channels(made.cell, made.devices[0].model)
     return gates[0], gates[-1]
 
 
@@ -43,8 +43,8 @@ def test_fingers_and_dummies(device, nf):
     assert diffusion[-1].bbox().contains(db.Point(gates[-1].cx, gates[-1].cy))
     for gate in gates:
         assert gate.width == 350 and gate.height == 2000
-    dummies = [m for m in made.transistors if m.dummy]
-    assert len(dummies) == 2 and len(made.transistors) == nf + 2
+    dummies = [m for m in made.devices if m.dummy]
+    assert len(dummies) == 2 and len(made.devices) == nf + 2
 
 
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
@@ -81,7 +81,7 @@ def test_ports_sit_on_metal(maker, args):
 
 def finger_sequence(made):
     """Device of each inner channel, left to right: GA is contacted above the row, GB below."""
-    gates = channels(made.cell, made.transistors[0].model)[1:-1]
+    gates = channels(made.cell, made.devices[0].model)[1:-1]
     sequence = []
     for gate in gates:
         contacts = [pc for pc in made.cell.on("pc") if gate.x0 <= pc.x0 and pc.x1 <= gate.x1]

@@ -130,6 +130,65 @@ def test_deep_nwell_without_ntap_ring_fails(tmp_path):
     assert "dnwell" in rules(check_gds(path, "sketch"))
 
 
+# resistor bars
+
+def resistor_row(pattern):
+    sketch = Sketch()
+    for index, letter in enumerate(pattern):
+        sketch.bar(index * 2000, letter == "D", ring_top=5200, ring_bottom=-2200)
+    sketch.ring(-1000, -2000, len(pattern) * 2000, 5000)
+    return sketch
+
+
+def test_resistor_row_with_dummy_bars_passes(tmp_path):
+    path = resistor_row("DAAD").write(tmp_path / "sketch.gds")
+    assert check_gds(path, "sketch") == []
+
+
+@pytest.mark.parametrize("pattern, side", [("AAAD", "left"), ("DAAA", "right")])
+def test_resistor_row_missing_dummy_bar_fails(tmp_path, pattern, side):
+    path = resistor_row(pattern).write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == ["dummy"]
+    assert f"{side} end bar" in violations[0].message
+
+
+def test_resistor_without_ring_fails(tmp_path):
+    sketch = Sketch()
+    for index, letter in enumerate("DAAD"):
+        sketch.bar(index * 2000, letter == "D", ring_top=5200, ring_bottom=-2200)
+    path = sketch.write(tmp_path / "sketch.gds")
+    assert "ring" in rules(check_gds(path, "sketch"))
+
+
+# capacitor grids: the top and bottom rows inside one ring are dummies
+
+def grid(patterns):
+    sketch = Sketch()
+    pitch = HEIGHT + 4000
+    for index, pattern in enumerate(patterns):
+        sketch.grid_row(pattern, index * pitch, -800)
+    width = FINGER * len(patterns[0])
+    sketch.ring(-600, -2600, width + 200, (len(patterns) - 1) * pitch + HEIGHT + 600)
+    return sketch
+
+
+def test_grid_with_dummy_edges_passes(tmp_path):
+    path = grid(["DDDD", "DAAD", "DAAD", "DDDD"]).write(tmp_path / "sketch.gds")
+    assert check_gds(path, "sketch") == []
+
+
+@pytest.mark.parametrize("patterns, side", [
+    (["DDDD", "DAAD", "DAAD", "DADD"], "top"),
+    (["DADD", "DAAD", "DAAD", "DDDD"], "bottom"),
+])
+def test_grid_edge_row_with_active_finger_fails(tmp_path, patterns, side):
+    path = grid(patterns).write(tmp_path / "sketch.gds")
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == ["edge"]
+    assert f"{side} edge row" in violations[0].message
+
+
 # inputs that cannot be checked
 
 def test_missing_file_fails(tmp_path):
@@ -155,7 +214,16 @@ def test_missing_layer_fails(tmp_path):
     sketch.box("poly", 0, 0, 350, 2000)
     sketch.box("li", 0, 0, 350, 2000)
     path = sketch.write(tmp_path / "sketch.gds")
-    with pytest.raises(StructureError, match="diff 65/20"):
+    with pytest.raises(StructureError, match="licon 66/44"):
+        check_gds(path, "sketch")
+
+
+def test_cell_without_devices_fails(tmp_path):
+    sketch = Sketch()
+    for layer in ("poly", "licon", "li"):
+        sketch.box(layer, 0, 0, 350, 350)
+    path = sketch.write(tmp_path / "sketch.gds")
+    with pytest.raises(StructureError, match="no transistor gate and no resistor body"):
         check_gds(path, "sketch")
 
 

@@ -9,24 +9,25 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {
-    "diff":   (65, 20),
-    "tap":    (65, 44),
-    "poly":   (66, 20),
-    "licon":  (66, 44),
-    "li":     (67, 20),
-    "mcon":   (67, 44),
-    "met1":   (68, 20),
-    "via":    (68, 44),
-    "met2":   (69, 20),
-    "nwell":  (64, 20),
-    "dnwell": (64, 18),
-    "nsdm":   (93, 44),
-    "psdm":   (94, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via":     (68, 44),
+    "met2":    (69, 20),
+    "nwell":   (64, 20),
+    "dnwell":  (64, 18),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
 }
 
 # a cell without these cannot hold a judged device; a missing tap is a
 # violation of its own, not a reason to stop
-REQUIRED = ("diff", "poly", "licon", "li")
+REQUIRED = ("poly", "licon", "li")
 
 # the nwell must cover this band on both sides of the deep n-well edge
 DNW_BAND = 5
@@ -48,9 +49,15 @@ class Violation:
 
 
 @dataclass
-class Gate:
+class Device:
     box: db.Box
-    kind: str            # "n" or "p"
+    kind: str            # "nfet", "pfet" or "resistor"
+    tap: str             # body ring it needs, "ptap" or "ntap"
+    terminals: list      # (conductor, x, y) probe points
+
+    @property
+    def noun(self):
+        return "bar" if self.kind == "resistor" else "finger"
 
 
 def load(path, cell_name):
@@ -95,9 +102,16 @@ class Structure:
         for name in LAYERS:
             if name in self.index:
                 made[name] = l2n.make_layer(self.index[name], name)
-        made["sd"] = made["diff"] - made["poly"]
-        l2n.register(made["sd"], "sd")
-        chain = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"),
+        # a resistor body separates its two heads
+        if "polyres" in made:
+            made["polyc"] = made["poly"] - made["polyres"]
+            l2n.register(made["polyc"], "polyc")
+        else:
+            made["polyc"] = made["poly"]
+        if "diff" in made:
+            made["sd"] = made["diff"] - made["poly"]
+            l2n.register(made["sd"], "sd")
+        chain = [("sd", "licon"), ("polyc", "licon"), ("tap", "licon"), ("licon", "li"),
                  ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
         for name in {name for pair in chain for name in pair} & made.keys():
             l2n.connect(made[name])
@@ -115,33 +129,46 @@ class Structure:
         return None if net is None else net.cluster_id
 
     # ------------------------------------------------------------------
-    # gates and rows
+    # devices and rows
     # ------------------------------------------------------------------
 
-    def gates(self):
+    def devices(self):
         found = []
+        step = max(1, round(0.01 / self.dbu))
         channels = (self.regions["poly"] & self.regions["diff"]).merged()
         n_diff = self.regions["diff"] & self.regions["nsdm"]
         for polygon in channels.each():
             box = polygon.bbox()
-            probe = db.Region(box)
-            kind = "n" if not (probe & n_diff).is_empty() else "p"
-            found.append(Gate(box, kind))
+            centre = box.center()
+            nfet = not (db.Region(box) & n_diff).is_empty()
+            terminals = [("polyc", centre.x, centre.y), ("sd", box.left - step, centre.y),
+                         ("sd", box.right + step, centre.y)]
+            found.append(Device(box, "nfet" if nfet else "pfet", "ptap" if nfet else "ntap", terminals))
+        bodies = (self.regions["poly"] & self.regions["polyres"]).merged()
+        for polygon in bodies.each():
+            box = polygon.bbox()
+            centre = box.center()
+            if box.height() >= box.width():
+                terminals = [("polyc", centre.x, box.top + step), ("polyc", centre.x, box.bottom - step)]
+            else:
+                terminals = [("polyc", box.left - step, centre.y), ("polyc", box.right + step, centre.y)]
+            in_well = (db.Region(box) - self.regions["nwell"]).is_empty()
+            found.append(Device(box, "resistor", "ntap" if in_well else "ptap", terminals))
         return found
 
     @staticmethod
-    def rows(gates):
-        """Gates whose channels overlap in y share a row; rows run left to right."""
-        ordered = sorted(gates, key=lambda gate: (gate.box.bottom, gate.box.left))
+    def rows(devices):
+        """Devices of one kind whose boxes overlap in y share a row; rows run left to right."""
         rows = []
-        for gate in ordered:
+        for device in sorted(devices, key=lambda item: (item.box.bottom, item.box.left)):
             for row in rows:
-                if any(gate.box.bottom < other.box.top and other.box.bottom < gate.box.top for other in row):
-                    row.append(gate)
+                if row[0].kind == device.kind and any(
+                        device.box.bottom < other.box.top and other.box.bottom < device.box.top for other in row):
+                    row.append(device)
                     break
             else:
-                rows.append([gate])
-        return [sorted(row, key=lambda gate: gate.box.left) for row in rows]
+                rows.append([device])
+        return [sorted(row, key=lambda device: device.box.left) for row in rows]
 
     # ------------------------------------------------------------------
     # rings
@@ -174,13 +201,15 @@ class Structure:
     # ------------------------------------------------------------------
 
     def check(self):
+        devices = self.devices()
+        if not devices:
+            raise StructureError(f"cell {self.cell.name} has no transistor gate and no resistor body")
         violations = []
-        gates = self.gates()
-        if not gates:
-            raise StructureError(f"cell {self.cell.name} has no transistor gate (poly over diff)")
-        for row in self.rows(gates):
+        rows = self.rows(devices)
+        for row in rows:
             violations += self.check_row(row)
-        violations += self.check_deep_nwell(gates)
+        violations += self.check_edges(rows)
+        violations += self.check_deep_nwell(devices)
         return violations
 
     def here(self, box):
@@ -189,43 +218,53 @@ class Structure:
 
     def check_row(self, row):
         violations = []
-        bare = [gate for gate in row if self.enclosing_ring(gate.box, self.body_tap(gate)) is None]
+        bare = [device for device in row if self.enclosing_ring(device.box, device.tap) is None]
         if bare:
-            tap = "p-tap" if bare[0].kind == "n" else "n-tap"
+            tap = "p-tap" if bare[0].tap == "ptap" else "n-tap"
             spread = bare[0].box + bare[-1].box
-            violations.append(Violation("ring", f"{len(bare)} of {len(row)} fingers of the row have no closed "
-                                                f"{tap} ring around them", *self.here(spread)))
+            violations.append(Violation("ring", f"{len(bare)} of {len(row)} {row[0].kind} {row[0].noun}s of the "
+                                                f"row have no closed {tap} ring around them", *self.here(spread)))
         ends = [("left", row[0]), ("right", row[-1])]
         if len(row) == 1:
             ends = [("only", row[0])]
-        for side, gate in ends:
-            fault = self.dummy_fault(gate)
+        for side, device in ends:
+            fault = self.dummy_fault(device)
             if fault:
-                violations.append(Violation("dummy", f"{side} end finger of the row {fault}", *self.here(gate.box)))
+                violations.append(Violation("dummy", f"{side} end {device.noun} of the row {fault}",
+                                            *self.here(device.box)))
         return violations
 
-    @staticmethod
-    def body_tap(gate):
-        return "ptap" if gate.kind == "n" else "ntap"
+    def check_edges(self, rows):
+        """Where one ring holds several rows, the first and last rows are dummies throughout."""
+        violations = []
+        groups = {}
+        for row in rows:
+            ring = self.enclosing_ring(row[0].box, row[0].tap)
+            if ring is not None:
+                groups.setdefault((row[0].kind, str(ring)), []).append(row)
+        for grouped in groups.values():
+            if len(grouped) < 2:
+                continue
+            grouped.sort(key=lambda row: row[0].box.bottom)
+            for side, row in (("bottom", grouped[0]), ("top", grouped[-1])):
+                active = [device for device in row if self.dummy_fault(device)]
+                if active:
+                    violations.append(Violation("edge", f"{len(active)} {row[0].noun}s of the {side} edge row "
+                                                        "are not dummies", *self.here(active[0].box)))
+        return violations
 
-    def dummy_fault(self, gate):
-        """Why the finger is no dummy tied to its ring, or None when it is one."""
-        ring = self.enclosing_ring(gate.box, self.body_tap(gate))
+    def dummy_fault(self, device):
+        """Why the device is no dummy tied to its ring, or None when it is one."""
+        ring = self.enclosing_ring(device.box, device.tap)
         if ring is None:
             return "has no ring, so its ties cannot be judged"
         body = self.ring_net(ring)
-        box = gate.box
-        step = max(1, round(0.01 / self.dbu))
-        terminals = [
-            self.net("poly", box.center().x, box.center().y),
-            self.net("sd", box.left - step, box.center().y),
-            self.net("sd", box.right + step, box.center().y),
-        ]
-        if body is None or not all(terminal == body for terminal in terminals):
-            return "is not a dummy: gate, source and drain are not all on its ring"
+        nets = [self.net(layer, x, y) for layer, x, y in device.terminals]
+        if body is None or not all(net == body for net in nets):
+            return "is not a dummy: its terminals are not all on its ring"
         return None
 
-    def check_deep_nwell(self, gates):
+    def check_deep_nwell(self, devices):
         violations = []
         dnwell = self.regions["dnwell"]
         for polygon in dnwell.each():
@@ -235,8 +274,8 @@ class Structure:
             if not uncovered.is_empty():
                 violations.append(Violation("dnwell", "deep n-well edge is not under a closed n-well ring",
                                             *self.here(uncovered.bbox())))
-            inside = [gate for gate in gates if (db.Region(gate.box) - shape).is_empty()]
-            if any(self.enclosing_ring(gate.box, "ntap") is None for gate in inside):
+            inside = [device for device in devices if (db.Region(device.box) - shape).is_empty()]
+            if any(self.enclosing_ring(device.box, "ntap") is None for device in inside):
                 violations.append(Violation("dnwell", "deep n-well has no closed n-tap ring around its p-well",
                                             *self.here(polygon.bbox())))
         return violations
@@ -258,6 +297,10 @@ def main(argv=None):
             violations = check_gds(path, name)
         except StructureError as error:
             print(f"{name}: cannot check: {error}")
+            status = 2
+            continue
+        except Exception as error:  # a crash is never a pass
+            print(f"{name}: cannot check: the check crashed: {type(error).__name__}: {error}")
             status = 2
             continue
         for violation in violations:

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
-from .geometry import Rect, bounding, ring
+from .geometry import Rect, bounding
 from .magic import Cell
-from .rules import GRID, rule
+from .parts import (LayoutInputError, Primitive, RING_METAL, RING_TAP, draw_isolation, draw_ring,
+                    normalise, to_nm)
+from .rules import rule
 
 
 @dataclass(frozen=True)
@@ -27,22 +29,11 @@ DEVICES = {
 MIN_LENGTH = 350           # project minimum, architecture section 2
 
 
-class LayoutInputError(ValueError):
-    pass
-
-
 def device_kind(name):
     if name not in DEVICES:
         known = ", ".join(sorted(DEVICES))
         raise LayoutInputError(f"unknown device {name!r}; the primitives draw {known}")
     return DEVICES[name]
-
-
-def to_nm(value_um, what):
-    nm = round(value_um * 1000)
-    if abs(nm - value_um * 1000) > 1e-6 or nm % GRID:
-        raise LayoutInputError(f"{what} = {value_um} um is off the {GRID} nm grid")
-    return nm
 
 
 def check_size(w, l, nf):
@@ -77,6 +68,7 @@ class Transistor:
     model: str
     w: int
     l: int
+    kind: str = "mos"
 
     @property
     def dummy(self):
@@ -123,8 +115,6 @@ STRAP_HEIGHT  = 330        # licon.1 + 2 licon.8a
 PAD           = 290        # metal 1 pad around one mcon
 BAR           = 400        # metal bar height
 BOTTOM_CONTACT = (-440, -270)   # poly contact of a gate taken out below the row
-RING_TAP      = 410        # licon.1 + 2 licon.7
-RING_METAL    = 330        # li and metal 1 width of the ring
 RING_SPACE    = 400        # content to the inside of the ring
 
 
@@ -242,72 +232,9 @@ class RowDrawer:
         return diff, bar
 
 
-def draw_ring(cell, tap, tap_contact, inner, links=()):
-    """Closed tap ring around inner; links are li bars stretched to reach it."""
-    tap_sides = ring(inner, RING_TAP)
-    for side in tap_sides:
-        cell.paint(tap, side)
-    metal_inner = inner.grow((RING_TAP - RING_METAL) // 2)
-    metal_sides = ring(metal_inner, RING_METAL)
-    for side in metal_sides:
-        cell.paint("li", side)
-        cell.paint("m1", side)
-    c = rule("licon.1")
-    across = (RING_TAP - c) // 2
-    end = rule("licon.7")
-    for index, side in enumerate(tap_sides):
-        if index < 2:
-            strip = Rect(side.x0 + end, side.y0 + across, side.x1 - end, side.y1 - across)
-        else:
-            strip = Rect(side.x0 + across, side.y0 + end, side.x1 - across, side.y1 - end)
-        cell.paint(tap_contact, strip)
-        cell.paint("mcon", strip)
-    for link in links:
-        if link.cx < inner.cx:
-            cell.paint("li", Rect(metal_inner.x0 - RING_METAL // 2, link.y0, link.x0, link.y1))
-        else:
-            cell.paint("li", Rect(link.x1, link.y0, metal_inner.x1 + RING_METAL // 2, link.y1))
-    return metal_sides, inner.grow(RING_TAP)
-
-
-# deep n-well isolation, nm
-NW_GAP     = 300       # p-tap ring to the n-well ring, difftap.11 with margin
-NW_INSIDE  = 1030      # nwell.5a, n-well over the deep n-well edge, inside
-NW_OUTSIDE = 400       # nwell.5a, n-well beyond the deep n-well edge
-
-
-def draw_isolation(cell, ptap_outer):
-    """Deep n-well under the p-well, closed n-well ring with its n-tap ring on top."""
-    nwell_inner = ptap_outer.grow(NW_GAP)
-    dnwell = nwell_inner.grow(NW_INSIDE)
-    nwell_width = NW_INSIDE + NW_OUTSIDE
-    cell.paint("dnwell", dnwell)
-    for side in ring(nwell_inner, nwell_width):
-        cell.paint("nwell", side)
-    tap_inner = nwell_inner.grow((nwell_width - RING_TAP) // 2)
-    metal_sides, _ = draw_ring(cell, "nsd", "nsc", tap_inner)
-    return metal_sides
-
-
-def normalise(cell):
-    """Move the cell so that its lower-left corner sits at the origin."""
-    box = cell.bbox()
-    cell.shapes = [(layer, rect.shift(-box.x0, -box.y0)) for layer, rect in cell.shapes]
-    cell.labels = [type(label)(label.text, label.layer, label.rect.shift(-box.x0, -box.y0))
-                   for label in cell.labels]
-    return cell
-
-
 # ----------------------------------------------------------------------------
 # Primitives
 # ----------------------------------------------------------------------------
-
-@dataclass
-class Primitive:
-    cell: Cell
-    ports: list
-    transistors: list
-
 
 def _draw_row(name, kind, w, l, fingers, body):
     cell = Cell(name)
@@ -351,9 +278,9 @@ def multi_finger(device, w_um, l_um, nf, name=None):
     cell.label("B", "m1", ring_sides[0])
     normalise(cell)
 
-    transistors = [Transistor(f"M{i + 1}", "D", "G", "S", "B", kind.model, w, l) for i in range(nf)]
-    transistors += _dummies(kind, w, l)
-    return Primitive(cell, ["D", "G", "S", "B"], transistors)
+    devices = [Transistor(f"M{i + 1}", "D", "G", "S", "B", kind.model, w, l) for i in range(nf)]
+    devices += _dummies(kind, w, l)
+    return Primitive(cell, ["D", "G", "S", "B"], devices)
 
 
 def dnw_nfet(w_um, l_um, nf, body_to_drain=False, name=None):
@@ -378,9 +305,9 @@ def dnw_nfet(w_um, l_um, nf, body_to_drain=False, name=None):
     cell.label("NW", "m1", nw_sides[0])
     normalise(cell)
 
-    transistors = [Transistor(f"M{i + 1}", "D", "G", "S", body, kind.model, w, l) for i in range(nf)]
-    transistors += [Transistor(f"MDUMMY{i}", body, body, body, body, kind.model, w, l) for i in (1, 2)]
-    return Primitive(cell, [label.text for label in cell.labels], transistors)
+    devices = [Transistor(f"M{i + 1}", "D", "G", "S", body, kind.model, w, l) for i in range(nf)]
+    devices += [Transistor(f"MDUMMY{i}", body, body, body, body, kind.model, w, l) for i in (1, 2)]
+    return Primitive(cell, [label.text for label in cell.labels], devices)
 
 
 def ratioed_pair(device, w_um, l_um, ratio, name=None):
@@ -418,14 +345,14 @@ def ratioed_pair(device, w_um, l_um, ratio, name=None):
     cell.label("B", "m1", ring_sides[0])
     normalise(cell)
 
-    transistors = []
+    devices = []
     counts = {"A": 0, "B": 0}
     for finger in fingers:
         counts[finger.device] += 1
-        transistors.append(Transistor(f"M{finger.device}{counts[finger.device]}", finger.drain,
+        devices.append(Transistor(f"M{finger.device}{counts[finger.device]}", finger.drain,
                                       finger.gate, "S", "B", kind.model, w, l))
-    transistors += _dummies(kind, w, l)
-    return Primitive(cell, ["DA", "DB", "GA", "GB", "S", "B"], transistors)
+    devices += _dummies(kind, w, l)
+    return Primitive(cell, ["DA", "DB", "GA", "GB", "S", "B"], devices)
 
 
 def _dummies(kind, w, l):
