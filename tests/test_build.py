@@ -13,6 +13,11 @@ BAD_INPUTS = [
     (["mos", "--device", "pfet_01v8_lvt", "--w", "2", "--l", "0.35", "--nf", "0"], "nf = 0"),
     (["pair", "--device", "nfet_01v8_lvt", "--w", "2", "--l", "0.35", "--ratio", "0"], "ratio = 0"),
     (["mos", "--device", "nokit", "--w", "2", "--l", "0.35", "--nf", "8"], "unknown device 'nokit'"),
+    (["res", "--value", "570", "--mode", "parallel", "--width", "1.0", "--length", "3.6"], "not one of the kit's"),
+    (["res", "--value", "100", "--mode", "series", "--width", "1.41", "--length", "3.6"], "needs zero bars"),
+    (["divider", "--top", "0", "--bottom", "7", "--width", "0.69", "--length", "20"], "at least one bar"),
+    (["mcap", "--device", "nokit", "--w", "5", "--l", "5", "--columns", "7", "--rows", "4"], "unknown device 'nokit'"),
+    (["mcap", "--device", "nfet_01v8_lvt", "--w", "5", "--l", "5", "--columns", "7", "--rows", "0"], "rows = 0"),
 ]
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from coabias.sim.ngspice import Corner, SimulationError, model_header, parse_figures, run
+from coabias.templates import render
 
 CASES = Path(__file__).parent / "cases"
 
@@ -54,3 +55,19 @@ def test_unknown_process_fails():
 def test_mixed_nominal_spread_fails():
     with pytest.raises(ValueError):
         model_header(Corner("tt", 1.5, 27, "nom", "high"))
+
+
+def test_study_fall_deck_reads_an_rc_discharge(tmp_path):
+    deck = render("study_m3_fall.sp.j2", header=".param vdd=1.35", vq=0.7, step=0.2, rail_ohm=25,
+                  rl_ohm=475, cload="20p", cwire="0", fingers=0, finger_w=10, l=0.35)
+    figures = run(deck, tmp_path, expect=("t90_10_ns",))
+    assert figures["t90_10_ns"] == pytest.approx(500 * 20e-12 * math.log(9) * 1e9, rel=0.02)
+
+
+def test_study_capacitance_deck_reads_known_capacitors(tmp_path):
+    netlist = ".subckt known d g s b\nC1 d g 5f\nC2 d b 3f\nC3 g s 7f\nR1 d s 1meg\n.ends known\n"
+    deck = render("study_cap_ac.sp.j2", header="", netlist=netlist, cell="known", vd=0.7, vg=0.7,
+                  frequency=1e6)
+    figures = run(deck, tmp_path, expect=("cgd_ff", "cdb_ff"))
+    assert figures["cgd_ff"] == pytest.approx(5.0, rel=0.01)
+    assert figures["cdb_ff"] == pytest.approx(3.0, rel=0.01)

@@ -61,25 +61,6 @@ def test_capacitor_grid_has_dummy_edges():
     assert all(d.drain == d.source == d.body == "B" for d in made.devices)
 
 
-# bad inputs stop and write nothing
-
-BAD_INPUTS = [
-    (["res", "--value", "570", "--mode", "parallel", "--width", "1.0", "--length", "3.6"], "not one of the kit's"),
-    (["res", "--value", "100", "--mode", "series", "--width", "1.41", "--length", "3.6"], "needs zero bars"),
-    (["divider", "--top", "0", "--bottom", "7", "--width", "0.69", "--length", "20"], "at least one bar"),
-    (["mcap", "--device", "nokit", "--w", "5", "--l", "5", "--columns", "7", "--rows", "4"], "unknown device 'nokit'"),
-    (["mcap", "--device", "nfet_01v8_lvt", "--w", "5", "--l", "5", "--columns", "7", "--rows", "0"], "rows = 0"),
-]
-
-
-@pytest.mark.parametrize("args, message", BAD_INPUTS)
-def test_bad_input_stops_and_writes_nothing(tmp_path, capsys, args, message):
-    out = tmp_path / "out"
-    assert build.main(["--out", str(out)] + args) == 2
-    assert message in capsys.readouterr().err
-    assert not out.exists()
-
-
 # the bench's figures against hand calculations, at tt on the schematics
 
 @pytest.fixture(scope="module")

@@ -11,6 +11,13 @@ def rules(violations):
     return sorted(violation.rule for violation in violations)
 
 
+def only(path, rule):
+    """The single violation of the cell, which must break the given rule."""
+    violations = check_gds(path, "sketch")
+    assert rules(violations) == [rule]
+    return violations[0]
+
+
 def test_clean_row_passes(tmp_path):
     path = ringed_row("DAAAD").write(tmp_path / "sketch.gds")
     assert check_gds(path, "sketch") == []
@@ -24,17 +31,14 @@ def test_ring_gap_of_one_grid_step_fails(tmp_path):
 
 def test_missing_right_dummy_fails(tmp_path):
     path = ringed_row("DAAAA").write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
-    assert rules(violations) == ["dummy"]
-    assert "right end" in violations[0].message
+    assert "right end" in only(path, "dummy").message
 
 
 def test_dummy_one_pitch_in_from_the_end_fails(tmp_path):
     path = ringed_row("ADAAD").write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
-    assert rules(violations) == ["dummy"]
-    assert "left end" in violations[0].message
-    assert violations[0].x == pytest.approx((FINGER * 0 + 400) / 1000, abs=0.3)
+    violation = only(path, "dummy")
+    assert "left end" in violation.message
+    assert violation.x == pytest.approx(0.4, abs=0.3)
 
 
 @pytest.mark.parametrize("bad_first", [True, False])
@@ -50,9 +54,7 @@ def test_rows_in_both_orders(tmp_path, bad_first):
         sketch.ring(-600, y - 1900, x1 + 200, y + HEIGHT + 600)
         offsets[pattern] = y
     path = sketch.write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
-    assert rules(violations) == ["dummy"]
-    assert violations[0].y == pytest.approx((offsets["DAAA"] + HEIGHT / 2) / 1000, abs=0.01)
+    assert only(path, "dummy").y == pytest.approx((offsets["DAAA"] + HEIGHT / 2) / 1000, abs=0.01)
 
 
 def sketch_row_finger(sketch, x, y, dummy):
@@ -148,9 +150,7 @@ def test_resistor_row_with_dummy_bars_passes(tmp_path):
 @pytest.mark.parametrize("pattern, side", [("AAAD", "left"), ("DAAA", "right")])
 def test_resistor_row_missing_dummy_bar_fails(tmp_path, pattern, side):
     path = resistor_row(pattern).write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
-    assert rules(violations) == ["dummy"]
-    assert f"{side} end bar" in violations[0].message
+    assert f"{side} end bar" in only(path, "dummy").message
 
 
 def test_resistor_without_ring_fails(tmp_path):
@@ -184,9 +184,7 @@ def test_grid_with_dummy_edges_passes(tmp_path):
 ])
 def test_grid_edge_row_with_active_finger_fails(tmp_path, patterns, side):
     path = grid(patterns).write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
-    assert rules(violations) == ["edge"]
-    assert f"{side} edge row" in violations[0].message
+    assert f"{side} edge row" in only(path, "edge").message
 
 
 # inputs that cannot be checked
