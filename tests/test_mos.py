@@ -4,7 +4,7 @@
 import klayout.db as db
 import pytest
 
-from coabias.layout.mos import arrange, multi_finger, pair_order, ratioed_pair, Finger
+from coabias.layout.mos import Finger, arrange, dnw_nfet, multi_finger, pair_order, ratioed_pair
 
 GATES = {"nfet_01v8_lvt": "nfetlvt", "pfet_01v8_lvt": "pfetlvt"}
 TAPS = {"nfet_01v8_lvt": "psd", "pfet_01v8_lvt": "nsd"}
@@ -118,3 +118,24 @@ def test_pair_shares_source_and_breaks_at_drain_b():
 def test_pair_3to1_islands():
     fingers = [Finger(d, "G" + d, "D" + d, "S") for d in pair_order(3)]
     assert [island.columns for island in arrange(fingers)] == [["S", "DA"], ["S", "DB"], ["S", "DA", "S"]]
+
+
+# DNW-isolated nfet
+
+@pytest.mark.parametrize("tied, ports, body", [(False, ["D", "G", "S", "B", "NW"], "B"),
+                                               (True, ["D", "G", "S", "NW"], "D")])
+def test_dnw_ports_and_body(tied, ports, body):
+    made = dnw_nfet(2.0, 0.35, 8, body_to_drain=tied)
+    assert made.ports == ports
+    assert {device.body for device in made.devices} == {body}
+    assert sum(device.dummy for device in made.devices) == 2
+
+
+def test_dnw_edge_lies_under_the_nwell_ring():
+    made = dnw_nfet(2.0, 0.35, 8)
+    deep = region(made.cell, "dnwell")
+    edge = deep.sized(5) - deep.sized(-5)
+    assert (edge - region(made.cell, "nwell")).is_empty()
+    # the p-tap ring sits in the isolated p-well, clear of the n-well
+    assert (region(made.cell, "psd") & region(made.cell, "nwell")).is_empty()
+    assert (region(made.cell, "psd") - deep).is_empty()

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 from .geometry import Rect, bounding
 from .magic import Cell
-from .mos import (BAR, BOTTOM_CONTACT, RING_SPACE, STRAP_GAP, STRAP_HEIGHT, Finger, Island, RowDrawer,
-                  Transistor, check_size, device_kind)
+from .mos import (BOTTOM_CONTACT, RING_SPACE, STRAP_GAP, STRAP_HEIGHT, Finger, Island, RowDrawer, Transistor,
+                  check_size, device_kind)
 from .parts import LayoutInputError, Primitive, RING_METAL, RING_TAP, draw_ring, normalise, to_nm
 from .rules import rule
 

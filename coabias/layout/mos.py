@@ -5,8 +5,7 @@ from dataclasses import dataclass, field
 
 from .geometry import Rect, bounding
 from .magic import Cell
-from .parts import (LayoutInputError, Primitive, RING_METAL, RING_TAP, draw_isolation, draw_ring,
-                    normalise, to_nm)
+from .parts import LayoutInputError, Primitive, draw_isolation, draw_ring, normalise, to_nm
 from .rules import rule
 
 
@@ -210,7 +209,6 @@ class RowDrawer:
 
     def dummy(self, x0):
         """Dummy finger on its own island, every terminal on the body."""
-        island = Island(columns=[self.body, self.body], fingers=[None])
         c = rule("licon.1")
         enclose = rule("licon.5a")
         width = 2 * enclose + 2 * c + self.l + 2 * rule("licon.11")
