@@ -190,14 +190,14 @@ below.
        ring for a pfet; every resistor body (poly under 66/13) lies in a
        closed p-tap ring, or an n-tap ring inside an n-well
    * - dummy
-     - in each row (devices of one kind whose boxes overlap in y), the
-       leftmost and rightmost fingers have gate, source and drain, and the
-       leftmost and rightmost bars have both heads, on the net of the
-       innermost ring around them, traced through licon, li, mcon and the
-       metals
+     - in each row (devices of one kind and direction that overlap across
+       it, running along x or along y), the first and last fingers have
+       gate, source and drain, and the first and last bars have both heads,
+       on the net of the innermost ring around them, traced through licon,
+       li, mcon and the metals
    * - edge
-     - where one ring holds several rows, every device of its top and
-       bottom rows is such a dummy
+     - where one ring holds several rows, every device of its first and
+       last rows is such a dummy
    * - dnwell
      - the n-well covers the deep n-well edge on both sides, and every
        device inside the deep n-well has a closed n-tap ring around it

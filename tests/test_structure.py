@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_structure.py    guard ring and dummy check on synthetic layouts
 # ----------------------------------------------------------------------------
+import klayout.db as db
 import pytest
 
 from coabias.checks.structure import StructureError, check_gds, main
@@ -231,3 +232,24 @@ def test_command_line_exit_codes(tmp_path):
     assert main([str(clean)]) == 0
     assert main([str(clean), str(broken)]) == 1
     assert main([str(tmp_path / "none.gds"), str(broken)]) == 2
+
+
+def turned(sketch):
+    """The sketch turned by a quarter, so that its gates run horizontally."""
+    result = Sketch()
+    for layer_index in sketch.layout.layer_indexes():
+        info = sketch.layout.get_info(layer_index)
+        target = result.layout.layer(info.layer, info.datatype)
+        for shape in sketch.cell.shapes(layer_index).each():
+            result.cell.shapes(target).insert(shape.box.transformed(db.Trans(db.Trans.R90)))
+    return result
+
+
+def test_row_turned_by_a_quarter_passes(tmp_path):
+    path = turned(ringed_row("DAAAD")).write(tmp_path / "sketch.gds")
+    assert check_gds(path, "sketch") == []
+
+
+def test_turned_row_missing_dummy_fails(tmp_path):
+    path = turned(ringed_row("DAAAA")).write(tmp_path / "sketch.gds")
+    assert "top end" in only(path, "dummy").message

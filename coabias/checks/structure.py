@@ -54,10 +54,18 @@ class Device:
     kind: str            # "nfet", "pfet" or "resistor"
     tap: str             # body ring it needs, "ptap" or "ntap"
     terminals: list      # (conductor, x, y) probe points
+    axis: str            # "x" when its row runs along x, "y" when along y
 
     @property
     def noun(self):
         return "bar" if self.kind == "resistor" else "finger"
+
+    def span(self, axis):
+        """Extent of the box along one axis."""
+        return (self.box.left, self.box.right) if axis == "x" else (self.box.bottom, self.box.top)
+
+
+ENDS = {"x": ("left", "right"), "y": ("bottom", "top")}
 
 
 def load(path, cell_name):
@@ -136,39 +144,48 @@ class Structure:
         found = []
         step = max(1, round(0.01 / self.dbu))
         channels = (self.regions["poly"] & self.regions["diff"]).merged()
+        source_drain = self.regions["diff"] - self.regions["poly"]
         n_diff = self.regions["diff"] & self.regions["nsdm"]
         for polygon in channels.each():
             box = polygon.bbox()
             centre = box.center()
             nfet = not (db.Region(box) & n_diff).is_empty()
-            terminals = [("polyc", centre.x, centre.y), ("sd", box.left - step, centre.y),
-                         ("sd", box.right + step, centre.y)]
-            found.append(Device(box, "nfet" if nfet else "pfet", "ptap" if nfet else "ntap", terminals))
+            beside = db.Region(db.Box(box.left - step, centre.y - 1, box.left, centre.y + 1))
+            if not (beside & source_drain).is_empty():
+                sides, axis = [(box.left - step, centre.y), (box.right + step, centre.y)], "x"
+            else:
+                sides, axis = [(centre.x, box.bottom - step), (centre.x, box.top + step)], "y"
+            terminals = [("polyc", centre.x, centre.y)] + [("sd", x, y) for x, y in sides]
+            found.append(Device(box, "nfet" if nfet else "pfet", "ptap" if nfet else "ntap", terminals, axis))
         bodies = (self.regions["poly"] & self.regions["polyres"]).merged()
         for polygon in bodies.each():
             box = polygon.bbox()
             centre = box.center()
             if box.height() >= box.width():
                 terminals = [("polyc", centre.x, box.top + step), ("polyc", centre.x, box.bottom - step)]
+                axis = "x"
             else:
                 terminals = [("polyc", box.left - step, centre.y), ("polyc", box.right + step, centre.y)]
+                axis = "y"
             in_well = (db.Region(box) - self.regions["nwell"]).is_empty()
-            found.append(Device(box, "resistor", "ntap" if in_well else "ptap", terminals))
+            found.append(Device(box, "resistor", "ntap" if in_well else "ptap", terminals, axis))
         return found
 
     @staticmethod
     def rows(devices):
-        """Devices of one kind whose boxes overlap in y share a row; rows run left to right."""
+        """Devices of one kind and axis that overlap across it share a row, ordered along it."""
         rows = []
         for device in sorted(devices, key=lambda item: (item.box.bottom, item.box.left)):
+            across = "y" if device.axis == "x" else "x"
+            low, high = device.span(across)
             for row in rows:
-                if row[0].kind == device.kind and any(
-                        device.box.bottom < other.box.top and other.box.bottom < device.box.top for other in row):
+                if (row[0].kind, row[0].axis) == (device.kind, device.axis) and any(
+                        low < other.span(across)[1] and other.span(across)[0] < high for other in row):
                     row.append(device)
                     break
             else:
                 rows.append([device])
-        return [sorted(row, key=lambda device: device.box.left) for row in rows]
+        return [sorted(row, key=lambda device: device.span(device.axis)[0]) for row in rows]
 
     # ------------------------------------------------------------------
     # rings
@@ -224,7 +241,8 @@ class Structure:
             spread = bare[0].box + bare[-1].box
             violations.append(Violation("ring", f"{len(bare)} of {len(row)} {row[0].kind} {row[0].noun}s of the "
                                                 f"row have no closed {tap} ring around them", *self.here(spread)))
-        ends = [("left", row[0]), ("right", row[-1])]
+        first, last = ENDS[row[0].axis]
+        ends = [(first, row[0]), (last, row[-1])]
         if len(row) == 1:
             ends = [("only", row[0])]
         for side, device in ends:
@@ -241,12 +259,14 @@ class Structure:
         for row in rows:
             ring = self.enclosing_ring(row[0].box, row[0].tap)
             if ring is not None:
-                groups.setdefault((row[0].kind, str(ring)), []).append(row)
-        for grouped in groups.values():
+                groups.setdefault((row[0].kind, row[0].axis, str(ring)), []).append(row)
+        for (_, axis, _), grouped in groups.items():
             if len(grouped) < 2:
                 continue
-            grouped.sort(key=lambda row: row[0].box.bottom)
-            for side, row in (("bottom", grouped[0]), ("top", grouped[-1])):
+            across = "y" if axis == "x" else "x"
+            grouped.sort(key=lambda row: row[0].span(across)[0])
+            low, high = ENDS[across]
+            for side, row in ((low, grouped[0]), (high, grouped[-1])):
                 active = [device for device in row if self.dummy_fault(device)]
                 if active:
                     violations.append(Violation("edge", f"{len(active)} {row[0].noun}s of the {side} edge row "
