@@ -106,10 +106,10 @@ def _draw(name, w, length, bars, ports):
             if bar.dummy:
                 links.append(head)
                 continue
-            cx = x + w // 2 // 5 * 5
-            strip = Rect(cx - c // 2 - 5, head.y0 + 200, cx + c // 2 + 5, head.y1 - 200)
+            cx = x + w // 2
+            strip = Rect(cx - c // 2, head.y0 + 200, cx + c // 2, head.y1 - 200)
             cell.paint("mcon", strip)
-            pad = cell.paint("m1", strip.grow(rule("m1.4") + 15, rule("m1.5")))
+            pad = cell.paint("m1", strip.grow(rule("m1.4"), rule("m1.5")))
             heads[(index, side)] = (cx, pad)
 
     nets = {}
