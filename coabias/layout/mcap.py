@@ -5,7 +5,7 @@ from .geometry import Rect, bounding
 from .magic import Cell
 from .mos import (BOTTOM_CONTACT, RING_SPACE, STRAP_GAP, STRAP_HEIGHT, Finger, Island, RowDrawer, Transistor,
                   check_size, device_kind)
-from .parts import LayoutInputError, Primitive, RING_METAL, RING_TAP, draw_ring, normalise, to_nm
+from .parts import LayoutInputError, Primitive, draw_ring, normalise, to_nm, via1_at
 from .rules import rule
 
 ROW_SPACE = 2100       # row pitch beyond w: strap, tap strip, bar and bottom contacts of two rows
@@ -58,7 +58,7 @@ def _row(kind, w, l, columns, active):
         for channel in channels:
             drawer.gate_poly(channel, -rule("poly.8"), strap.y0)
             scratch.paint("pc", Rect(channel.cx - c // 2, strap.y0 + inset, channel.cx + c // 2, strap.y1 - inset))
-        mcon = Rect(strap.x0 + 100, strap.cy - c // 2 - 5, strap.x1 - 100, strap.cy + c // 2 + 5)
+        mcon = Rect(strap.x0 + 100, strap.cy - c // 2, strap.x1 - 100, strap.cy + c // 2)
         scratch.paint("mcon", mcon)
         top_bar = scratch.paint("m1", Rect(strap.x0, strap.y0, strap.x1, strap.y1))
     drawer.channels()
@@ -102,20 +102,18 @@ def mos_capacitor(device, w_um, l_um, columns, rows, name=None):
             top_bars.append(top_bar.shift(0, offset))
             spines = row_spines
 
-    via = rule("via.1a") + 2 * rule("via.4a")
     spine_rects = []
     for x in spines or [top_bars[0].cx // 5 * 5]:
         spine = cell.paint("m2", Rect(x - SPINE // 2, top_bars[0].y0, x + SPINE // 2, top_bars[-1].y1))
         spine_rects.append(spine)
         for bar in top_bars:
-            cell.paint("via1", Rect(x - via // 2, bar.cy - via // 2, x - via // 2 + via, bar.cy - via // 2 + via))
+            via1_at(cell, x, bar.cy)
 
     inner = bounding(rect for _, rect in cell.shapes).grow(RING_SPACE)
     ring_sides, ring_outer = draw_ring(cell, kind.tap, kind.tap_contact, inner)
-    metal_x0 = inner.x0 - RING_TAP + (RING_TAP - RING_METAL) // 2
-    metal_x1 = inner.x1 + RING_TAP - (RING_TAP - RING_METAL) // 2
+    left, right = ring_sides[2], ring_sides[3]
     for bar in plate_bars:
-        cell.paint("m1", Rect(metal_x0, bar.y0, metal_x1, bar.y1))
+        cell.paint("m1", Rect(left.x0, bar.y0, right.x1, bar.y1))
     if kind.well:
         cell.paint(kind.well, ring_outer.grow(rule("difftap.10")))
 

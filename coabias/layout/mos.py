@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from .geometry import Rect, bounding
 from .magic import Cell
-from .parts import LayoutInputError, Primitive, draw_isolation, draw_ring, normalise, to_nm
+from .parts import LayoutInputError, Primitive, draw_isolation, draw_ring, normalise, to_nm, via1_at
 from .rules import rule
 
 
@@ -378,15 +378,13 @@ def _bars(cell, drawer, source, drain, top_y0):
 
 
 def _pair_drains(cell, drawer, top_y0):
-    # Magic's via1 tile carries its own metal surround, via.4a on each side
-    via = rule("via.1a") + 2 * rule("via.4a")
     landing_half = rule("via.1a") // 2 + rule("via.5a")
     da = [cx for cx, net, _ in drawer.columns if net == "DA"]
     db = [cx for cx, net, _ in drawer.columns if net == "DB"]
     for cx in da:
         drawer.m1_column(cx, 0, top_y0)
         landing = cell.paint("m1", Rect(cx - landing_half, top_y0, cx + landing_half, top_y0 + BAR))
-        cell.paint("via1", Rect(cx - via // 2, landing.cy - via // 2, cx + via // 2, landing.cy + via // 2))
+        via1_at(cell, cx, landing.cy)
     bar = cell.paint("m2", Rect(min(da) - landing_half, top_y0, max(da) + landing_half, top_y0 + BAR))
     db_top = top_y0 + BAR + rule("m1.2") + PAD
     for cx in db:

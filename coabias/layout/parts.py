@@ -29,6 +29,12 @@ class Primitive:
     devices: list
 
 
+def via1_at(cell, x, y):
+    """One via1 centred on (x, y); Magic's via1 tile carries its via.4a surround."""
+    half = rule("via.1a") // 2 + rule("via.4a")
+    return cell.paint("via1", Rect(x - half, y - half, x + half, y + half))
+
+
 def draw_ring(cell, tap, tap_contact, inner, links=()):
     """Closed tap ring around inner; links are li bars stretched to reach it."""
     tap_sides = ring(inner, RING_TAP)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from .geometry import Rect, bounding
 from .magic import Cell
-from .parts import LayoutInputError, Primitive, draw_ring, normalise, to_nm
+from .parts import LayoutInputError, Primitive, draw_ring, normalise, to_nm, via1_at
 from .rules import rule
 
 # bar widths the kit models, nm, with their model suffix
@@ -127,7 +127,6 @@ def _draw(name, w, length, bars, ports):
             y0 = -HEAD - TRACK_GAP - TRACK_HEIGHT - row * TRACK_PITCH
         track = cell.paint("m2", Rect(min(xs) - TRACK_END, y0, max(xs) + TRACK_END, y0 + TRACK_HEIGHT))
         labels[net] = track
-        via = rule("via.1a") + 2 * rule("via.4a")
         for head in nets[net]:
             cx, pad = heads[head]
             if side == "top":
@@ -135,7 +134,7 @@ def _draw(name, w, length, bars, ports):
             else:
                 jog = Rect(cx - JOG // 2, track.y0, cx + JOG // 2, pad.y1)
             cell.paint("m1", jog)
-            cell.paint("via1", Rect(cx - via // 2, track.cy - via // 2, cx - via // 2 + via, track.cy - via // 2 + via))
+            via1_at(cell, cx, track.cy)
 
     inner = bounding(rect for _, rect in cell.shapes).grow(RING_CLEAR)
     ring_sides, _ = draw_ring(cell, "psd", "psc", inner, links)
