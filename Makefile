@@ -26,14 +26,14 @@ unit: venv
 	$(PY) -m pytest tests
 
 check-layout: all
-	$(PY) -m coabias.checks.structure $(BUILD)/gds/*.gds
+	$(PY) -m coabias.checks.structure --schematics $(BUILD)/schematic $(BUILD)/gds/*.gds
 
 # every configuration runs even after a failure, and the pending list is
 # printed last
 test: all
 	@status=0; \
 	$(PY) -m pytest tests || status=1; \
-	$(PY) -m coabias.checks.structure $(BUILD)/gds/*.gds || status=1; \
+	$(PY) -m coabias.checks.structure --schematics $(BUILD)/schematic $(BUILD)/gds/*.gds || status=1; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

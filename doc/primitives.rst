@@ -174,10 +174,11 @@ both edges. In inversion at 0.70 V the simulated value is about 85 % of that.
 7. Structural check
 ====================
 
-``python -m coabias.checks.structure CELL.gds ...`` reads the GDS that Magic
-writes and checks the cell of the file's name. ``make check-layout`` runs it
-on every GDS under build/gds, and ``make test`` calls it. The rules are given
-below.
+``python -m coabias.checks.structure --schematics DIR CELL.gds ...`` reads
+the GDS that Magic writes and checks the cell of the file's name against its
+netlist ``DIR/CELL.spice``. ``make check-layout`` runs it on every GDS under
+build/gds with the schematics of build/schematic, and ``make test`` calls it.
+The rules are given below.
 
 .. list-table::
    :header-rows: 1
@@ -201,19 +202,35 @@ below.
    * - dnwell
      - the n-well covers the deep n-well edge on both sides, and every
        device inside the deep n-well has a closed n-tap ring around it
+   * - lvtn
+     - every gate under LVTN (125/44) lies wholly inside it, enclosed by at
+       least 0.18 um on every side (lvtn.4b); a gate without LVTN appears
+       only where the schematic has a transistor of that type that is not
+       low-Vt, and a gate under LVTN only where it has a low-Vt one
+
+Magic grows LVTN by 0.18 um around every low-Vt gate when it writes the GDS,
+so its own rules carry no enclosure of LVTN over a gate, and the kit's
+KLayout deck checks only the width and spacing of LVTN. Neither deck checks
+lvtn.4b, and the structural check stands in for that rule. Magic reads the
+GDS back with the whole gate under LVTN as low-Vt, so a gate painted partly
+standard-Vt also passes LVS.
 
 Each violation is printed with its place in um. The command exits with 1 on
 any violation and with 2 when a cell cannot be checked: a missing file, an
-unreadable GDS, a missing cell, no shapes on poly, licon or li, no device
-at all, or a crash of the check itself.
+unreadable GDS, a missing cell, a missing schematic or one without the
+cell's subcircuit, no shapes on poly, licon or li, no device at all, or a
+crash of the check itself.
 
-Two planted faults are ``[[fault]]`` entries of ``signoff/primitives.toml``,
+Three planted faults are ``[[fault]]`` entries of ``signoff/primitives.toml``,
 each a patch on the generator. ``no_guard_ring`` paints the body ring of the
 multi-finger MOS and of the DNW nfet in li only, with no tap under it.
 ``no_dummy`` leaves out the right-hand dummy of every row while the schematic
-keeps it. Both are caught by the structural check in ``signoff run``. Each
-patch was also applied once to a copy and run through ``signoff run
-signoff/primitives.toml --only drc,lvs``, with the results below.
+keeps it. ``lvtn_strip`` paints the gate of the right-hand dummy of
+``pair_pfet_8to1_w2p00_l0p35`` low-Vt only up to 0.1 um short of its right
+edge, so that LVTN reaches 0.08 um past the gate there. All three are caught
+by the structural check in ``signoff run``. Each patch was also applied once
+to a copy and run through ``signoff run signoff/primitives.toml --only
+drc,lvs``, with the results below.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +245,9 @@ signoff/primitives.toml --only drc,lvs``, with the results below.
    * - no_dummy
      - not caught
      - not caught: netgen drops the shorted dummy on both sides
+   * - lvtn_strip
+     - not caught: neither deck checks lvtn.4b
+     - not caught: the gate is read back as low-Vt
 
 8. Comparison with the kit generator
 ====================================
@@ -269,7 +289,7 @@ the 0.4 um clearance inside its ring.
 The figures below are those of one ``signoff run signoff/primitives.toml``
 (report in ``build/signoff/primitives/report.json``), which ended in SIGNOFF
 PASS: DRC, LVS and extraction pass for every cell, the own rows hold at the
-five locked corners, and both planted faults are caught.
+five locked corners, and all three planted faults are caught.
 
 .. list-table::
    :header-rows: 1

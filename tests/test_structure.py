@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from coabias.checks.structure import StructureError, check_gds, main
-from layouts import FINGER, HEIGHT, Sketch, ringed_row
+from layouts import DIFF_W, FINGER, GATE_L, HEIGHT, MODELS, Sketch, check, ringed_row
 
 
 def rules(violations):
@@ -14,19 +14,19 @@ def rules(violations):
 
 def only(path, rule):
     """The single violation of the cell, which must break the given rule."""
-    violations = check_gds(path, "sketch")
+    violations = check(path)
     assert rules(violations) == [rule]
     return violations[0]
 
 
 def test_clean_row_passes(tmp_path):
     path = ringed_row("DAAAD").write(tmp_path / "sketch.gds")
-    assert check_gds(path, "sketch") == []
+    assert check(path) == []
 
 
 def test_ring_gap_of_one_grid_step_fails(tmp_path):
     path = ringed_row("DAAAD", gap=5).write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
+    violations = check(path)
     assert "ring" in rules(violations)
 
 
@@ -62,11 +62,7 @@ def sketch_row_finger(sketch, x, y, dummy):
     """One finger drawn at height y, copied in from a sketch of its own."""
     shifted = Sketch()
     shifted.finger(x, dummy, ring_y=-2000)
-    for layer_index in shifted.layout.layer_indexes():
-        info = shifted.layout.get_info(layer_index)
-        target = sketch.layout.layer(info.layer, info.datatype)
-        for shape in shifted.cell.shapes(layer_index).each():
-            sketch.cell.shapes(target).insert(shape.box.moved(0, y))
+    sketch.copy_from(shifted, y)
 
 
 @pytest.mark.parametrize("inner_first", [True, False])
@@ -79,7 +75,7 @@ def test_nearest_ring_sets_the_body(tmp_path, inner_first):
     for box in ([inner, outer] if inner_first else [outer, inner]):
         sketch.ring(*box)
     path = sketch.write(tmp_path / "sketch.gds")
-    assert check_gds(path, "sketch") == []
+    assert check(path) == []
 
 
 @pytest.mark.parametrize("inner_first", [True, False])
@@ -92,7 +88,7 @@ def test_dummy_tied_to_outer_ring_only_fails(tmp_path, inner_first):
     for box in ([inner, outer] if inner_first else [outer, inner]):
         sketch.ring(*box, li=box is outer)
     path = sketch.write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
+    violations = check(path)
     assert rules(violations) == ["dummy", "dummy"]
 
 
@@ -101,7 +97,7 @@ def test_pfet_needs_ntap_ring(tmp_path):
     x1 = sketch.row("DAAD", kind="p")
     sketch.ring(-600, -1900, x1 + 200, HEIGHT + 600, tap="ptap")
     path = sketch.write(tmp_path / "sketch.gds")
-    assert "ring" in rules(check_gds(path, "sketch"))
+    assert "ring" in rules(check(path))
 
 
 @pytest.mark.parametrize("gap", [0, 5])
@@ -121,7 +117,7 @@ def test_deep_nwell_ring(tmp_path, gap):
             sketch.box("nwell", *side)
     sketch.ring(x0 + 300, y0 + 300, x2 - 300, y2 - 300, width=410, tap="ntap")
     path = sketch.write(tmp_path / "sketch.gds")
-    violations = check_gds(path, "sketch")
+    violations = check(path)
     assert rules(violations) == (["dnwell"] if gap else [])
 
 
@@ -130,7 +126,7 @@ def test_deep_nwell_without_ntap_ring_fails(tmp_path):
     sketch.box("dnwell", -3000, -4300, FINGER * 4 + 2600, HEIGHT + 3000)
     sketch.box("nwell", -3400, -4700, FINGER * 4 + 3000, HEIGHT + 3400)
     path = sketch.write(tmp_path / "sketch.gds")
-    assert "dnwell" in rules(check_gds(path, "sketch"))
+    assert "dnwell" in rules(check(path))
 
 
 # resistor bars
@@ -145,7 +141,7 @@ def resistor_row(pattern):
 
 def test_resistor_row_with_dummy_bars_passes(tmp_path):
     path = resistor_row("DAAD").write(tmp_path / "sketch.gds")
-    assert check_gds(path, "sketch") == []
+    assert check(path) == []
 
 
 @pytest.mark.parametrize("pattern, side", [("AAAD", "left"), ("DAAA", "right")])
@@ -159,7 +155,7 @@ def test_resistor_without_ring_fails(tmp_path):
     for index, letter in enumerate("DAAD"):
         sketch.bar(index * 2000, letter == "D", ring_top=5200, ring_bottom=-2200)
     path = sketch.write(tmp_path / "sketch.gds")
-    assert "ring" in rules(check_gds(path, "sketch"))
+    assert "ring" in rules(check(path))
 
 
 # capacitor grids: the top and bottom rows inside one ring are dummies
@@ -176,7 +172,7 @@ def grid(patterns):
 
 def test_grid_with_dummy_edges_passes(tmp_path):
     path = grid(["DDDD", "DAAD", "DAAD", "DDDD"]).write(tmp_path / "sketch.gds")
-    assert check_gds(path, "sketch") == []
+    assert check(path) == []
 
 
 @pytest.mark.parametrize("patterns, side", [
@@ -192,20 +188,20 @@ def test_grid_edge_row_with_active_finger_fails(tmp_path, patterns, side):
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(StructureError, match="no such file"):
-        check_gds(tmp_path / "none.gds", "sketch")
+        check(tmp_path / "none.gds")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "sketch.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a stream")
     with pytest.raises(StructureError):
-        check_gds(path, "sketch")
+        check(path)
 
 
 def test_missing_cell_fails(tmp_path):
     path = ringed_row("DAAD").write(tmp_path / "sketch.gds")
     with pytest.raises(StructureError, match="no cell other"):
-        check_gds(path, "other")
+        check_gds(path, "other", path.with_suffix(".spice"))
 
 
 def test_missing_layer_fails(tmp_path):
@@ -214,7 +210,7 @@ def test_missing_layer_fails(tmp_path):
     sketch.box("li", 0, 0, 350, 2000)
     path = sketch.write(tmp_path / "sketch.gds")
     with pytest.raises(StructureError, match="licon 66/44"):
-        check_gds(path, "sketch")
+        check(path)
 
 
 def test_cell_without_devices_fails(tmp_path):
@@ -223,20 +219,22 @@ def test_cell_without_devices_fails(tmp_path):
         sketch.box(layer, 0, 0, 350, 350)
     path = sketch.write(tmp_path / "sketch.gds")
     with pytest.raises(StructureError, match="no transistor gate and no resistor body"):
-        check_gds(path, "sketch")
+        check(path)
 
 
 def test_command_line_exit_codes(tmp_path):
     clean = ringed_row("DAAD", name="clean").write(tmp_path / "clean.gds")
     broken = ringed_row("DAAA", name="broken").write(tmp_path / "broken.gds")
-    assert main([str(clean)]) == 0
-    assert main([str(clean), str(broken)]) == 1
-    assert main([str(tmp_path / "none.gds"), str(broken)]) == 2
+    folder = ["--schematics", str(tmp_path)]
+    assert main(folder + [str(clean)]) == 0
+    assert main(folder + [str(clean), str(broken)]) == 1
+    assert main(folder + [str(tmp_path / "none.gds"), str(broken)]) == 2
 
 
 def turned(sketch):
     """The sketch turned by a quarter, so that its gates run horizontally."""
     result = Sketch()
+    result.models = list(sketch.models)
     for layer_index in sketch.layout.layer_indexes():
         info = sketch.layout.get_info(layer_index)
         target = result.layout.layer(info.layer, info.datatype)
@@ -247,9 +245,81 @@ def turned(sketch):
 
 def test_row_turned_by_a_quarter_passes(tmp_path):
     path = turned(ringed_row("DAAAD")).write(tmp_path / "sketch.gds")
-    assert check_gds(path, "sketch") == []
+    assert check(path) == []
 
 
 def test_turned_row_missing_dummy_fails(tmp_path):
     path = turned(ringed_row("DAAAA")).write(tmp_path / "sketch.gds")
     assert "top end" in only(path, "dummy").message
+
+
+# threshold implant of the gates
+
+@pytest.mark.parametrize("margin, passes", [(180, True), (175, False)])
+def test_lvtn_enclosure_at_the_limit(tmp_path, margin, passes):
+    path = ringed_row("DAAD", lvtn=margin).write(tmp_path / "sketch.gds")
+    violations = check(path)
+    if passes:
+        assert violations == []
+    else:
+        assert rules(violations) == ["lvtn"] * 4
+        assert "enclosed by LVTN by 0.175 um" in violations[0].message
+
+
+def first_gate_lvtn(left, right):
+    """A low-Vt row whose first gate has LVTN reaching left and right of it; the rest are clean."""
+    sketch = ringed_row("DAAD", lvtn=None)
+    sketch.models = [MODELS["n", True]] * len(sketch.models)
+    for index in range(4):
+        gate_x = index * FINGER + (DIFF_W - GATE_L) // 2
+        margins = (left, right) if index == 0 else (180, 180)
+        sketch.box("lvtn", gate_x - margins[0], -200, gate_x + GATE_L + margins[1], HEIGHT + 200)
+    return sketch
+
+
+@pytest.mark.parametrize("short_side", ["left", "right"])
+def test_lvtn_short_on_one_side_reports_that_side(tmp_path, short_side):
+    left, right = (60, 250) if short_side == "left" else (250, 60)
+    path = first_gate_lvtn(left, right).write(tmp_path / "sketch.gds")
+    violation = only(path, "lvtn")
+    assert "nfet gate of 0.35 x 2.00 um is enclosed by LVTN by 0.060 um" in violation.message
+
+
+def test_gate_half_under_lvtn_is_mixed(tmp_path):
+    path = first_gate_lvtn(200, -GATE_L // 2).write(tmp_path / "sketch.gds")
+    assert "mixes low-Vt and standard-Vt" in only(path, "lvtn").message
+
+
+def test_lvt_cell_without_any_lvtn_fails(tmp_path):
+    sketch = ringed_row("DAAD", lvtn=None)
+    sketch.models = [MODELS["n", True]] * len(sketch.models)
+    path = sketch.write(tmp_path / "sketch.gds")
+    violations = check(path)
+    assert rules(violations) == ["lvtn"] * 4
+    assert "has no LVTN" in violations[0].message
+
+
+def test_standard_vt_cell_passes_and_stray_lvtn_fails(tmp_path):
+    clean = ringed_row("DAAD", lvtn=None, name="clean").write(tmp_path / "clean.gds")
+    assert check(clean, "clean") == []
+    stray = ringed_row("DAAD", name="stray")
+    stray.models = [MODELS["n", False]] * len(stray.models)
+    path = stray.write(tmp_path / "stray.gds")
+    assert "no nfet of the schematic is low-Vt" in check(path, "stray")[0].message
+
+
+def test_gate_of_a_type_the_schematic_lacks_fails(tmp_path):
+    sketch = ringed_row("DAAD")
+    sketch.models = [MODELS["p", True]] * len(sketch.models)
+    path = sketch.write(tmp_path / "sketch.gds")
+    assert "no nfet in the schematic" in check(path)[0].message
+
+
+def test_missing_or_foreign_schematic_fails(tmp_path):
+    path = ringed_row("DAAD").write(tmp_path / "sketch.gds")
+    with pytest.raises(StructureError, match="no schematic"):
+        check_gds(path, "sketch", tmp_path / "none.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A B\n.ends other\n")
+    with pytest.raises(StructureError, match="no subcircuit sketch"):
+        check_gds(path, "sketch", other)

@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
-# structure.py    guard ring and dummy check on Magic's GDS
+# structure.py    guard ring, dummy and threshold check on Magic's GDS
 # ----------------------------------------------------------------------------
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from coabias.layout.rules import rule
 
 LAYERS = {
     "diff":    (65, 20),
@@ -23,6 +26,7 @@ LAYERS = {
     "dnwell":  (64, 18),
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
+    "lvtn":    (125, 44),
 }
 
 # a cell without these cannot hold a judged device; a missing tap is a
@@ -31,6 +35,8 @@ REQUIRED = ("poly", "licon", "li")
 
 # the nwell must cover this band on both sides of the deep n-well edge
 DNW_BAND = 5
+
+TRANSISTOR_MODEL = re.compile(r"sky130_fd_pr__([np]fet)_(\w+)")
 
 
 class StructureError(RuntimeError):
@@ -284,6 +290,55 @@ class Structure:
             return "is not a dummy: its terminals are not all on its ring"
         return None
 
+    def check_threshold(self, flavours):
+        """Every low-Vt gate lies whole inside LVTN by lvtn.4b, and each gate has the netlist's flavour."""
+        limit = rule("lvtn.4b")
+        lvtn = self.regions["lvtn"]
+        violations = []
+        for device in self.devices():
+            if device.kind == "resistor":
+                continue
+            gate = db.Region(device.box)
+            size = f"{device.kind} gate of {device.box.width() * self.dbu:.2f} x {device.box.height() * self.dbu:.2f} um"
+            covered = not (gate & lvtn).is_empty()
+            bare = not (gate - lvtn).is_empty()
+            expected = flavours[device.kind]
+            if not expected:
+                violations.append(Violation("lvtn", f"{size} has no {device.kind} in the schematic to match",
+                                            *self.here(device.box)))
+            elif covered and bare:
+                violations.append(Violation("lvtn", f"{size} mixes low-Vt and standard-Vt parts (LVTN covers "
+                                                    "only part of it)", *self.here(device.box)))
+            elif bare and "other" not in expected:
+                violations.append(Violation("lvtn", f"{size} has no LVTN, but every {device.kind} of the "
+                                                    "schematic is low-Vt", *self.here(device.box)))
+            elif covered and "lvt" not in expected:
+                violations.append(Violation("lvtn", f"{size} is under LVTN, but no {device.kind} of the "
+                                                    "schematic is low-Vt", *self.here(device.box)))
+            elif covered:
+                found = self.enclosure(gate, lvtn, limit)
+                if found < limit:
+                    violations.append(Violation("lvtn", f"{size} is enclosed by LVTN by {found * self.dbu:.3f} um, "
+                                                        f"under the {limit / 1000:g} um of lvtn.4b",
+                                                *self.here(device.box)))
+        return violations
+
+    @staticmethod
+    def enclosure(gate, cover, limit):
+        """Largest margin, up to limit, by which cover encloses gate on every side."""
+        def fits(margin):
+            return (gate.sized(margin) - cover).is_empty()
+        if fits(limit):
+            return limit
+        low, high = 0, limit
+        while high - low > 1:
+            middle = (low + high) // 2
+            if fits(middle):
+                low = middle
+            else:
+                high = middle
+        return low
+
     def check_deep_nwell(self, devices):
         violations = []
         dnwell = self.regions["dnwell"]
@@ -301,20 +356,49 @@ class Structure:
         return violations
 
 
-def check_gds(path, cell_name):
+def schematic_thresholds(path, cell_name):
+    """For nfet and pfet, the set of threshold flavours the cell's netlist uses ("lvt", "other")."""
+    path = Path(path)
+    if not path.is_file():
+        raise StructureError(f"{path}: no schematic, so the threshold of the gates cannot be judged")
+    flavours = {"nfet": set(), "pfet": set()}
+    inside = False
+    found = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell_name:
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "xm":
+            for word in words[1:]:
+                match = TRANSISTOR_MODEL.fullmatch(word)
+                if match:
+                    flavours[match.group(1)].add("lvt" if match.group(2).endswith("lvt") else "other")
+    if not found:
+        raise StructureError(f"{path}: no subcircuit {cell_name}")
+    return flavours
+
+
+def check_gds(path, cell_name, schematic):
     layout, cell = load(path, cell_name)
-    return Structure(layout, cell).check()
+    structure = Structure(layout, cell)
+    return structure.check() + structure.check_threshold(schematic_thresholds(schematic, cell_name))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m coabias.checks.structure")
+    parser.add_argument("--schematics", required=True, help="folder of the cells' netlists, NAME.spice")
     parser.add_argument("gds", nargs="+", help="GDS files, each checked on the cell of its own name")
     args = parser.parse_args(argv)
     status = 0
     for path in args.gds:
         name = Path(path).stem
         try:
-            violations = check_gds(path, name)
+            violations = check_gds(path, name, Path(args.schematics) / f"{name}.spice")
         except StructureError as error:
             print(f"{name}: cannot check: {error}")
             status = 2

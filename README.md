@@ -62,7 +62,7 @@ served by the registry, so none is replaced.
 | coabias/layout/    | rule table, rectangles, Magic Tcl writer, primitives    |
 | coabias/templates/ | Jinja2 templates of schematics and benches              |
 | coabias/sim/       | batch ngspice runner and corner headers                 |
-| coabias/checks/    | structural layout check (guard rings, dummies, deep n-well) |
+| coabias/checks/    | structural layout check (guard rings, dummies, deep n-well, LVTN over low-Vt gates) |
 | studies/           | study scripts whose results the docs quote, run as `build/venv/bin/python -m studies.NAME` |
 | signoff/           | sign-off configurations, locked limits, pending list    |
 | tests/             | unit tests; tests/misses lists failing cases kept in    |
