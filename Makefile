@@ -8,7 +8,7 @@ VENV    := $(BUILD)/venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv unit check-layout test clean
+.PHONY: all venv unit check-layout sizes test clean
 
 all: venv
 	$(PY) -m coabias.build --out $(BUILD)
@@ -24,6 +24,11 @@ $(VENV)/ready: requirements.txt
 
 unit: venv
 	$(PY) -m pytest tests
+
+# rewrites the committed sizes file and its figure; make never runs it
+sizes: venv
+	$(PY) -m coabias.sizing.generator --run $(BUILD)/sizing
+	$(PY) -m coabias.sizing.plot --table $(BUILD)/sizing/coefficients_tt.txt
 
 check-layout: all
 	$(PY) -m coabias.checks.structure --schematics $(BUILD)/schematic $(BUILD)/gds/*.gds

@@ -12,8 +12,10 @@ to hold it. No limit of the specification was changed by any finding. The
 figures in the table are those of the review's own ngspice runs, quoted from
 its record; none of them was run again here.
 
-None of the covering runs exists yet. The block, its benches and its layout
-belong to milestones 2 and 3, and every row they cover stands in
+The sizing generator of milestone 2a (``doc/sizing.rst``) holds the sizing
+part of DR4, DR9, DR15, DR16 and SR2 with its own runs, and the report part
+of DR7. The other covering runs do not exist yet. The block, its benches and
+its layout belong to milestones 2b to 3, and every row they cover stands in
 signoff/pending under ``classd_bias:spec`` or ``classd_bias:drc``, ``lvs`` and
 ``pex`` until it passes.
 
@@ -21,7 +23,8 @@ signoff/pending under ``classd_bias:spec`` or ``classd_bias:drc``, ``lvs`` and
 ===========
 
 The findings DR1 to DR8 come from the first round, DR9 to DR13 from the
-second look at the revised plan.
+second look at the revised plan, and DR14 to DR16 from the review of plan
+version 2.2.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +146,45 @@ second look at the revised plan.
      - medium
      - the hysteresis current is taken off ITH while the injection is on.
      - a slow-ramp bench that counts the output edges (milestone 2)
+   * - DR14
+     - tt, 27 C, 1.5 V: at its zero-TC density a 4 um MR carries 120 uA,
+       three times the 40 uA the current table gave it; at 40 uA the same
+       MR sat between 0.617 V and 0.744 V, under 0.70 V at ff, sf and tt at
+       125 C, where no divider reaches 0.70 V, and a 1:1 loop at 120 uA
+       takes iq to 531 uA.
+     - high
+     - MR is narrow, about 1.3 um at L = 0.35 um for 40 uA, at the same
+       density; the loop's second branch runs at IREF / 4; the current table
+       carries the real branch currents, and vq_mismatch decides whether the
+       narrow MR matches well enough.
+     - iq and vq_mismatch on the schematic, and the branch table of the
+       datasheet (milestone 2b)
+   * - DR15
+     - sf, -40 C, 1.35 V, OUT at 0.968 V, 590 uA through MS with its gate at
+       VSS: 150 um dropped 0.168 V, and M2 at 3.84 mm, short of saturation,
+       carried 399 uA at 0.09 V, so a switched run gave B = 0.171 V.
+     - medium
+     - MS about 450 um at L = 1 um; MBP's drain held at the top of OUT plus
+       the drop of a replica of MS; the drop and M2's slope enter the B
+       budget and the generator sets the design value with them.
+     - the generator's MS sizing at that point with the current of res low
+       (400 um, 96.7 mV, run ``build/sizing/switch``) and its branch runs
+       with the replica (B within 0.2 mV of 0.200 V at the five corners,
+       run ``build/sizing/branch``), milestone 2a; b_swing at sf, -40 C,
+       1.35 V on the schematic (milestone 2c)
+   * - DR16
+     - one 10 um finger of M3 fell in 11.2 ns at tt and 12.4 ns at ff,
+       uncaught, and in 15.0 ns to 15.9 ns at ss and fs, -40 C, 1.35 V,
+       caught by under 1 ns; the plan also had res_high_po falling with
+       temperature, where the kit has it rising.
+     - medium
+     - RL figures follow the kit; the fault's failing points are ss and fs,
+       -40 C, 1.35 V, res high, which the fall row's combinations hold; the
+       unit finger is chosen so that one finger fails with margin.
+     - the generator's unit finger (widest finger whose lone fall is at
+       least 0.5 ns past the limit at both corners, 10 um: 16.20 ns and
+       15.78 ns, run ``build/sizing/fall``), milestone 2a; the faults check
+       with m3_one_finger (milestone 2c)
 
 3. Primitives
 =============
@@ -190,8 +232,9 @@ block's rules below and stands on the pending list until its run exists.
        which costs M3 much of its gate drive at fs, -40 C, 1.35 V.
      - M3 and RL are sized with the rail at 0.78 V, the upper vq limit. An
        own fall case at fs, -40 C, 1.35 V runs with mismatch samples.
-     - holds for the plan (table below); not built yet (pending row
-       ``classd_bias:spec:fall``)
+     - the sizing generator sizes M3 and RL at that point (W3 200 um, RL
+       340 ohm, 14.72 ns at fs, run ``build/sizing/fall``); the own fall case
+       with mismatch is not built yet (pending row ``classd_bias:spec:fall``)
 
 The second case was run as one pull-down at one corner. The run
 ``build/studies/m3_vq_offset`` (``build/venv/bin/python -m studies.m3_vq_offset``) discharges
@@ -224,3 +267,7 @@ At 0.78 V, with W3 = 160 um, RL of 450 ohm and 350 ohm (at res high) gave
 17.92 ns and 15.00 ns in the same run. Widening M3 alone does not recover
 the limit there, so the sizing of milestone 2 has to move RL and I2MAX as
 well, or give M3 more gate drive.
+
+The sizing generator of milestone 2a does so: RL is 340 ohm, I2MAX 589 uA,
+and M3 200 um, whose fall at that point is 14.72 ns in its own bench
+(``doc/sizing.rst``, section 5).

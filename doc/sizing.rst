@@ -1,0 +1,373 @@
+=========================
+classd_bias sizing report
+=========================
+
+1. Design
+=========
+
+The sizes of ``classd_bias`` are computed by the sizing generator, not
+written by hand. It reads the transfer curve of the bench cascode driver,
+takes G1 to G3 of eq. (4) of "Integrated Bias Circuits of RF CMOS Cascode
+Power Amplifier for Linearity Enhancement" (Koo, Na and Hong, section II.C)
+by numerical differentiation, sets the design amplitude from eq. (6), and
+then sizes RL, M3, M2, MBP and MS with ngspice runs on the kit models. The
+command is given below.
+
+.. code-block:: text
+
+   make sizes
+   # build/venv/bin/python -m coabias.sizing.generator --run build/sizing
+   # build/venv/bin/python -m coabias.sizing.plot
+
+It writes ``coabias/blocks/classd_bias_sizes.toml``, which is committed and
+read by the schematic and layout of later milestones, the run folders under
+``build/sizing`` with ``report.txt``, and the figure of section 3. ``make``
+does not rewrite the sizes file; the unit test
+``test_fresh_run_gives_the_committed_sizes`` runs the generator again and
+compares every value. Every figure below is from the run ``build/sizing`` of
+that command, whose report is quoted.
+
+The corners are read from the locked limits of ``classd_bias``, and the
+window of b_v and the fall limit from its rows b_swing and fall.
+
+2. Bench cascode driver
+=======================
+
+The driver is a bench element from ``driver.sp.j2``, instantiated by every
+bench that needs a PA gate on OUT. It is never part of a signed-off block.
+Its subcircuit ``cascode_driver`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - BIAS
+     - input
+     - DC bias of the CS gate, later OUT of classd_bias; carries the CS gate
+       current
+   * - RF
+     - input
+     - tone voltage, added in series to BIAS at the CS gate
+   * - RFOUT
+     - output
+     - RF output across the load resistor
+   * - SUPPLY
+     - input
+     - supply of the tank and gate of the CG device
+
+``cascode_core`` holds the two transistors alone (ports GATE, DRAIN,
+SUPPLY) and is shared by the transfer bench. The element values and the
+reason for each are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Reason
+   * - CS
+     - nfet_01v8_lvt, 10 fingers of 5 um, L = 0.35 um
+     - 0.62 mA at a 0.70 V bias, tt; its gate adds 0.09 pF to OUT, small
+       against the 20 pF load
+   * - CG
+     - nfet_01v8, 10 fingers of 5 um, L = 0.15 um, gate at the supply
+     - holds the CS drain at 0.65 V (tt, 0.70 V bias), so the CS stays
+       saturated until the drain swing reaches the knee
+   * - load
+     - 1 kOhm behind 20 pF, tank of 28.7 nH and 0.258 pF
+     - the load line clips the drain current near 2.0 mA, so the curve at a
+       0.70 V bias compresses above 0.8 V; G2 < 0 and G3 > 0 hold from
+       0.852 V to past the top of the nominal swing, as in the paper's
+       driver (section II.C, above 0.86 V)
+   * - tank
+     - Q = 3 at 1.85 GHz
+     - shorts the harmonics of the carrier; its inductor feeds the drain and
+       holds it near the supply at the tone spacing
+   * - coupling
+     - ideal series source from RF
+     - the gate sees v(BIAS) plus the tones, and OUT still carries the
+       current of the CS gate
+   * - supply
+     - the bench's supply, 1.35 V to 1.95 V
+     - the driver moves with the same supply corner as the block
+
+The transfer bench (``bench_transfer.sp.j2``) replaces the tank by its DC
+equivalent: the drain is fed through the load resistor from a source set, in
+the same run, to the supply plus the load times the quiescent current, so
+the line passes through the quiescent point at the supply as the RF load
+line does.
+
+3. Transfer curve and coefficients
+==================================
+
+The CS gate is swept from 0.30 V to 1.30 V in 2 mV steps under the load line
+with reltol 1e-6 and abstol 1e-14. At each point, G1 to G3 come from a
+least-squares polynomial of order 5 over the 31 samples within 30 mV of it,
+Gn being the n-th polynomial coefficient scaled by the window. The fit
+averages the solver's scatter: with the relative scatter of 1e-6 that the
+tolerance allows added to a cubic, the coefficients stay within 1.2 % over
+twenty seeds, where a three-point difference of the third derivative would
+magnify the same scatter by the cube of the step. Order 5 keeps the fourth
+and fifth powers of the curve out of G3, and the window of 60 mV is short
+against the knee; halving it or widening it to 100 mV moved G2 and G3 at
+1.0 V and 1.1 V by under 1 %, and at the knee near 0.9 V by up to 8 %.
+
+.. figure:: figures/sizing_coefficients.png
+
+   G1 to G3 against the CS gate voltage at tt, 27 C, 1.5 V, from the run
+   ``build/sizing`` (generator ``coabias/sizing/plot.py``). The shaded band is
+   the nominal swing of 0.30 V to 1.10 V, and the dotted line the evaluation
+   point.
+
+4. Amplitude, eq. (6)
+=====================
+
+Eq. (6) is evaluated at the top of the gate swing under the nominal drive,
+the bias plus twice the peak of one tone, 0.70 V + 2 x 0.20 V = 1.10 V. That
+is where the envelope peak drives the CS into compression and where the
+injection has to compensate it. The first point above the bias where G2 < 0
+and G3 > 0 was not used, because G3 passes through zero there and eq. (6)
+diverges; on a 2 mV grid its value would depend on the grid. A point where
+G2 is not negative or G3 not positive is refused and no value is given. The
+table gives the run's coefficients at 1.10 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G1, A/V
+     - G2, A/V2
+     - G3, A/V3
+     - eq. (6), V
+   * - tt, 27 C, 1.5 V
+     - 2.222e-4
+     - -5.679e-4
+     - 1.516e-3
+     - 0.2001
+   * - ss, 125 C, 1.35 V
+     - 2.937e-4
+     - -7.196e-4
+     - 1.913e-3
+     - 0.2009
+   * - ff, -40 C, 1.95 V
+     - 2.044e-4
+     - -5.648e-4
+     - 1.611e-3
+     - 0.1873
+   * - sf, -40 C, 1.35 V
+     - 1.449e-4
+     - -3.580e-4
+     - 8.803e-4
+     - 0.2172
+   * - fs, 125 C, 1.95 V
+     - 4.556e-4
+     - -1.391e-3
+     - 4.884e-3
+     - 0.1522
+
+The design value b_v is the tt value, 0.2001 V, inside the specification's
+window of 0.15 V to 0.30 V, so it was not clipped. A value outside the window
+is clipped to its edge and reported as clipped. Eq. (6) gives the amplitude
+of a two-sided injection at the spacing, while b_v is the peak of a
+one-sided injection above VQ (case DR7). The measured amplitude at the
+spacing is not there yet: it comes with the twotone bench of milestone 2c,
+and the report says so.
+
+5. Injection devices
+====================
+
+The sizes file holds the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Sized by
+   * - RL
+     - 4 bars of res_high_po, 1.41 x 4.54 um, in parallel, 340 ohm
+     - b_v over the continuous sink of the VQ rail, 0.6 mA (architecture,
+       section 3.3), rounded up to 10 ohm
+   * - M3
+     - nfet_01v8_lvt, 200 um in 20 fingers of 10 um, L = 0.35 um
+     - the smallest width of 160 um to 480 um in 40 um steps whose fall
+       holds 15 ns at the worse of fs and ss, -40 C, 1.35 V (case SR2)
+   * - M2
+     - pfet_01v8_lvt, 1600 um in 320 fingers of 5 um, L = 1 um
+     - 8 W3
+   * - MBP
+     - pfet_01v8_lvt, 95 um in 19 fingers of 5 um, L = 1 um
+     - IBP = 35 uA at the density of M2, then trimmed to whole fingers so
+       that the settled B at tt is b_v
+   * - MS
+     - pfet_01v8_lvt, 400 um in 80 fingers of 5 um, L = 1 um
+     - drop under 0.1 V, then leakage under its 10 uA budget (case DR15)
+
+The fall bench (``sizing_fall.sp.j2``) holds OUT above the rail with an ideal
+injection current until 60 ns, then stops it while the gate of M3 steps to
+the supply in 0.5 ns. RL is the kit's res_high_po, so it follows the res
+corner and rises with temperature; M3 has its body on OUT. For the search,
+the rail is an ideal 0.78 V behind 25 ohm, with 20 pF and 1 pF of wiring, at
+res and cap high (case SR2). The table gives the run's 90 % to 10 % times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M3
+     - Rail
+     - fs, -40 C, 1.35 V
+     - ss, -40 C, 1.35 V
+   * - 160 um, 5 um fingers
+     - 0.78 V, 1 pF
+     - 15.54 ns
+     - 14.56 ns
+   * - 200 um, 5 um fingers
+     - 0.78 V, 1 pF
+     - 14.97 ns
+     - 13.89 ns
+   * - 200 um, 10 um fingers
+     - 0.78 V, 1 pF
+     - 14.72 ns
+     - 13.60 ns
+   * - one finger of 10 um
+     - 0.70 V, no wiring
+     - 16.20 ns
+     - 15.78 ns
+   * - 200 um, 10 um fingers
+     - 0.70 V, no wiring
+     - 7.29 ns
+     - 6.51 ns
+
+The width is searched with 5 um fingers, the widest unit finger that divides
+it and still falls at least 0.5 ns slower than the limit when alone at both
+corners is then taken (case DR16), and the width is held again with that
+finger. The one-finger runs use the rail at 0.70 V, the block's own level,
+where a lone finger is strongest, so the fault m3_one_finger still fails
+there. The last row shows the same M3 at 0.70 V: the gate drive of M3 is
+0.57 V with the rail at 0.78 V and 0.65 V at 0.70 V, close to the threshold,
+so the fall halves over those 80 mV. The margin of the design at the SR2
+point is 0.28 ns; at the rail's own level it is 7.7 ns.
+
+MS is sized with the current that flows at sf, -40 C, 1.35 V, res low, where
+I2 follows the reference resistor up to 704 uA, and with OUT at its top of
+0.968 V (VQ0 at 0.738 V, 10 mV of buffer offset and B at +10 %). 400 um drops
+96.7 mV there; its leakage when open is 7.33 uA at fs, 125 C, 1.95 V.
+
+The injection branch bench (``sizing_branch.sp.j2``) runs M2, MS and RL
+into an ideal rail at 0.70 V, with MBP's drain held at the top of OUT plus
+the drop of a replica of MS, and IBP taken in proportion to the current of
+one RL bar at a fixed voltage, as IREF follows RS. VBP is swept and the
+point where MBP carries IBP is read from the data. The table gives the
+settled B and the current of M2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - B, V
+     - I2, uA
+     - MS drop, mV
+   * - tt, 27 C, 1.5 V
+     - 0.2003
+     - 588.9
+     - 66.3
+   * - ss, 125 C, 1.35 V
+     - 0.2003
+     - 496.6
+     - 57.2
+   * - ff, -40 C, 1.95 V
+     - 0.2003
+     - 699.4
+     - 80.2
+   * - sf, -40 C, 1.35 V
+     - 0.2001
+     - 704.1
+     - 135.5
+   * - fs, 125 C, 1.95 V
+     - 0.2003
+     - 493.0
+     - 45.3
+
+B holds because the replica gives M2 and MBP the same source-drain voltage
+at the top of OUT. Where OUT sits above the replica level, M2 loses 1.77 %
+of its current for every 100 mV (tt, rail raised by 50 mV against the
+replica), which is the slope term of the B budget (architecture, section
+4.2). The detector threshold check of the architecture's section 6 (the
+nominal drive crossing ITH at the weakest corner) is not part of this
+generator yet; it comes with the detector in milestone 2b.
+
+6. Against the plan
+===================
+
+RL is the plan's 340 ohm. The other sizes differ from the starting points of
+the architecture's section 3.5, for the reasons given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Plan
+     - Generator
+     - Reason
+   * - M3
+     - 480 um, nf >= 48
+     - 200 um, 20 fingers of 10 um
+     - The plan's table came from the study bench, whose discharge through
+       RL starts from an initial condition 1 ns before the gate edge of M3
+       and whose RL is an ideal resistor. In that bench 200 um at 377 ohm
+       gave 15.43 ns; the generator's bench, which stops the injection at
+       the gate edge as the block does, gives 14.72 ns. The plan kept
+       1.4 ns for wiring, extraction and mismatch; the generator holds the
+       limit itself under the SR2 conditions (rail at the top of the vq
+       window, 1 pF, 25 ohm), which are the allowance.
+   * - unit finger of M3
+     - 5 um
+     - 10 um
+     - one 10 um finger already falls in 15.78 ns at ss, 0.78 ns past the
+       limit, so the fault holds with the wider finger
+   * - M2
+     - 3.84 mm
+     - 1.6 mm
+     - 8 W3
+   * - MBP
+     - about 230 um
+     - 95 um
+     - follows W2 at IBP = 35 uA
+   * - MS
+     - about 450 um
+     - 400 um
+     - sized at the current of res low (704 uA), not at 590 uA
+
+7. Tests
+========
+
+``tests/test_sizing.py`` holds the tests below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Compared with
+   * - paper example
+     - G2 = -6.3, G3 = 15.6, r = 0.33 give 0.216 V within 5 mV
+   * - known cubic
+     - G1 to G3 of a cubic sampled as the bench samples, within 1 %, and
+       within 5 % with the solver's scatter added
+   * - second simulation
+     - at 0.70 V, tt: G1 against ngspice's gm of the CS device, and G2 and
+       G3 against the second and third harmonics of the drain current for a
+       15 mV tone at 100 kHz, each within 10 %, with their signs
+   * - window of b_v
+     - 0.149 V and 0.301 V are clipped and reported as clipped
+   * - fall search
+     - 15.01 ns at either corner makes the search take the next width;
+       15.00 ns holds
+   * - bad inputs
+     - an empty curve, a non-numeric line, a short line, a sweep that does
+       not increase, fewer points than one window, a point at the sweep's
+       end, G2 >= 0 or G3 <= 0, an unknown corner, missing limits and a
+       branch sweep without a crossing all fail with a message
+   * - committed sizes
+     - a fresh run of the generator gives every value of the sizes file

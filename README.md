@@ -21,6 +21,11 @@ Two commands do all set-up on a fresh machine, from a clean clone.
 | `make`      | makes a virtual environment in build/venv, then writes every schematic, bench and layout into build/ |
 | `make test` | runs `make`, the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
+`make sizes` runs the sizing generator of classd_bias, which rewrites the
+committed file coabias/blocks/classd_bias_sizes.toml and its figure in
+doc/figures. Neither `make` nor `make test` rewrites them; a unit test checks
+that a fresh run gives the committed sizes.
+
 `make test` fails when a unit test fails that is not listed in tests/misses,
 when the structural layout check finds a violation (`make check-layout` runs
 it alone), or when a sign-off run ends in SIGNOFF FAIL or SIGNOFF ERROR. CI runs
@@ -52,8 +57,9 @@ PyPI into build/venv.
 | signoff    | the project's sign-off tool                           |
 | sky130A    | the process kit under $PDK_ROOT                       |
 
-Every Python package that the plan names (Jinja2, NumPy, pytest, klayout) is
-served by the registry, so none is replaced.
+Every Python package that the project imports (Jinja2, NumPy, pytest,
+klayout, Matplotlib for the figures of doc/) is served by the registry, so
+none is replaced.
 
 ## 4. Layout
 
@@ -62,6 +68,8 @@ served by the registry, so none is replaced.
 | coabias/layout/    | rule table, rectangles, Magic Tcl writer, primitives    |
 | coabias/templates/ | Jinja2 templates of schematics and benches              |
 | coabias/sim/       | batch ngspice runner and corner headers                 |
+| coabias/sizing/    | transfer-curve coefficients, eq. (6), device sizing of classd_bias |
+| coabias/blocks/    | generated sizes of classd_bias                          |
 | coabias/checks/    | structural layout check (guard rings, dummies, deep n-well, LVTN over low-Vt gates) |
 | studies/           | study scripts whose results the docs quote, run as `build/venv/bin/python -m studies.NAME` |
 | signoff/           | sign-off configurations, locked limits, pending list    |
