@@ -5,6 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks import classd_bias
 from .cells import PRIMITIVE_CELLS, primitive
 from .layout.magic import run_magic
 from .layout.mcap import mos_capacitor
@@ -40,6 +41,14 @@ def write_benches(out):
     folder.mkdir(parents=True, exist_ok=True)
     for name, (template, values) in BENCHES.items():
         (folder / name).write_text(render(template, **values))
+    for name in classd_bias.BENCHES:
+        (folder / f"classd_bias_{name}.sp").write_text(classd_bias.bench(name))
+
+
+def write_blocks(out):
+    folder = Path(out) / "schematic"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{classd_bias.CELL}.spice").write_text(classd_bias.schematic())
 
 
 def write(primitives, out):
@@ -109,6 +118,7 @@ def main(argv=None):
     write(made, args.out)
     if args.what in (None, "all"):
         write_benches(args.out)
+        write_blocks(args.out)
     for item in made:
         print(f"built {item.cell.name}")
     return 0

@@ -1,0 +1,130 @@
+* {{ cell }}, schematic written by coabias from classd_bias.spice.j2
+{%- set n = "sky130_fd_pr__nfet_01v8_lvt" %}
+{%- set p = "sky130_fd_pr__pfet_01v8_lvt" %}
+{%- macro chain(name, top, bottom, count, model, length) %}
+{%- for bar in range(count) %}
+X{{ name }}{{ bar }} {{ top if bar == 0 else name ~ "_" ~ bar }} {{ bottom if bar == count - 1 else name ~ "_" ~ (bar + 1) }} VSS sky130_fd_pr__res_high_po_{{ model }} l={{ length }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro inverter(name, input, output, wn, wp, mn=1, mp=1) %}
+X{{ name }}N {{ output }} {{ input }} VSS VSS {{ n }} w={{ wn }} l={{ s.logic_l }} m={{ mn }}
+X{{ name }}P {{ output }} {{ input }} VDD VDD {{ p }} w={{ wp }} l={{ s.logic_l }} m={{ mp }}
+{%- endmacro %}
+.subckt {{ cell }} VDD VSS RFIN OUT VQ
+
+* ---------------------------------------------------------------------------
+* REF: MR at its zero-TC density, RS with the VQ0 tap, loop amplifier
+* ---------------------------------------------------------------------------
+XMR ref_a ref_a VSS VSS {{ n }} w={{ s.mr_w }} l={{ s.mr_l }}
+XPMR ref_a pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ 2 * (s.mr_units + 1) }}
+XPRS ref_a2 pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m=2
+{{- chain("RS", "ref_a2", "VQ0", s.rs_top, "0p69", s.rs_l) }}
+{{- chain("RSB", "VQ0", "VSS", s.rs_bottom, "0p69", s.rs_l) }}
+{{- chain("RD", "ref_a", "ref_ta", s.rs_top, "0p69", s.rs_l) }}
+{{- chain("RDB", "ref_ta", "VSS", s.rs_bottom, "0p69", s.rs_l) }}
+
+* loop amplifier, VQ0 on the diode side; its tail does not follow the loop,
+* so it keeps its gain at any loop current
+XRA ref_oad VQ0 ref_ot VSS {{ n }} w={{ s.ota_in_w }} l={{ s.ota_l }}
+XRB pg ref_ta ref_ot VSS {{ n }} w={{ s.ota_in_w }} l={{ s.ota_l }}
+XRPD ref_oad ref_oad VDD VDD {{ p }} w={{ s.ref_load_w }} l={{ s.ota_l }}
+XRPO pg ref_oad VDD VDD {{ p }} w={{ s.ref_load_w }} l={{ s.ota_l }}
+XRT ref_ot ref_tb VSS VSS {{ n }} w={{ s.ota_tail_w }} l={{ s.ota_l }}
+XRTB ref_tb VSS VDD VDD {{ p }} w=0.42 l={{ s.ref_tail_l }}
+XRTD ref_tb ref_tb VSS VSS {{ n }} w={{ s.ota_tail_w }} l={{ s.ota_l }}
+XCPG VDD pg VDD VDD {{ p }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.pg_cap_units }}
+
+* VQ0 filtered for the rail's amplifier, outside the reference loop
+{{- chain("RF", "VQ0", "vq0f", s.rf_bars, "0p69", s.rs_l) }}
+XCVQ0 VSS vq0f VSS VSS {{ n }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vq0_cap_units }}
+
+* start-up, off once ref_a is up
+XSU1 su ref_a VSS VSS {{ n }} w=1 l=0.35
+XSU2 su VSS VDD VDD {{ p }} w=0.42 l={{ s.startup_l }}
+XSU3 pg su VSS VSS {{ n }} w=0.5 l=0.35
+
+* nfet bias from one unit
+XPNG ng pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m=2
+XNG ng ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m=2
+
+* ---------------------------------------------------------------------------
+* VQBUF: error amplifier, sink MQ, source units, CQ behind its damping
+* ---------------------------------------------------------------------------
+XQA q_oad VQ q_ot VSS {{ n }} w={{ s.qota_in_w }} l={{ s.qota_l }} m={{ s.qota_in_m }}
+XQB q_g vq0f q_ot VSS {{ n }} w={{ s.qota_in_w }} l={{ s.qota_l }} m={{ s.qota_in_m }}
+XQPD q_oad q_oad VDD VDD {{ p }} w={{ s.qota_load_w }} l={{ s.qota_load_l }} m={{ s.qota_load_m }}
+XQPO q_g q_oad VDD VDD {{ p }} w={{ s.qota_load_w }} l={{ s.qota_load_l }} m={{ s.qota_load_m }}
+XQT q_ot ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m={{ 2 * s.qota_tail_units }}
+XMQ VQ q_g VSS VSS {{ n }} w={{ s.mq_w }} l={{ s.mq_l }} m={{ s.mq_m }}
+XPSRC VQ pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ 2 * s.source_units }}
+{%- for bar in range(s.rq_bars) %}
+XRQ{{ bar }} VQ cq VSS sky130_fd_pr__res_high_po_5p73 l={{ s.rq_l }}
+{%- endfor %}
+XCQ VSS cq VSS VSS {{ n }} w={{ s.cq_w }} l={{ s.cq_l }} m={{ s.cq_units }}
+{%- if s.cq_direct_units %}
+XCQD VSS VQ VSS VSS {{ n }} w={{ s.cq_w }} l={{ s.cq_l }} m={{ s.cq_direct_units }}
+{%- endif %}
+
+* ---------------------------------------------------------------------------
+* DET: M1 from its own replica through RG, RF through CC
+* ---------------------------------------------------------------------------
+XPM1R det_b pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m=2
+XM1R det_b det_b VSS VSS {{ n }} w={{ s.m1r_w }} l={{ s.m1_l }}
+XCG VSS det_b VSS VSS {{ n }} w={{ s.small_cap_w }} l={{ s.small_cap_l }} m={{ s.cg_units }}
+{{- chain("RG", "det_b", "det_g", s.rg_bars, "0p69", s.rg_l) }}
+XCC RFIN det_g RFIN RFIN {{ p }} w={{ s.cc_w }} l={{ s.cc_l }} m={{ s.cc_m }}
+XM1 det_d det_g VSS VSS {{ n }} w={{ s.m1_w }} l={{ s.m1_l }} m={{ s.m1_m }}
+
+* cascode on M1, so the level of X does not move the comparison
+XMC X ref_a det_d VSS {{ n }} w={{ s.m1_w }} l={{ s.mc_l }} m={{ s.m1_m }}
+
+* ---------------------------------------------------------------------------
+* CMP: ITH against M1 at X, hysteresis taken off ITH while injecting
+* ---------------------------------------------------------------------------
+XITH X pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ s.ith_fingers }}
+XIH ih_d pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ s.ih_fingers }}
+XIHS X E ih_d VDD {{ p }} w={{ s.switch_w }} l={{ s.logic_l }}
+XC1 VSS X VSS VSS {{ n }} w={{ s.small_cap_w }} l={{ s.small_cap_l }} m={{ s.c1_units }}
+{{ inverter("INVE", "X", "E", s.inv_wn, s.inv_wp) }}
+{{ inverter("INVD1", "E", "e_n", s.inv_wn, s.inv_wp) }}
+{{ inverter("INVD2", "e_n", "ED", s.inv_wn, s.inv_wp) }}
+
+* M3 gate: NOR of E and ED, so it falls at once and rises late
+XNOR1 g3_n E VSS VSS {{ n }} w={{ s.gate_wn }} l={{ s.logic_l }}
+XNOR2 g3_n ED VSS VSS {{ n }} w={{ s.gate_wn }} l={{ s.logic_l }}
+XNOR3 g3_n E nor_m VDD {{ p }} w={{ 2 * s.gate_wp }} l={{ s.logic_l }}
+XNOR4 nor_m ED VDD VDD {{ p }} w={{ 2 * s.gate_wp }} l={{ s.logic_l }}
+{{ inverter("INVG3A", "g3_n", "g3_b", s.buf3_wn, s.buf3_wp) }}
+{{ inverter("INVG3B", "g3_b", "G3", s.drv3_wn, s.drv3_wp, s.drv3_m, s.drv3_m) }}
+
+* MS gate: NAND of E and ED, so it falls late and rises at once
+XNAND1 gs_n E nand_m VSS {{ n }} w={{ 2 * s.gate_wn }} l={{ s.logic_l }}
+XNAND2 nand_m ED VSS VSS {{ n }} w={{ 2 * s.gate_wn }} l={{ s.logic_l }}
+XNAND3 gs_n E VDD VDD {{ p }} w={{ s.gate_wp }} l={{ s.logic_l }}
+XNAND4 gs_n ED VDD VDD {{ p }} w={{ s.gate_wp }} l={{ s.logic_l }}
+{{ inverter("INVGSA", "gs_n", "gs_b", s.bufs_wn, s.bufs_wp) }}
+{{ inverter("INVGSB", "gs_b", "GS", s.drvs_wn, s.drvs_wp, s.drvs_m, s.drvs_m) }}
+
+* ---------------------------------------------------------------------------
+* DRV: M2 held at VBP, switched by MS; M3 ties OUT to the rail
+* ---------------------------------------------------------------------------
+XM2 m2d VBP VDD VDD {{ p }} w={{ z.M2.finger_w }} l={{ z.M2.l }} m={{ z.M2.nf }}
+XMS OUT GS m2d VDD {{ p }} w={{ z.MS.finger_w }} l={{ z.MS.l }} m={{ z.MS.nf }}
+XM3 OUT G3 VQ OUT {{ n }} w={{ z.M3.finger_w }} l={{ z.M3.l }} m={{ z.M3.nf }}
+{%- for bar in range(z.RL.bars) %}
+XRL{{ bar }} OUT VQ VSS sky130_fd_pr__res_high_po_1p41 l={{ rl_model_l }}
+{%- endfor %}
+
+* VBP: MBP's drain held at the replica top of OUT by its own amplifier
+XMBP bp_d VBP VDD VDD {{ p }} w={{ z.MBP.finger_w }} l={{ z.MBP.l }} m={{ z.MBP.nf }}
+XMSR rep VSS bp_d VDD {{ p }} w={{ z.MS.finger_w }} l={{ z.MS.l }} m={{ s.msr_m }}
+XIBP rep ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m={{ 2 * s.ibp_units }}
+XPTOP top pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ 2 * s.ibp_units }}
+{{- chain("RLR", "top", "VQ", s.rlr_bars, "1p41", rl_model_l) }}
+XBA b_oad rep b_ot VSS {{ n }} w={{ s.bota_in_w }} l={{ s.ota_l }}
+XBB VBP top b_ot VSS {{ n }} w={{ s.bota_in_w }} l={{ s.ota_l }}
+XBPD b_oad b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.ota_l }}
+XBPO VBP b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.ota_l }}
+XBT b_ot ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m={{ 2 * s.bota_tail_units }}
+XCBP VSS VBP VSS VSS {{ n }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vbp_cap_units }}
+.ends {{ cell }}
