@@ -90,6 +90,20 @@ def parse_figures(text):
     return figures
 
 
+def figure_lists(text):
+    """Every value printed under each name, in order, for decks that print a name more than once."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"figure line not a number: {line.strip()!r}") from None
+            figures.setdefault(match.group(1).lower(), []).append(value)
+    return figures
+
+
 def run(deck, folder, expect=()):
     """Run one deck in its own folder and return the figures it prints."""
     if shutil.which("ngspice") is None:

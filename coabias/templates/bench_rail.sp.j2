@@ -2,7 +2,8 @@ classd_bias VQ rail impedance at rest and while sinking, written by coabias from
 {{ header }}
 {% include "driver.sp.j2" %}
 * An AC current of 1 A into VQ reads its impedance; the DC current isink
-* stands for the injection that the rail sinks while OUT is high.
+* stands for the injection that the rail sinks while OUT is high. The band's
+* upper end is read by interpolation, since no sweep point falls on it.
 .param isink=0
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
@@ -21,7 +22,12 @@ alterparam isink={{ current }}
 reset
 ac dec {{ points }} {{ start }} {{ stop }}
 let zmag = mag(v(vq))
-meas ac zrail_ohm max zmag from={{ start }} to={{ limit_hz }}
+meas ac zband max zmag from={{ band_hz }} to={{ limit_hz }}
+meas ac zedge find zmag at={{ limit_hz }}
+let zrail_ohm = zband
+if zedge > zband
+  let zrail_ohm = zedge
+end
 print zrail_ohm
 {%- endfor %}
 .endc

@@ -38,9 +38,11 @@ XCPG VDD pg VDD VDD {{ p }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.pg_cap_units 
 {{- chain("RF", "VQ0", "vq0f", s.rf_bars, "0p69", s.rs_l) }}
 XCVQ0 VSS vq0f VSS VSS {{ n }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vq0_cap_units }}
 
-* start-up, off once ref_a is up
+* reference-good: su is high while ref_a is down
 XSU1 su ref_a VSS VSS {{ n }} w=1 l=0.35
 XSU2 su VSS VDD VDD {{ p }} w=0.42 l={{ s.startup_l }}
+
+* start-up, pulls pg down while su is high
 XSU3 pg su VSS VSS {{ n }} w=0.5 l=0.35
 
 * nfet bias from one unit
@@ -54,7 +56,7 @@ XQA q_oad VQ q_ot VSS {{ n }} w={{ s.qota_in_w }} l={{ s.qota_l }} m={{ s.qota_i
 XQB q_g vq0f q_ot VSS {{ n }} w={{ s.qota_in_w }} l={{ s.qota_l }} m={{ s.qota_in_m }}
 XQPD q_oad q_oad VDD VDD {{ p }} w={{ s.qota_load_w }} l={{ s.qota_load_l }} m={{ s.qota_load_m }}
 XQPO q_g q_oad VDD VDD {{ p }} w={{ s.qota_load_w }} l={{ s.qota_load_l }} m={{ s.qota_load_m }}
-XQT q_ot ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m={{ 2 * s.qota_tail_units }}
+XQT q_ot ng VSS VSS {{ n }} w={{ s.qota_tail_w }} l={{ s.qota_tail_l }} m={{ 2 * s.qota_tail_units }}
 XMQ VQ q_g VSS VSS {{ n }} w={{ s.mq_w }} l={{ s.mq_l }} m={{ s.mq_m }}
 XPSRC VQ pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ 2 * s.source_units }}
 {%- for bar in range(s.rq_bars) %}
@@ -66,26 +68,37 @@ XCQD VSS VQ VSS VSS {{ n }} w={{ s.cq_w }} l={{ s.cq_l }} m={{ s.cq_direct_units
 {%- endif %}
 
 * ---------------------------------------------------------------------------
-* DET: M1 from its own replica through RG, RF through CC
+* DET: M1 from its own replica through RG, RF through CC; its mirror fingers
+* are half the width of the reference's
 * ---------------------------------------------------------------------------
-XPM1R det_b pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m=2
-XM1R det_b det_b VSS VSS {{ n }} w={{ s.m1r_w }} l={{ s.m1_l }}
+XPM1R det_b pg VDD VDD {{ p }} w={{ s.det_unit_w }} l={{ s.unit_l }} m={{ 2 * s.m1r_m }}
+XMCR det_b det_c det_r VSS {{ n }} w={{ s.mc_w }} l={{ s.mc_l }} m={{ s.m1r_m }}
+XM1R det_r det_b VSS VSS {{ n }} w={{ s.m1r_w }} l={{ s.m1_l }} m={{ s.m1r_m }}
+
+* cascode gate of M1 and M1R, a diode at one unit
+XPCB det_c pg VDD VDD {{ p }} w={{ s.det_unit_w }} l={{ s.unit_l }} m=2
+XMCB det_c det_c VSS VSS {{ n }} w={{ s.mcb_w }} l={{ s.mcb_l }}
 XCG VSS det_b VSS VSS {{ n }} w={{ s.small_cap_w }} l={{ s.small_cap_l }} m={{ s.cg_units }}
 {{- chain("RG", "det_b", "det_g", s.rg_bars, "0p69", s.rg_l) }}
 XCC RFIN det_g RFIN RFIN {{ p }} w={{ s.cc_w }} l={{ s.cc_l }} m={{ s.cc_m }}
 XM1 det_d det_g VSS VSS {{ n }} w={{ s.m1_w }} l={{ s.m1_l }} m={{ s.m1_m }}
 
-* cascode on M1, so the level of X does not move the comparison
-XMC X ref_a det_d VSS {{ n }} w={{ s.m1_w }} l={{ s.mc_l }} m={{ s.m1_m }}
+* cascode on M1 as on M1R, so M1 sees M1R's drain voltage whatever the
+* level of X
+XMC X det_c det_d VSS {{ n }} w={{ s.mc_w }} l={{ s.mc_l }} m={{ s.m1_m }}
 
 * ---------------------------------------------------------------------------
 * CMP: ITH against M1 at X, hysteresis taken off ITH while injecting
 * ---------------------------------------------------------------------------
-XITH X pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ s.ith_fingers }}
-XIH ih_d pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ s.ih_fingers }}
+XITH X pg VDD VDD {{ p }} w={{ s.det_unit_w }} l={{ s.unit_l }} m={{ s.ith_fingers }}
+XIH ih_d pg VDD VDD {{ p }} w={{ s.det_unit_w }} l={{ s.unit_l }} m={{ s.ih_fingers }}
 XIHS X E ih_d VDD {{ p }} w={{ s.switch_w }} l={{ s.logic_l }}
 XC1 VSS X VSS VSS {{ n }} w={{ s.small_cap_w }} l={{ s.small_cap_l }} m={{ s.c1_units }}
-{{ inverter("INVE", "X", "E", s.inv_wn, s.inv_wp) }}
+* E: NOR of X and su, so the injection stays off while the reference is down
+XENA E X VSS VSS {{ n }} w={{ s.inv_wn }} l={{ s.logic_l }}
+XENB E su VSS VSS {{ n }} w={{ s.inv_wn }} l={{ s.logic_l }}
+XENC E X en_m VDD {{ p }} w={{ 2 * s.inv_wp }} l={{ s.logic_l }}
+XEND en_m su VDD VDD {{ p }} w={{ 2 * s.inv_wp }} l={{ s.logic_l }}
 {{ inverter("INVD1", "E", "e_n", s.inv_wn, s.inv_wp) }}
 {{ inverter("INVD2", "e_n", "ED", s.inv_wn, s.inv_wp) }}
 
@@ -125,6 +138,6 @@ XBA b_oad rep b_ot VSS {{ n }} w={{ s.bota_in_w }} l={{ s.ota_l }}
 XBB VBP top b_ot VSS {{ n }} w={{ s.bota_in_w }} l={{ s.ota_l }}
 XBPD b_oad b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.ota_l }}
 XBPO VBP b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.ota_l }}
-XBT b_ot ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m={{ 2 * s.bota_tail_units }}
+XBT b_ot ng VSS VSS {{ n }} w={{ s.bota_tail_w }} l={{ s.unit_l }} m={{ 2 * s.bota_tail_units }}
 XCBP VSS VBP VSS VSS {{ n }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vbp_cap_units }}
 .ends {{ cell }}
