@@ -14,10 +14,11 @@ its record; none of them was run again here.
 
 The sizing generator of milestone 2a (``doc/sizing.rst``) holds the sizing
 part of DR4, DR9, DR15, DR16 and SR2 with its own runs, and the report part
-of DR7. The other covering runs do not exist yet. The block, its benches and
-its layout belong to milestones 2b to 3, and every row they cover stands in
-signoff/pending under ``classd_bias:spec`` or ``classd_bias:drc``, ``lvs`` and
-``pex`` until it passes.
+of DR7. The schematic of milestone 2b meets the quiescent rows that DR1, DR2,
+DR10, DR14 and SR1 name, on the schematic only. The transient rows belong to
+milestone 2c and the layout to milestone 3; every row they cover stands in
+signoff/pending under ``classd_bias:spec`` until it passes. Section 5 holds
+the review of the schematic itself.
 
 2. Findings
 ===========
@@ -41,8 +42,8 @@ version 2.2.
      - high
      - M2, MBP, ITH and MS use L = 1 um; M2 is a switched current source and
        its leakage has a line in the current budget.
-     - vq and iq rows at fs and ff, 125 C, both supplies, schematic and
-       extracted (milestones 2 and 3)
+     - vq and iq rows at fs and ff, 125 C, both supplies: met on the
+       schematic (vq/schematic, iq/schematic); extracted in milestone 3
    * - DR2
      - tt, 27 C: M2 leakage lifted the rail, which biased M1 harder, which
        turned M2 on further; the block had two stable states and latched
@@ -50,8 +51,9 @@ version 2.2.
      - high
      - M1 takes its bias from its own replica, not from the rail; the rail
        is a buffered copy of VQ0 that sinks what returns.
-     - power-up run at all 20 points and a release of OUT from 1.0 V, both
-       settling inside the vq row (milestone 2)
+     - own rows vq_powerup at all 20 points and vq_release from 1.0 V and
+       0 V at tt, fs and ff at both temperature ends, met on the schematic
+       (milestone 2b); extracted in milestone 3
    * - DR3
      - tt, fall bench: 20 pF shared onto a 100 pF diode-held rail left 17 %
        of the step, and the rail took 90 ns to 200 ns to recover, so the
@@ -120,8 +122,9 @@ version 2.2.
      - high
      - VQBUF is an error amplifier driving an nfet sink MQ and a small
        source device, with CQ and a damping resistor.
-     - vq row at the 20 points, the fall row, and an impedance run of the
-       rail at ss and ff (milestone 2)
+     - vq row at the 45 points and own row zrail (under 25 ohm to 30 MHz,
+       at rest and sinking 0.75 mA, 20 points), met on the schematic
+       (milestone 2b); the fall row in milestone 2c
    * - DR11
      - MBP sized as W2 / 8 shrank together with M2 under the 1:1 fault, so
        B held and the fault went uncaught.
@@ -157,8 +160,9 @@ version 2.2.
        density; the loop's second branch runs at IREF / 4; the current table
        carries the real branch currents, and vq_mismatch decides whether the
        narrow MR matches well enough.
-     - iq and vq_mismatch on the schematic, and the branch table of the
-       datasheet (milestone 2b)
+     - iq and vq_mismatch, met on the schematic, and the branch table of
+       the datasheet (milestone 2b); MR is 2.6 um at L = 0.7 um, the same
+       W/L, for matching
    * - DR15
      - sf, -40 C, 1.35 V, OUT at 0.968 V, 590 uA through MS with its gate at
        VSS: 150 um dropped 0.168 V, and M2 at 3.84 mm, short of saturation,
@@ -224,8 +228,9 @@ block's rules below and stands on the pending list until its run exists.
        fast and once slow, at every corner and temperature end, and OUT
        must settle inside the vq limits. A planted fault disables the
        start-up circuit and must fail that bench.
-     - holds for the plan, which names no such bench; not built yet
-       (pending row ``classd_bias:spec:vq``)
+     - own row vq_powerup with the fault no_startup, met and caught on
+       the schematic (milestone 2b); pending row
+       ``classd_bias:spec:vq_powerup`` until the layout exists
    * - SR2
      - M3 is sized with the rail at 0.738 V, while buffer offset and
        mismatch may lift it to 0.763 V or, inside vq_mismatch, to 0.78 V,
@@ -271,3 +276,90 @@ well, or give M3 more gate drive.
 The sizing generator of milestone 2a does so: RL is 340 ohm, I2MAX 589 uA,
 and M3 200 um, whose fall at that point is 14.72 ns in its own bench
 (``doc/sizing.rst``, section 5).
+
+5. Review of the schematic (milestone 2b)
+=========================================
+
+The first schematic departed from the plan in its reference loop (an
+amplifier with a tail of its own), a cascode on M1, the replica amplifier
+that holds MBP's drain, the VQ pin, and a rail capacitor of 300 pF with a
+larger VQBUF current. Those changes had one review before the transient
+rows were built on them. The reviewer had only the requirements of the
+issue, the plan and the schematic, and simulated each case on the kit
+models. The table keeps the five faults reported, the change made, and the
+run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - The cascode on M1 had its gate on ref_a, which left M1's drain at
+       0.10 V, 8 to 55 mV under its saturation voltage at every dc point;
+       M1 carried 74 % to 84 % of its share, and in the reviewer's two-tone
+       deck B was 2.1 mV to 2.4 mV at the nominal drive.
+     - high
+     - M1 and M1R sit under matching cascodes whose gate is an nfet diode
+       at half a unit (det_c, 0.76 V to 0.84 V), so both drains are at
+       0.17 V to 0.27 V; M1 and M1R moved to L = 1 um, where a 0.20 V tone
+       raises I1 by 1.47 to 1.49 times at the locked corners
+       (``studies.classd_quiescent``), and ITH to 1.4 I1q with 0.1 I1q of
+       hysteresis, because 1.3 I1q left the idle current inside the
+       hysteresis band for 10 of the 160 samples of vq_mismatch.
+     - dc bench operating points, vq_mismatch/schematic (no sample
+       triggers); b_swing in milestone 2c
+   * - DR18
+     - OUT rose to 0.92 V during a 1 us ramp (sf, 125 C) and to 1.24 V
+       during a 100 us ramp (sf, -40 C) before the rail held; the VQBUF
+       loads ran at a saturation voltage of 0.36 V and gave way under
+       1.25 V of supply, and the powerup row read only the settled value.
+     - medium
+     - VQBUF loads four times wider, a faster reference amplifier (its
+       tail pfet at L = 6 um), and an own row powerup_peak that holds the
+       highest OUT during power-up under the 1.00 V of vout_max.
+     - powerup_peak/schematic at the 20 points (highest 0.78 V to
+       0.85 V after the fix)
+   * - DR19
+     - The VBP loop had 16 to 30 degrees of phase margin; a 2 uA step into
+       rep overshot VBP by 64 % and rang at a 55 ns period (tt, 1.5 V).
+     - medium
+     - the replica amplifier's tail a quarter as wide and about 20 pF on
+       VBP.
+     - a step of 2 uA into rep at the five locked corners, run by
+       ``studies.classd_quiescent`` (results in ``doc/classd_bias.rst``)
+   * - DR20
+     - The VQBUF tail sat at 0.07 V to 0.15 V against 0.14 V of saturation
+       voltage at every corner and carried 62 % to 77 % of its share; VQ
+       rose 10 mV to 18 mV while sinking 0.75 mA to 1 mA at 125 C, and zrail
+       kept 9 % of margin.
+     - medium
+     - an input pair twice as wide and a tail of 6 um fingers; a
+       pfet-input pair was tried and dropped, because its output could not
+       reach the gate voltage MQ needs while sinking at 1.95 V, 125 C (zrail
+       of 64 ohm to 95 ohm).
+     - zrail/schematic (20.9 ohm at worst) and the rail step of
+       ``studies.classd_quiescent``; the tail still runs at 0.09 V to
+       0.19 V, so part of this finding stands (listed below)
+   * - DR21
+     - With the reference dead, X fell, E went high and MS closed; OUT
+       settled at 1.74 V with 1.77 mA drawn (ff, 1.95 V, -40 C, start-up
+       gate tied off).
+     - low
+     - E is the NOR of X and su, the reference-good node, so the
+       injection stays off while the reference is down; the fault
+       no_startup now leaves out only the start-up device XSU3.
+     - no_startup caught at all 40 power-up values with OUT near 0 V
+
+The tail of the VQBUF amplifier still sits under its saturation voltage at
+the cold corners after the fix of DR20; the rail meets its row with 16 %
+margin and its step settles within 5 % in 3.6 ns to 6.8 ns, and the point
+is carried to milestone 2c, where the rail returns the charge of each fall.
+The reviewer also noted the mismatch of VQ (sigma 10 mV to 13 mV, mostly
+from MR) against the 15 mV of 3 sigma that the plan budgets; the row holds
+with 0.659 V to 0.733 V over 160 samples, and the budget line is restated in
+``doc/classd_bias.rst``.

@@ -24,10 +24,10 @@ BRANCHES = {
     "nfet bias diode":                    ("XPNG",),
     "VQBUF amplifier":                    ("XQPD", "XQPO"),
     "VQBUF source into the rail":         ("XPSRC",),
-    "detector replica M1R":               ("XPM1R",),
+    "detector replica and cascode bias":  ("XPM1R", "XPCB"),
     "detector M1 through ITH":            ("XITH", "XIH"),
     "MBP and its drain replica":          ("XMBP", "XPTOP", "XBPD", "XBPO"),
-    "inverters and gates":                ("XINV", "XNOR", "XNAND"),
+    "inverters and gates":                ("XINV", "XNOR", "XNAND", "XEN"),
     "M2 with MS open":                    ("XM2",),
     "pg capacitor":                       ("XCPG",),
 }
@@ -57,7 +57,34 @@ def dc_run(corner, netlist, names):
 def step_run(corner, netlist, istep):
     deck = render("study_rail_step.sp.j2", header="", cell=classd_bias.CELL, driver=driver_values(), istep=istep)
     return run(standalone(deck, corner, netlist), RUN / "step" / corner.name,
-               expect=("step_mv", "overshoot_mv", "undershoot_mv", "settle_ns"))
+               expect=("step_mv", "peak_mv", "dip_mv", "settle_ns"))
+
+
+def vbp_step_run(corner, netlist):
+    """VBP after 2 uA is stepped into rep, the drain node of MBP's replica."""
+    stepped = netlist.replace(".ends classd_bias", "Istep 0 rep pulse(0 2u 2u 1n 1n 10u 20u)\n.ends classd_bias")
+    deck = standalone(classd_bias.bench("dc"), corner, stepped)
+    deck = deck.replace(".control\nop\n", ".control\ntran 1n 6u\n"
+                        "meas tran vbefore avg v(xdut.vbp) from=1.5u to=1.9u\n"
+                        "meas tran vafter avg v(xdut.vbp) from=5.5u to=5.9u\n"
+                        "meas tran vhigh max v(xdut.vbp) from=2u to=5u\n"
+                        "let vbp_step_mv = (vafter - vbefore) * 1e3\n"
+                        "let vbp_overshoot_pct = (vhigh - vafter) / (vafter - vbefore) * 100\n")
+    deck = deck.replace("print vq_v iq_ua", "print vbp_step_mv vbp_overshoot_pct")
+    return run(deck, RUN / "vbp" / corner.name, expect=("vbp_step_mv", "vbp_overshoot_pct"))
+
+
+def rectification_run(corner, netlist, amplitude):
+    """Average M1 current with X held at 1.0 V, for one tone on RFIN."""
+    held = netlist.replace("XMC X det_c det_d", "XMC xhold det_c det_d")
+    held = held.replace(".ends classd_bias", "Vhold xhold 0 1.0\n.ends classd_bias")
+    deck = standalone(classd_bias.bench("dc"), corner, held)
+    deck = deck.replace("Vrfin rfin 0 0", f"Vrfin rfin 0 sin(0 {amplitude} 1.85e9)")
+    deck = deck.replace(".control\nop\n", ".control\ntran 5p 40n\n"
+                        "meas tran i1 avg v.xdut.vhold#branch from=20n to=40n\n"
+                        "let i1_ua = abs(i1) * 1e6\n")
+    deck = deck.replace("print vq_v iq_ua", "print i1_ua")
+    return run(deck, RUN / "detector" / f"{corner.name}_{amplitude:g}", expect=("i1_ua",))["i1_ua"]
 
 
 def main():
@@ -82,15 +109,33 @@ def main():
                 worst[branch] = (total, corner.name)
         if figures["iq_ua"] > worst.get("total", (0, None))[0]:
             worst["total"] = (figures["iq_ua"], corner.name)
-    for branch, (current, where) in worst.items():
+    for branch in [*BRANCHES, "total"]:
+        current, where = worst[branch]
         print(f"  {branch:<38} {current:7.1f} uA  at {where}")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         steps = list(pool.map(lambda corner: (corner, step_run(corner, netlist, 0.75e-3)), corners.values()))
     print(f"run {RUN}/step, 0.75 mA into VQ for 400 ns")
     for corner, figures in steps:
-        print(f"  {corner.name:<26} step {figures['step_mv']:6.2f} mV  overshoot {figures['overshoot_mv']:6.2f} mV"
-              f"  undershoot {figures['undershoot_mv']:6.2f} mV  within 5 % after {figures['settle_ns']:6.1f} ns")
+        print(f"  {corner.name:<26} settled step {figures['step_mv']:6.2f} mV, peak {figures['peak_mv']:6.2f} mV above it,"
+              f" dip {figures['dip_mv']:6.2f} mV at release, within 5 % after {figures['settle_ns']:6.1f} ns")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        vbp = list(pool.map(lambda corner: (corner, vbp_step_run(corner, netlist)), corners.values()))
+    print(f"run {RUN}/vbp, 2 uA stepped into rep")
+    for corner, figures in vbp:
+        print(f"  {corner.name:<26} VBP step {figures['vbp_step_mv']:6.2f} mV, overshoot "
+              f"{figures['vbp_overshoot_pct']:5.1f} %")
+
+    amplitudes = (0.0, 0.05, 0.1, 0.2, 0.4)
+    tasks = [(corner, amplitude) for corner in corners.values() for amplitude in amplitudes]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        currents = list(pool.map(lambda task: rectification_run(task[0], netlist, task[1]), tasks))
+    print(f"run {RUN}/detector, M1 current for one 1.85 GHz tone, X held at 1.0 V")
+    for index, corner in enumerate(corners.values()):
+        row = currents[index * len(amplitudes):(index + 1) * len(amplitudes)]
+        ratios = "  ".join(f"{amplitude:.2f} V: {value / row[0]:.2f}" for amplitude, value in zip(amplitudes[1:], row[1:]))
+        print(f"  {corner.name:<26} I1q {row[0]:5.1f} uA  {ratios}")
     return 0
 
 

@@ -19,7 +19,7 @@ SIZES = {
     "unit_w": 10, "unit_l": 2, "nunit_w": 6, "det_unit_w": 5,
     "mr_w": 2.6, "mr_l": 0.7, "mr_units": 4,
     "rs_top": 1, "rs_bottom": 6, "rs_l": 19.2,
-    "ota_in_w": 10, "ota_l": 1, "ref_load_w": 10, "ota_tail_w": 2, "ref_tail_l": 3,
+    "ota_in_w": 10, "ota_l": 1, "ref_load_w": 10, "ota_tail_w": 2, "ref_tail_l": 6,
     "cap_w": 10, "cap_l": 10, "small_cap_w": 5, "small_cap_l": 5,
     "pg_cap_units": 2, "vq0_cap_units": 24, "rf_bars": 4, "startup_l": 20,
     # VQBUF

@@ -21,12 +21,12 @@ meas tran vpeak max v(vq) from=100n to=500n
 meas tran vdip min v(vq) from=501n to=900n
 meas tran vend avg v(vq) from=850n to=900n
 let step_mv = (vsink - vrest) * 1e3
-let overshoot_mv = (vpeak - vsink) * 1e3
-let undershoot_mv = (vend - vdip) * 1e3
+let peak_mv = (vpeak - vsink) * 1e3
+let dip_mv = (vend - vdip) * 1e3
 let band = 0.05 * abs(vpeak - vrest)
 let upper = vsink + band
 meas tran tsettle when v(vq)=$&upper fall=last from=100n to=500n
 let settle_ns = (tsettle - 100e-9) * 1e9
-print step_mv overshoot_mv undershoot_mv settle_ns
+print step_mv peak_mv dip_mv settle_ns
 .endc
 .end

@@ -18,7 +18,7 @@ Two commands do all set-up on a fresh machine, from a clean clone.
 
 | Command     | What it does                                                              |
 |-------------|---------------------------------------------------------------------------|
-| `make`      | makes a virtual environment in build/venv, then writes every schematic, bench and layout into build/ |
+| `make`      | makes a virtual environment in build/venv, then writes every schematic, bench and layout into build/, the classd_bias schematic and its benches among them |
 | `make test` | runs `make`, the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 `make sizes` runs the sizing generator of classd_bias, which rewrites the
@@ -74,4 +74,4 @@ none is replaced.
 | studies/           | study scripts whose results the docs quote, run as `build/venv/bin/python -m studies.NAME` |
 | signoff/           | sign-off configurations, locked limits, pending list    |
 | tests/             | unit tests; tests/misses lists failing cases kept in    |
-| doc/               | datasheets and the design review table                  |
+| doc/               | datasheets (primitives, classd_bias, sizing) and the design review table |
