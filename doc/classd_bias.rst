@@ -22,6 +22,13 @@ Only kit devices are used: nfet_01v8_lvt, pfet_01v8_lvt, res_high_po and MOS
 capacitors built from them. There is no layout yet (milestone 3), so every
 figure below is from the schematic.
 
+.. figure:: figures/classd_twotone.png
+
+   OUT and VQ under two 0.20 V tones 5 MHz apart, with X and the drives GS
+   and G3, at tt, 27 C, 1.5 V, from the run ``build/venv/bin/python -m
+   studies.classd_waveforms`` (``build/studies/classd_waveforms``,
+   generator ``studies/classd_waveforms.py``).
+
 2. Ports
 ========
 
@@ -86,7 +93,10 @@ the nodes that the benches probe.
      - ITH, Ih, C1, the E gate, NOR and NAND, drivers
      - ITH = 1.4 I1q meets I1 at X; E = NOR(X, su) goes high above the
        threshold; G3 falls at once and rises late, GS falls late and rises
-       at once; Ih = 0.1 I1q leaves ITH while E is high
+       at once; Ih = 0.1 I1q leaves ITH while E is high. The plan's C1 is
+       left out: X's own capacitance already keeps the carrier off the
+       comparison, and with C1 X could not recover within the envelope
+       nulls at 10 MHz spacing
    * - DRV
      - M2, MS, M3, RL
      - M2 at VBP sources I2 through MS while GS is low; M3, body on OUT,
@@ -138,7 +148,8 @@ the kit device; every finger of a row is the same device.
      - 8 fingers of 5 x 0.5 um; 4 of 5 x 1 um; 16 of 6 x 2 um
    * - CQ, RQ
      - nfet MOS capacitor, res_high_po 5.73 um
-     - 354 units of 10 x 10 um (about 300 pF); 10 bars of 1 um in parallel
+     - 354 units of 10 x 10 um (about 300 pF); 16 bars of 1 um in parallel
+       (about 9 ohm)
    * - VQ0 filter capacitor
      - nfet MOS capacitor
      - 24 units of 10 x 10 um (about 20 pF)
@@ -156,7 +167,7 @@ the kit device; every finger of a row is the same device.
      - 13 and 1 fingers of 5 x 2 um
    * - M2, MBP, MS
      - pfet_01v8_lvt
-     - 320, 19 and 80 fingers of 5 x 1 um (generated)
+     - 320, 21 and 80 fingers of 5 x 1 um (generated)
    * - MSR
      - pfet_01v8_lvt
      - 5 fingers of 5 x 1 um
@@ -173,12 +184,12 @@ the kit device; every finger of a row is the same device.
 5. Quiescent figures
 ====================
 
-The figures below are those of one ``signoff run signoff/classd_bias.toml``
-on 2026-12-21 (``build/signoff/classd_bias``), which ended in SIGNOFF OPEN:
-every row of this table is met on the schematic as ``ROW/schematic``, the
-fault ``no_startup`` is caught, and the rows themselves stay pending until
-the layout exists. The margin is the distance from the worst value to the
-nearer limit.
+The figures below and in section 6 are those of one ``signoff run
+signoff/classd_bias.toml`` on 2026-12-21 with every bench of milestones 2b
+and 2c (``build/signoff/classd_bias``), which ended in SIGNOFF OPEN: every
+row is met on the schematic as ``ROW/schematic``, the three faults are
+caught, and the rows themselves stay pending until the layout exists. The
+margin is the distance from the worst value to the nearer limit.
 
 .. list-table::
    :header-rows: 1
@@ -215,9 +226,9 @@ nearer limit.
      - 218 mV
    * - zrail (own)
      - at most 25 ohm
-     - 3.9 ohm to 20.9 ohm (20 points, at rest and sinking 0.75 mA)
+     - 4.0 ohm to 22.2 ohm (20 points, at rest and sinking 0.75 mA)
      - ss, 1.35 V, 125 C, at rest
-     - 4.1 ohm
+     - 2.8 ohm
    * - vq_release (own)
      - 0.62 V to 0.78 V
      - 0.671 V to 0.709 V (from 1.0 V and from 0 V)
@@ -238,27 +249,27 @@ temperature points, from the same run.
    * - tt
      - 0.674 to 0.701
      - 338 to 379
-     - 4.2 to 19.5
-     - 0.682 to 0.762
+     - 4.3 to 20.4
+     - 0.682 to 0.761
    * - ss
      - 0.684 to 0.715
      - 302 to 343
-     - 4.5 to 20.9
+     - 4.7 to 22.2
      - 0.689 to 0.755
    * - ff
      - 0.671 to 0.692
      - 398 to 434
-     - 3.9 to 17.7
+     - 4.0 to 18.2
      - 0.677 to 0.782
    * - sf
      - 0.674 to 0.692
      - 391 to 436
-     - 4.0 to 18.4
+     - 4.1 to 18.5
      - 0.682 to 0.775
    * - fs
      - 0.681 to 0.716
      - 319 to 342
-     - 4.4 to 20.4
+     - 4.6 to 22.0
      - 0.682 to 0.746
 
 The mismatch of VQ has a sigma of 10.9 mV to 12.0 mV over the four points
@@ -267,7 +278,101 @@ budgets; most of it comes from MR. The row holds with 36 mV of margin,
 because the corner spread of VQ is 45 mV wide, under the 74 mV that the plan
 budgets.
 
-6. Quiescent current
+6. Transient figures
+====================
+
+The table gives the rows of the envelope path from the same run. b_swing,
+vout_max and ripple run at both spacings, fall and rail_return at the fall
+bench, and the edge rows at the ramp bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, all points
+     - Worst at
+     - Margin
+   * - b_swing
+     - 0.15 V to 0.30 V
+     - 0.208 V to 0.270 V (40 points)
+     - fs, 1.35 V, 125 C, 10 MHz (high); sf, 1.35 V, -40 C (low)
+     - 30 mV
+   * - vout_max
+     - at most 1.00 V
+     - 0.888 V to 0.970 V (40 points)
+     - fs, 1.35 V, -40 C, 5 MHz
+     - 30 mV
+   * - ripple
+     - at most 20 mV
+     - 1.15 mV to 1.28 mV (40 points)
+     - ff, 1.35 V, -40 C, 5 MHz
+     - 18.7 mV
+   * - fall
+     - at most 15 ns
+     - 0.69 ns to 7.05 ns (20 points)
+     - fs, 1.35 V, -40 C
+     - 7.95 ns
+   * - fall_mismatch (own)
+     - at most 15 ns
+     - 5.49 ns to 8.85 ns (10 samples each at fs and ss, -40 C, 1.35 V)
+     - fs, sample 5
+     - 6.15 ns
+   * - rail_return (own)
+     - at most 5 %
+     - 0.01 % to 4.12 % (20 points)
+     - fs, 1.95 V, 125 C
+     - 0.88 %
+   * - edges, edges_corners (own)
+     - exactly 2
+     - 2 at every point (7 points)
+     - none
+     - none
+   * - r_ratio (stretch)
+     - 0.2 to 0.5
+     - 0.51 to 0.78 (40 points, all outside)
+     - fs, 1.35 V, -40 C, 5 MHz
+     - missed by 0.01 to 0.28
+
+b_v holds a short spike: when MS opens at the end of each injection, the
+coupling of its 400 um gate lifts OUT by 20 mV to 45 mV for about 1 ns before
+M3 takes it down (visible in both figures). The flat top of OUT sits 0.20 V
+to 0.21 V above VQ at tt, as designed, so the spike sets the upper half of
+the b_swing column and the top of vout_max. The low end of b_swing is sf,
+where res low lowers RL more than the mirror raises I2.
+
+The output is a one-sided train of pulses at the spacing, so its second
+harmonic is strong: r_ratio lies between 0.51 and 0.78, above the stretch
+window, against the 0.33 of the reference paper's injection. At tt with
+0.20 V tones 5 MHz apart, the amplitude of OUT at the spacing is 0.090 V
+against the 0.200 V of eq. (6) (case DR7, reported by the sizing generator).
+
+.. figure:: figures/classd_fall.png
+
+   The fall after one 0.40 V tone stops at 130 ns, tt, 27 C, 1.5 V, from
+   the same run of ``studies.classd_waveforms``: 1.65 ns from 90 % to
+   10 %, with the rail 1.9 % of the step away from its quiet level 3 ns
+   after the 10 % crossing.
+
+The three planted faults are caught in the same run as the table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - no_startup
+     - the start-up device XSU3 left out
+     - vq_powerup: OUT at most 0.032 V, 40 of 40 values outside
+   * - m3_one_finger
+     - M3 drawn as one 10 um finger
+     - fall: 15.80 ns at fs, 1.35 V, -40 C, 2 of 20 values outside
+   * - pullup_1to1
+     - M2 at the width of M3, MBP unchanged
+     - b_swing: at most 0.071 V, 40 of 40 values outside
+
+7. Quiescent current
 ====================
 
 The table splits the supply current by branch, each at its own worst point
@@ -338,11 +443,11 @@ mirror currents rise with res low (ff and sf), which sets the worst total.
 The unit test ``test_iq_is_the_sum_of_the_supply_branches`` checks at tt
 that these branches add up to iq within 0.5 %.
 
-7. Loops
+8. Loops
 ========
 
-The rail's step response is run by the same study: 0.75 mA is stepped into
-VQ for 400 ns. The table gives the settled step, the peak above it right
+The rail's step response is run by ``studies.classd_quiescent``: 0.75 mA is
+stepped into VQ for 400 ns. The table gives the settled step, the peak above it right
 after the step, the dip at release, and the time to stay within 5 % of the
 peak deviation.
 
@@ -356,34 +461,37 @@ peak deviation.
      - Within 5 %
    * - tt, 1.5 V, 27 C
      - 4.61 mV
-     - 4.82 mV
-     - 3.36 mV
-     - 4.8 ns
+     - 3.55 mV
+     - 2.05 mV
+     - 6.7 ns
    * - ss, 1.35 V, 125 C
      - 7.30 mV
-     - 4.44 mV
-     - 2.71 mV
-     - 6.8 ns
+     - 3.37 mV
+     - 1.62 mV
+     - 9.9 ns
    * - ff, 1.95 V, -40 C
      - 3.46 mV
-     - 4.54 mV
-     - 3.34 mV
-     - 3.6 ns
+     - 3.15 mV
+     - 2.03 mV
+     - 5.0 ns
    * - sf, 1.35 V, -40 C
      - 4.03 mV
-     - 3.54 mV
-     - 2.51 mV
-     - 3.9 ns
+     - 2.40 mV
+     - 1.23 mV
+     - 5.6 ns
    * - fs, 1.95 V, 125 C
      - 5.45 mV
-     - 6.81 mV
-     - 4.99 mV
-     - 6.4 ns
+     - 5.28 mV
+     - 3.35 mV
+     - 8.6 ns
 
 The peak is the damping resistor RQ taking the edge before the loop does,
-not ringing: the rail settles without a second swing. The VBP loop was run
-the same way with 2 uA stepped into rep; VBP moved by 3.2 mV to 6.4 mV with
-0.0 % to 2.6 % of overshoot over the five locked corners.
+not ringing: the rail settles without a second swing. RQ is 16 bars in
+parallel, about 9 ohm: with 10 bars (14 ohm) the rail was 5.8 % of the step
+away from its quiet level 3 ns after the fastest fall (fs, 1.95 V, 125 C),
+and with 22 bars zrail rose to 23.2 ohm. The VBP loop was run the same way
+with 2 uA stepped into rep; VBP moved by 3.1 mV to 6.2 mV with 0.0 % to
+2.7 % of overshoot over the five locked corners.
 
 The detector's rectification is run by the same study with X held at
 1.0 V and one 1.85 GHz tone on RFIN. The table gives I1q and the average
@@ -434,7 +542,7 @@ Two tones of 0.05 V each peak at 0.10 V, where I1 reaches at most 1.18 I1q,
 under the 1.4 I1q that turns the injection on; two tones of 0.20 V peak at
 0.40 V, where I1 reaches at least 2.03 I1q.
 
-8. Benches
+9. Benches
 ==========
 
 Each bench is a deck written from a template into ``build/benches``; the
@@ -465,19 +573,37 @@ holds OUT with 20 pF and the CS gate of the bench driver of
        0.75 mA sunk
      - zrail_ohm, the largest magnitude from 1 MHz to 30 MHz with the
        value at 30 MHz interpolated, once for each load
+   * - twotone
+     - two tones of tone_v around 1.85 GHz, spacing_hz apart, from 30 ns;
+       read over one envelope period from half a period later, 30 ps steps
+     - b_v (largest OUT minus OUT before the tones), vmax_v, ripple_mv
+       (peak to peak); a post script gives r_ratio, amp_df_v and amp_2df_v
+       by FFT of the same period
+   * - fall
+     - one tone of twice tone_v from 30 ns for 185 carrier periods, then
+       500 ns without drive, 40 ps steps
+     - t90_10_ns from the high level to the quiet level, rail_pct (VQ
+       3 ns after the 10 % crossing, as a share of the step)
+   * - ramp
+     - one carrier whose amplitude rises from 0 V to 0.3 V in 500 ns and
+       falls back in 500 ns, 30 ps steps
+     - a post script gives edges, the crossings of VQ + B / 2, counted
+       with a 5 mV dead band against carrier ripple, and ramp_b_v
 
-``tests/test_classd_benches.py`` runs the rail, powerup and release benches
-on stand-ins of known behaviour: a parallel tank whose peak and band edge
-are known by hand, and an RC that settles to 0.45 VDD with a known time
-constant.
+``tests/test_classd_benches.py`` runs the benches on stand-ins of known
+behaviour: a parallel tank whose peak and band edge are known by hand, an
+RC that settles to 0.45 VDD, an RC step whose fall is 2.2 RC (also ten times
+the limit, case DR8), and a sum of two cosines whose peaks and ratio are
+known. ``tests/test_post.py`` checks the two post scripts on synthetic
+waveforms, including chatter, ripple inside the dead band and windows that
+are not whole envelope periods.
 
-9. Open items
-=============
+10. Open items
+==============
 
 The layout and with it drc, lvs, pex and the out_vdd_short fault come with
-milestone 3. The transient rows b_swing, vout_max, ripple and fall, the
-edges and fall_mismatch rows, and the faults m3_one_finger and pullup_1to1
-come with milestone 2c. The threshold of the comparison (ITH = 1.4 I1q) is
-checked here only by the rectification of M1 at the locked corners; its
-two-tone behaviour is milestone 2c's. The VQBUF tail runs under its
-saturation voltage at the cold corners (design review DR20).
+milestone 3, and the imd3 bench with milestone 2d. The stretch row r_ratio
+is measured and missed at every point (section 6). The VQBUF tail runs under
+its saturation voltage at the cold corners (design review DR20), and rail
+and zrail keep 0.88 % and 2.8 ohm of margin on the schematic, which
+extraction will spend.

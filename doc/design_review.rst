@@ -14,11 +14,10 @@ its record; none of them was run again here.
 
 The sizing generator of milestone 2a (``doc/sizing.rst``) holds the sizing
 part of DR4, DR9, DR15, DR16 and SR2 with its own runs, and the report part
-of DR7. The schematic of milestone 2b meets the quiescent rows that DR1, DR2,
-DR10, DR14 and SR1 name, on the schematic only. The transient rows belong to
-milestone 2c and the layout to milestone 3; every row they cover stands in
-signoff/pending under ``classd_bias:spec`` until it passes. Section 5 holds
-the review of the schematic itself.
+of DR7. The schematic of milestones 2b and 2c meets the rows that the other findings
+name, on the schematic only; the layout belongs to milestone 3, and every
+row stands in signoff/pending under ``classd_bias:spec`` until it passes
+after extraction. Section 5 holds the review of the schematic itself.
 
 2. Findings
 ===========
@@ -61,8 +60,9 @@ version 2.2.
      - high
      - VQBUF holds the rail with under 25 ohm up to 30 MHz; CQ stays for its
        stability and the edge charge.
-     - fall row at all points, with a probe that the rail is within 5 % of
-       the step 3 ns after the 10 % crossing (milestone 2)
+     - fall row at its 20 points and own row rail_return (the rail within
+       5 % of the step 3 ns after the 10 % crossing, at most 4.12 %), met
+       on the schematic (milestone 2c)
    * - DR4
      - fs, -40 C, 1.35 V: M3's gate idled below VDD and VQ sat at 0.762 V,
        leaving 0.47 V to 0.59 V of gate drive; the fall took 53 ns to over
@@ -71,25 +71,27 @@ version 2.2.
      - an inverter drives M3's gate to VDD; VQ0 comes from a scaled replica
        near the zero-TC density, at most 0.735 V; M3 is sized at that
        corner.
-     - fall row at fs, -40 C, 1.35 V after extraction, and a sizing unit
-       test at that point (milestones 2 and 3)
+     - fall row at fs, -40 C, 1.35 V (7.05 ns on the schematic, milestone
+       2c) and the generator's fall search at that point (milestone 2a);
+       extracted in milestone 3
    * - DR5
      - tt, strongest drive: the pull-up sourced about 6 mA and the clamp
        could not hold OUT under 1.00 V (1.27 V, up to 1.88 V at ff).
      - high
      - the injection is a bounded mirror current into RL, so the top is
        VQ + I2MAX RL by construction.
-     - vout_max row at all points, and b_swing at 1.35 V to show M2 stays
-       saturated at the top (milestone 2)
+     - vout_max row at its 40 points (at most 0.970 V) and b_swing at
+       1.35 V (at least 0.208 V), met on the schematic (milestone 2c)
    * - DR6
      - -40 C, 1.35 V, nominal drive: the threshold rode on the pfet
        threshold, and no R1 put B inside the window at both sf and tt.
      - high
      - the threshold is a current comparison of I1 against ITH = 1.3 I1q
        from the same reference; B = I2MAX RL.
-     - b_swing and ripple rows at sf and fs at both temperature ends, and a
-       sizing check that the nominal drive crosses ITH at the weakest
-       corner (milestone 2)
+     - b_swing and ripple rows at sf and fs at both temperature ends, met
+       on the schematic (milestone 2c), and the rectification of M1 at the
+       locked corners in ``studies.classd_quiescent`` (0.10 V tones at most
+       1.18 I1q, 0.40 V at least 2.03 I1q, against ITH at 1.4 I1q)
    * - DR7
      - tt, nominal drive: b_v was 0.258 V while the amplitude at the spacing
        was 0.112 V; eq. (6) gives a two-sided amplitude, the block injects
@@ -97,25 +99,27 @@ version 2.2.
      - medium
      - the sizing generator sets b_v from eq. (6), clipped to the window,
        and reports eq. (6), b_v, the measured amplitude and the shortfall.
-     - a unit test of that report, and the r_ratio stretch row (milestone
-       2, study:sizing_generator)
+     - the generator's report (0.090 V measured at the spacing against
+       0.200 V of eq. (6), with its unit test) and the r_ratio stretch row,
+       measured at 40 points (milestone 2c)
    * - DR8
      - milestone 2 has no layout, so every row fails; a fault aimed at a
        failing item cannot be caught; a short fall window voids the run.
      - medium
      - milestones are not releases; each fault enters with the part it
        tests; the fall bench runs 500 ns after the drive stops.
-     - the faults check once the entries exist, and a unit test that the
-       fall measurement reads a fall ten times the limit (milestones 2 and
-       3)
+     - the faults check (no_startup, m3_one_finger, pullup_1to1 caught on
+       the schematic) and the unit test that the fall bench reads an RC
+       fall of 150 ns, ten times the limit (milestone 2c); the layout faults in milestone 3
    * - DR9
      - fs, -40 C, 1.35 V, res high: M3 at 70 um with 0.612 V of drive was a
        current-limited sink and the fall took 18.2 ns with an ideal rail.
      - high
      - M3 is sized from the fall transient at fs and ss, -40 C, 1.35 V, res
        high, with wiring and the rail impedance (about 160 um).
-     - fall row at those points after extraction, and the sizing unit test
-       (milestones 2 and 3)
+     - fall row at those points (at most 7.05 ns on the schematic,
+       milestone 2c) and the generator's fall search; extracted in
+       milestone 3
    * - DR10
      - 1.35 V, 50 uA bias: a flipped voltage follower sat at 0.48 V to
        0.65 V in triode and could not sink 350 uA inside VDD.
@@ -131,8 +135,9 @@ version 2.2.
      - high
      - MBP is sized from IBP at its own density and W2 follows from the
        ratio; m3_one_finger draws a single unit finger.
-     - the faults check once pullup_1to1 and m3_one_finger exist
-       (milestones 2 and 3)
+     - pullup_1to1 caught by b_swing (at most 0.071 V) and m3_one_finger
+       by fall (15.80 ns at fs, -40 C, 1.35 V), on the schematic (milestone
+       2c)
    * - DR12
      - sf, -40 C, 1.35 V, 10 MHz: switching M2's gate onto VBP raised VBP by
        48 mV and cut B to 0.167 V; drain mismatch raised B to 0.264 V at fs,
@@ -140,15 +145,17 @@ version 2.2.
      - medium
      - M2's gate stays at VBP and the switch MS sits in its drain path; M2
        and MBP see matched drains and the IBP sink is long or cascoded.
-     - b_swing at sf, -40 C, 1.35 V, 10 MHz and vout_max at fs, 125 C,
-       1.95 V (milestone 2)
+     - b_swing at sf, -40 C, 1.35 V, 10 MHz (0.209 V) and vout_max at fs,
+       125 C, 1.95 V (0.941 V), met on the schematic (milestone 2c)
    * - DR13
      - tt and sf, 27 C, 1.35 V, slow envelope ramp: hysteresis added to ITH
        while the injection was on made the comparison oscillate near
        150 MHz.
      - medium
      - the hysteresis current is taken off ITH while the injection is on.
-     - a slow-ramp bench that counts the output edges (milestone 2)
+     - own rows edges (tt and sf, 27 C, 1.35 V) and edges_corners (the
+       five locked corners), exactly two edges at every point on the
+       schematic (milestone 2c)
    * - DR14
      - tt, 27 C, 1.5 V: at its zero-TC density a 4 um MR carries 120 uA,
        three times the 40 uA the current table gave it; at 40 uA the same
@@ -173,9 +180,9 @@ version 2.2.
        budget and the generator sets the design value with them.
      - the generator's MS sizing at that point with the current of res low
        (400 um, 96.7 mV, run ``build/sizing/switch``) and its branch runs
-       with the replica (B within 0.2 mV of 0.200 V at the five corners,
-       run ``build/sizing/branch``), milestone 2a; b_swing at sf, -40 C,
-       1.35 V on the schematic (milestone 2c)
+       with the replica (B of 0.198 V at the five corners, run
+       ``build/sizing/branch``), milestone 2a; b_swing at sf, -40 C,
+       1.35 V on the schematic, 0.208 V to 0.209 V (milestone 2c)
    * - DR16
      - one 10 um finger of M3 fell in 11.2 ns at tt and 12.4 ns at ff,
        uncaught, and in 15.0 ns to 15.9 ns at ss and fs, -40 C, 1.35 V,
@@ -187,8 +194,8 @@ version 2.2.
        unit finger is chosen so that one finger fails with margin.
      - the generator's unit finger (widest finger whose lone fall is at
        least 0.5 ns past the limit at both corners, 10 um: 16.20 ns and
-       15.78 ns, run ``build/sizing/fall``), milestone 2a; the faults check
-       with m3_one_finger (milestone 2c)
+       15.78 ns, run ``build/sizing/fall``), milestone 2a; m3_one_finger
+       caught by the fall row at fs, -40 C, 1.35 V (15.80 ns, milestone 2c)
 
 3. Primitives
 =============
@@ -238,8 +245,9 @@ block's rules below and stands on the pending list until its run exists.
      - M3 and RL are sized with the rail at 0.78 V, the upper vq limit. An
        own fall case at fs, -40 C, 1.35 V runs with mismatch samples.
      - the sizing generator sizes M3 and RL at that point (W3 200 um, RL
-       340 ohm, 14.72 ns at fs, run ``build/sizing/fall``); the own fall case
-       with mismatch is not built yet (pending row ``classd_bias:spec:fall``)
+       340 ohm, 14.72 ns at fs, run ``build/sizing/fall``); the own row
+       fall_mismatch, 10 samples each at fs and ss, -40 C, 1.35 V, holds
+       5.49 ns to 8.85 ns on the schematic (milestone 2c)
 
 The second case was run as one pull-down at one corner. The run
 ``build/studies/m3_vq_offset`` (``build/venv/bin/python -m studies.m3_vq_offset``) discharges

@@ -171,9 +171,11 @@ The design value b_v is the tt value, 0.2001 V, inside the specification's
 window of 0.15 V to 0.30 V, so it was not clipped. A value outside the window
 is clipped to its edge and reported as clipped. Eq. (6) gives the amplitude
 of a two-sided injection at the spacing, while b_v is the peak of a
-one-sided injection above VQ (case DR7). The measured amplitude at the
-spacing is not there yet: it comes with the twotone bench of milestone 2c,
-and the report says so.
+one-sided injection above VQ (case DR7). Once the sizes are set, the
+generator draws the block with them and runs its two-tone bench at tt with
+two 0.20 V tones 5 MHz apart. That run gave b_v = 0.228 V, an amplitude of
+OUT at the spacing of 0.090 V and r = 0.69, so the amplitude falls 0.110 V
+short of eq. (6); the report and the sizes file quote all three.
 
 5. Injection devices
 ====================
@@ -198,9 +200,11 @@ The sizes file holds the values below.
      - pfet_01v8_lvt, 1600 um in 320 fingers of 5 um, L = 1 um
      - 8 W3
    * - MBP
-     - pfet_01v8_lvt, 95 um in 19 fingers of 5 um, L = 1 um
-     - IBP = 35 uA at the density of M2, then trimmed to whole fingers so
-       that the settled B at tt is b_v
+     - pfet_01v8_lvt, 105 um in 21 fingers of 5 um, L = 1 um
+     - IBP = 38.2 uA at the density of M2, then trimmed to whole fingers so
+       that the settled B at tt is b_v; 38.2 uA is three units of the
+       block's reference as its nfet sink carries them at tt (dc bench of
+       ``doc/classd_bias.rst``)
    * - MS
      - pfet_01v8_lvt, 400 um in 80 fingers of 5 um, L = 1 um
      - drop under 0.1 V, then leakage under its 10 uA budget (case DR15)
@@ -270,25 +274,25 @@ settled B and the current of M2.
      - I2, uA
      - MS drop, mV
    * - tt, 27 C, 1.5 V
-     - 0.2003
-     - 588.9
-     - 66.3
+     - 0.1981
+     - 582.5
+     - 66.2
    * - ss, 125 C, 1.35 V
-     - 0.2003
-     - 496.6
-     - 57.2
+     - 0.1981
+     - 491.4
+     - 57.0
    * - ff, -40 C, 1.95 V
-     - 0.2003
-     - 699.4
-     - 80.2
+     - 0.1981
+     - 691.7
+     - 80.3
    * - sf, -40 C, 1.35 V
-     - 0.2001
-     - 704.1
-     - 135.5
+     - 0.1983
+     - 697.7
+     - 136.0
    * - fs, 125 C, 1.95 V
-     - 0.2003
-     - 493.0
-     - 45.3
+     - 0.1980
+     - 487.3
+     - 45.1
 
 B holds because the replica gives M2 and MBP the same source-drain voltage
 at the top of OUT. Where OUT sits above the replica level, M2 loses 1.77 %
@@ -333,8 +337,8 @@ the architecture's section 3.5, for the reasons given.
      - 8 W3
    * - MBP
      - about 230 um
-     - 95 um
-     - follows W2 at IBP = 35 uA
+     - 105 um
+     - follows W2 at IBP = 38.2 uA
    * - MS
      - about 450 um
      - 400 um
@@ -361,6 +365,9 @@ the architecture's section 3.5, for the reasons given.
        15 mV tone at 100 kHz, each within 10 %, with their signs
    * - window of b_v
      - 0.149 V and 0.301 V are clipped and reported as clipped
+   * - measured amplitude
+     - the report quotes the measured amplitude at the spacing and its
+       shortfall against eq. (6)
    * - fall search
      - 15.01 ns at either corner makes the search take the next width;
        15.00 ns holds

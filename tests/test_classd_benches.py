@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_classd_benches.py    quiescent benches of classd_bias on stand-ins
 # ----------------------------------------------------------------------------
+import contextlib
+import io
 import math
 import re
 from pathlib import Path
@@ -8,8 +10,9 @@ from pathlib import Path
 import pytest
 
 from coabias.blocks import classd_bias
+from coabias.post.twotone import main as ratio_main
 from coabias.sim.deck import standalone
-from coabias.sim.ngspice import Corner, SimulationError, figure_lists, run
+from coabias.sim.ngspice import Corner, SimulationError, figure_lists, parse_figures, run
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = Corner()
@@ -118,3 +121,43 @@ def test_schematic_holds_only_kit_devices():
         model = next(word for word in line.split() if word.startswith("sky130_fd_pr__"))
         assert re.fullmatch(r"sky130_fd_pr__(nfet_01v8_lvt|pfet_01v8_lvt|res_high_po_\dp\d\d)", model), line
     assert netlist.count(".subckt") == 1
+
+
+# fall against 2.2 RC, two-tone figures against known cosines
+
+def with_parameters(deck, text):
+    return deck.replace(".param tquiet=", f".param {text}\n.param tquiet=", 1)
+
+
+@pytest.mark.parametrize("rout, slow", [("1k", False), ("3.4k", True)])
+def test_fall_reads_an_rc_discharge(tmp_path, rout, slow):
+    netlist = (CASES / "standin_rc_fall.sp").read_text().replace(".param rout=1k", f".param rout={rout}")
+    deck = with_parameters(standalone(classd_bias.bench("fall"), NOMINAL, netlist), "tone_v=0.2 cload=20p")
+    figures = run(deck, tmp_path, expect=("t90_10_ns",))
+    # the load is 20 pF and the driver's CS gate of about 0.09 pF
+    resistance = 3.4e3 if slow else 1e3
+    expected = resistance * 20.09e-12 * math.log(9) * 1e9
+    assert figures["t90_10_ns"] == pytest.approx(expected, rel=0.02)
+    if slow:
+        assert figures["t90_10_ns"] > 10 * 15
+
+
+def cosine_standin(first, second):
+    text = (CASES / "standin_cosines.sp").read_text()
+    return text.replace(".param a1=0.09 a2=0.03", f".param a1={first} a2={second}")
+
+
+@pytest.mark.parametrize("first, second", [(0.09, 0.03), (0.03, 0.09)])
+def test_twotone_figures_of_known_cosines(tmp_path, first, second):
+    deck = with_parameters(standalone(classd_bias.bench("twotone"), NOMINAL, cosine_standin(first, second)),
+                           "tone_v=0.2 spacing_hz=5e6 cload=20p")
+    figures = run(deck, tmp_path, expect=("b_v", "vmax_v", "ripple_mv"))
+    phase = [2 * math.pi * k / 4000 for k in range(4000)]
+    wave = [first * math.cos(x) + second * math.cos(2 * x) - first - second for x in phase]
+    assert figures["b_v"] == pytest.approx(max(wave), abs=1e-3)
+    assert figures["vmax_v"] == pytest.approx(0.7 + max(wave), abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx((max(wave) - min(wave)) * 1e3, abs=1)
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        assert ratio_main([str(tmp_path)]) == 0
+    assert parse_figures(printed.getvalue())["r_ratio"] == pytest.approx(second / first, rel=0.01)

@@ -50,7 +50,13 @@ def test_design_value_is_clipped_to_the_window(value, expected, clipped):
 def test_report_says_when_the_design_value_was_clipped(value, note):
     lines = generator.b_report(value, 0.15, 0.30)
     assert ("clipped" in lines[0]) == (note is not None)
-    assert "not measured yet" in lines[1]
+    assert "not measured" in lines[1]
+
+
+def test_report_quotes_the_measured_amplitude_and_the_shortfall():
+    lines = generator.b_report(0.20, 0.15, 0.30, {"b_v": 0.23, "amp_df_v": 0.09, "r": 0.7})
+    assert "amplitude at the spacing 0.0900 V" in lines[1]
+    assert "falls 0.1100 V short" in lines[1]
 
 
 def test_evaluation_point_is_the_top_of_the_nominal_swing():

@@ -27,12 +27,12 @@ SIZES = {
     "qota_tail_w": 6, "qota_tail_l": 2,
     "qota_tail_units": 8,
     "mq_w": 5, "mq_l": 0.35, "mq_m": 4, "source_units": 5,
-    "rq_bars": 10, "rq_l": 1.0, "cq_w": 10, "cq_l": 10, "cq_units": 354, "cq_direct_units": 0,
+    "rq_bars": 16, "rq_l": 1.0, "cq_w": 10, "cq_l": 10, "cq_units": 354, "cq_direct_units": 0,
     # DET
     "m1r_w": 2.86, "m1r_m": 1, "m1_w": 2.86, "m1_l": 1, "m1_m": 5, "mc_w": 5, "mc_l": 0.35, "mcb_w": 1, "mcb_l": 2, "cg_units": 4, "rg_bars": 2, "rg_l": 20, "cc_w": 10, "cc_l": 6,
     "cc_m": 4,
     # CMP
-    "ith_fingers": 13, "ih_fingers": 1, "switch_w": 2, "c1_units": 2, "logic_l": 0.35,
+    "ith_fingers": 13, "ih_fingers": 1, "switch_w": 2, "c1_units": 0, "logic_l": 0.35,
     "inv_wn": 1, "inv_wp": 2, "gate_wn": 1, "gate_wp": 2,
     "buf3_wn": 1, "buf3_wp": 2, "drv3_wn": 5, "drv3_wp": 10, "drv3_m": 1,
     "bufs_wn": 2, "bufs_wp": 4, "drvs_wn": 10, "drvs_wp": 20, "drvs_m": 2,
@@ -72,6 +72,11 @@ BENCHES = {
     "powerup": ("bench_powerup.sp.j2", {"ramps": ["1u", "100u"], "ramp_s": [1e-6, 100e-6], "hold": 20e-6,
                                         "step": "10n"}),
     "release": ("bench_release.sp.j2", {"levels": [1.0, 0.0], "hold": 5e-6, "step": "5n"}),
+    "twotone": ("bench_twotone.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p"}),
+    "fall": ("bench_fall.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "drive": f"{round(100e-9 * 1.85e9)}/1.85e9",
+                                  "fall": "500n", "carrier": 1.85e9, "step": "40p", "high_window": 20e-9}),
+    "ramp": ("bench_ramp.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "ramp": "500n", "amax": 0.3, "tail": "100n",
+                                  "carrier": 1.85e9, "step": "30p", "cload": "20p"}),
     "rail": ("bench_rail.sp.j2", {"sinks": [0, 0.75e-3], "points": 100, "start": 1e6, "stop": 1e8,
                                   "band_hz": 1e6, "limit_hz": 30e6}),
 }

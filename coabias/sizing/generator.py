@@ -11,7 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+from coabias.blocks import classd_bias
 from coabias.layout.resistor import BODY_L_ADD, HEAD_OHM_UM, HEAD_WIDTH_ADD, MAGIC_L_ADD, SHEET_OHM
+from coabias.post.twotone import spectrum_ratio
+from coabias.post.waveform import read_numbers, read_waveform
+from coabias.sim.deck import standalone
 from coabias.sim.ngspice import Corner, model_header, run
 from coabias.templates import render
 
@@ -45,7 +49,7 @@ M2_RATIO        = 8          # W2 = 8 W3
 
 PFET_L          = 1.0
 PFET_FINGER     = 5          # um, M2, MBP and MS
-IBP             = 35e-6
+IBP             = 38.2e-6    # three units of the block's reference, as its nfet sink carries them at tt
 MS_WIDTHS       = tuple(range(100, 1001, 50))
 MS_DROP_MAX     = 0.100
 MS_LEAK_MAX_UA  = 10.0       # current budget, section 4.5
@@ -64,6 +68,7 @@ TOP_VQ          = 0.748
 SWITCH_CORNER   = Corner("sf", 1.35, -40, "low", "low")
 LEAK_CORNER     = Corner("fs", 1.95, 125, "high", "high")
 BRANCH_VQ       = 0.70
+MEASURE_SPACING = 5e6        # two-tone run of the sized block, case DR7
 SLOPE_SHIFT     = 0.05       # rail moved up against the replica, for M2's slope
 
 
@@ -344,12 +349,36 @@ def sizes_text(design):
     return "\n".join(lines)
 
 
-def b_report(b_eq6, low, high):
-    """Eq. (6) value, design value and the measured amplitude, case DR7."""
+def b_report(b_eq6, low, high, measured=None):
+    """Eq. (6) value, design value and the measured amplitude at the spacing, case DR7."""
     b_design, clipped = clip(float(b_eq6), low, high)
     note = f" (clipped to the specification's window of {low:g} V to {high:g} V)" if clipped else ""
-    return [f"eq. (6) at tt {b_eq6:.4f} V, design b_v {b_design:.4f} V{note}",
-            "measured amplitude at the spacing: not measured yet, the twotone bench comes with milestone 2c"]
+    lines = [f"eq. (6) at tt {b_eq6:.4f} V, design b_v {b_design:.4f} V{note}"]
+    if measured is None:
+        lines.append("measured amplitude at the spacing: not measured")
+    else:
+        lines.append(f"measured at tt, two 0.20 V tones {MEASURE_SPACING / 1e6:g} MHz apart: b_v "
+                     f"{measured['b_v']:.4f} V, amplitude at the spacing {measured['amp_df_v']:.4f} V, "
+                     f"r {measured['r']:.3f}; the amplitude falls {b_eq6 - measured['amp_df_v']:.4f} V short "
+                     f"of eq. (6)")
+    return lines
+
+
+def measure_block(runs, design):
+    """Two-tone run of the block drawn with these sizes, at tt."""
+    folder = runs.folder / "block"
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes_path = folder / "sizes.toml"
+    sizes_path.write_text(sizes_text(design))
+    netlist = classd_bias.schematic(path=sizes_path)
+    deck = standalone(classd_bias.bench("twotone"), Corner(), netlist)
+    deck = deck.replace(".param tquiet=", f".param tone_v={NOMINAL_TONE_V} spacing_hz={MEASURE_SPACING:g} "
+                        f"cload=20p\n.param tquiet=", 1)
+    figures = run(deck, folder / "twotone", expect=("b_v",))
+    start, stop, spacing = read_numbers(folder / "twotone" / "window.txt", 3)
+    time, value = read_waveform(folder / "twotone" / "out.txt")
+    amplitude, _, ratio = spectrum_ratio(time, value, start, stop, spacing)
+    return {"b_v": figures["b_v"], "amp_df_v": amplitude, "r": ratio}
 
 
 def generate(folder, jobs, report=print):
@@ -369,8 +398,6 @@ def generate(folder, jobs, report=print):
     for name, row in table.items():
         shown = f"{row['b_eq6']:.4f} V" if row["b_eq6"] is not None else f"refused: {row['refused']}"
         report(f"  {name:<4} G1 {row['g1']:+.4e}  G2 {row['g2']:+.4e}  G3 {row['g3']:+.4e}  eq.6 {shown}")
-    for line in b_report(nominal["b_eq6"], low, high):
-        report(line)
 
     # RL from the rail's sink budget, M3 and its unit finger from the fall
     rl = grid_up(b_design / I2MAX_CEILING, RL_GRID)
@@ -427,6 +454,12 @@ def generate(folder, jobs, report=print):
         "MS": {"model": "pfet_01v8_lvt", "w": ms_width, "l": PFET_L, "finger_w": PFET_FINGER,
                "nf": sizes["ms_fingers"]},
     }
+    measured = measure_block(runs, design)
+    for line in b_report(nominal["b_eq6"], low, high, measured):
+        report(line)
+    design["design"]["measured_b_v"] = round(measured["b_v"], 4)
+    design["design"]["measured_amp_df_v"] = round(measured["amp_df_v"], 4)
+    design["design"]["measured_r"] = round(measured["r"], 3)
     return design, table, curves
 
 

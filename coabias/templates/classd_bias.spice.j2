@@ -93,7 +93,9 @@ XMC X det_c det_d VSS {{ n }} w={{ s.mc_w }} l={{ s.mc_l }} m={{ s.m1_m }}
 XITH X pg VDD VDD {{ p }} w={{ s.det_unit_w }} l={{ s.unit_l }} m={{ s.ith_fingers }}
 XIH ih_d pg VDD VDD {{ p }} w={{ s.det_unit_w }} l={{ s.unit_l }} m={{ s.ih_fingers }}
 XIHS X E ih_d VDD {{ p }} w={{ s.switch_w }} l={{ s.logic_l }}
+{%- if s.c1_units %}
 XC1 VSS X VSS VSS {{ n }} w={{ s.small_cap_w }} l={{ s.small_cap_l }} m={{ s.c1_units }}
+{%- endif %}
 * E: NOR of X and su, so the injection stays off while the reference is down
 XENA E X VSS VSS {{ n }} w={{ s.inv_wn }} l={{ s.logic_l }}
 XENB E su VSS VSS {{ n }} w={{ s.inv_wn }} l={{ s.logic_l }}
