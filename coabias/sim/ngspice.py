@@ -79,15 +79,8 @@ def model_header(corner, mismatch=False):
 
 
 def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"figure line not a number: {line.strip()!r}") from None
-    return figures
+    """The last value printed under each name."""
+    return {name: values[-1] for name, values in figure_lists(text).items()}
 
 
 def figure_lists(text):
