@@ -91,7 +91,7 @@ the nodes that the benches probe.
        RFIN through CC; its rectified current I1 leaves through MC
    * - CMP
      - ITH, Ih, C1, the E gate, NOR and NAND, drivers
-     - ITH = 1.4 I1q meets I1 at X; E = NOR(X, su) goes high above the
+     - ITH = 1.5 I1q meets I1 at X; E = NOR(X, su) goes high above the
        threshold; G3 falls at once and rises late, GS falls late and rises
        at once; Ih = 0.1 I1q leaves ITH while E is high. The plan's C1 is
        left out: X's own capacitance already keeps the carrier off the
@@ -164,7 +164,7 @@ the kit device; every finger of a row is the same device.
      - 4 fingers of 10 x 6 um (about 2 pF)
    * - ITH, Ih
      - pfet_01v8_lvt
-     - 13 and 1 fingers of 5 x 2 um
+     - 14 and 1 fingers of 5 x 2 um
    * - M2, MBP, MS
      - pfet_01v8_lvt
      - 320, 21 and 80 fingers of 5 x 1 um (generated)
@@ -184,11 +184,12 @@ the kit device; every finger of a row is the same device.
 5. Quiescent figures
 ====================
 
-The figures below and in section 6 are those of one ``signoff run
+The figures below and in sections 6 and 10 are those of one ``signoff run
 signoff/classd_bias.toml`` on 2026-12-21 with every bench of milestones 2b
-and 2c (``build/signoff/classd_bias``), which ended in SIGNOFF OPEN: every
-row is met on the schematic as ``ROW/schematic``, the three faults are
-caught, and the rows themselves stay pending until the layout exists. The
+to 2d (``build/signoff/classd_bias``), which ended in SIGNOFF OPEN: every
+binding and own row is met on the schematic as ``ROW/schematic``, the three
+faults are caught, and the rows themselves stay pending until the layout
+exists. The
 margin is the distance from the worst value to the nearer limit.
 
 .. list-table::
@@ -221,9 +222,9 @@ margin is the distance from the worst value to the nearer limit.
      - 51 mV
    * - powerup_peak (own)
      - at most 1.00 V
-     - 0.677 V to 0.782 V
+     - 0.677 V to 0.781 V
      - ff, 1.35 V, 125 C, 1 us ramp
-     - 218 mV
+     - 219 mV
    * - zrail (own)
      - at most 25 ohm
      - 4.0 ohm to 22.2 ohm (20 points, at rest and sinking 0.75 mA)
@@ -248,7 +249,7 @@ temperature points, from the same run.
      - powerup_peak, V
    * - tt
      - 0.674 to 0.701
-     - 338 to 379
+     - 337 to 379
      - 4.3 to 20.4
      - 0.682 to 0.761
    * - ss
@@ -258,9 +259,9 @@ temperature points, from the same run.
      - 0.689 to 0.755
    * - ff
      - 0.671 to 0.692
-     - 398 to 434
+     - 397 to 434
      - 4.0 to 18.2
-     - 0.677 to 0.782
+     - 0.677 to 0.781
    * - sf
      - 0.674 to 0.692
      - 391 to 436
@@ -270,7 +271,7 @@ temperature points, from the same run.
      - 0.681 to 0.716
      - 319 to 342
      - 4.6 to 22.0
-     - 0.682 to 0.746
+     - 0.682 to 0.745
 
 The mismatch of VQ has a sigma of 10.9 mV to 12.0 mV over the four points
 of vq_mismatch in the same run, against the 5 mV of sigma (15 mV of 3 sigma) that the plan
@@ -295,34 +296,34 @@ bench, and the edge rows at the ramp bench.
      - Margin
    * - b_swing
      - 0.15 V to 0.30 V
-     - 0.208 V to 0.270 V (40 points)
+     - 0.210 V to 0.270 V (40 points)
      - fs, 1.35 V, 125 C, 10 MHz (high); sf, 1.35 V, -40 C (low)
      - 30 mV
    * - vout_max
      - at most 1.00 V
-     - 0.888 V to 0.970 V (40 points)
-     - fs, 1.35 V, -40 C, 5 MHz
-     - 30 mV
+     - 0.891 V to 0.972 V (40 points)
+     - fs, 1.35 V, -40 C, 10 MHz
+     - 28 mV
    * - ripple
      - at most 20 mV
      - 1.15 mV to 1.28 mV (40 points)
-     - ff, 1.35 V, -40 C, 5 MHz
+     - sf, 1.35 V, -40 C, 5 MHz
      - 18.7 mV
    * - fall
      - at most 15 ns
-     - 0.69 ns to 7.05 ns (20 points)
+     - 0.69 ns to 7.06 ns (20 points)
      - fs, 1.35 V, -40 C
-     - 7.95 ns
+     - 7.94 ns
    * - fall_mismatch (own)
      - at most 15 ns
-     - 5.49 ns to 8.85 ns (10 samples each at fs and ss, -40 C, 1.35 V)
+     - 5.50 ns to 8.86 ns (10 samples each at fs and ss, -40 C, 1.35 V)
      - fs, sample 5
-     - 6.15 ns
+     - 6.14 ns
    * - rail_return (own)
      - at most 5 %
-     - 0.01 % to 4.12 % (20 points)
+     - 0.01 % to 4.11 % (20 points)
      - fs, 1.95 V, 125 C
-     - 0.88 %
+     - 0.89 %
    * - edges, edges_corners (own)
      - exactly 2
      - 2 at every point (7 points)
@@ -330,9 +331,9 @@ bench, and the edge rows at the ramp bench.
      - none
    * - r_ratio (stretch)
      - 0.2 to 0.5
-     - 0.51 to 0.78 (40 points, all outside)
+     - 0.35 to 0.71 (40 points, 25 outside)
      - fs, 1.35 V, -40 C, 5 MHz
-     - missed by 0.01 to 0.28
+     - missed by up to 0.21
 
 b_v holds a short spike: when MS opens at the end of each injection, the
 coupling of its 400 um gate lifts OUT by 20 mV to 45 mV for about 1 ns before
@@ -341,17 +342,20 @@ to 0.21 V above VQ at tt, as designed, so the spike sets the upper half of
 the b_swing column and the top of vout_max. The low end of b_swing is sf,
 where res low lowers RL more than the mirror raises I2.
 
-The output is a one-sided train of pulses at the spacing, so its second
-harmonic is strong: r_ratio lies between 0.51 and 0.78, above the stretch
-window, against the 0.33 of the reference paper's injection. At tt with
-0.20 V tones 5 MHz apart, the amplitude of OUT at the spacing is 0.090 V
-against the 0.200 V of eq. (6) (case DR7, reported by the sizing generator).
+The output is a one-sided train of pulses at the spacing, high for about
+70 % of each envelope period, so its second harmonic is strong and of the
+opposite sign to the reference paper's: r_ratio lies between 0.35 and 0.71,
+and 15 of the 40 points (5 of 20 at 5 MHz, 10 of 20 at 10 MHz) fall inside
+the stretch window. At tt with 0.20 V tones 5 MHz apart, the amplitude of
+OUT at the spacing is 0.104 V against the 0.200 V of eq. (6) (case DR7,
+reported by the sizing generator). Section 10 gives what this shape does to
+the driver.
 
 .. figure:: figures/classd_fall.png
 
    The fall after one 0.40 V tone stops at 130 ns, tt, 27 C, 1.5 V, from
-   the same run of ``studies.classd_waveforms``: 1.65 ns from 90 % to
-   10 %, with the rail 1.9 % of the step away from its quiet level 3 ns
+   the same run of ``studies.classd_waveforms``: 1.66 ns from 90 % to
+   10 %, with the rail 1.8 % of the step away from its quiet level 3 ns
    after the 10 % crossing.
 
 The three planted faults are caught in the same run as the table gives.
@@ -364,13 +368,13 @@ The three planted faults are caught in the same run as the table gives.
      - Caught by
    * - no_startup
      - the start-up device XSU3 left out
-     - vq_powerup: OUT at most 0.032 V, 40 of 40 values outside
+     - vq_powerup: OUT at most 0.021 V, 40 of 40 values outside
    * - m3_one_finger
      - M3 drawn as one 10 um finger
-     - fall: 15.80 ns at fs, 1.35 V, -40 C, 2 of 20 values outside
+     - fall: 15.82 ns at fs, 1.35 V, -40 C, 2 of 20 values outside
    * - pullup_1to1
      - M2 at the width of M3, MBP unchanged
-     - b_swing: at most 0.071 V, 40 of 40 values outside
+     - b_swing: at most 0.070 V, 40 of 40 values outside
 
 7. Quiescent current
 ====================
@@ -425,7 +429,7 @@ source is on VDD; the total is the worst iq of the same run.
      - sf, 1.95 V, -40 C
    * - inverters and gates
      - 5 uA
-     - 23.8 uA
+     - 22.5 uA
      - fs, 1.95 V, 125 C
    * - M2 with MS open
      - 10 uA
@@ -496,7 +500,7 @@ with 2 uA stepped into rep; VBP moved by 3.1 mV to 6.2 mV with 0.0 % to
 The detector's rectification is run by the same study with X held at
 1.0 V and one 1.85 GHz tone on RFIN. The table gives I1q and the average
 current of M1 as a multiple of it for each tone amplitude. ITH turns the
-injection on at 1.4 I1q and off at 1.3 I1q.
+injection on at 1.5 I1q and off at 1.4 I1q.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +543,7 @@ injection on at 1.4 I1q and off at 1.3 I1q.
      - 2.29
 
 Two tones of 0.05 V each peak at 0.10 V, where I1 reaches at most 1.18 I1q,
-under the 1.4 I1q that turns the injection on; two tones of 0.20 V peak at
+under the 1.5 I1q that turns the injection on; two tones of 0.20 V peak at
 0.40 V, where I1 reaches at least 2.03 I1q.
 
 9. Benches
@@ -589,21 +593,240 @@ holds OUT with 20 pF and the CS gate of the bench driver of
        falls back in 500 ns, 30 ps steps
      - a post script gives edges, the crossings of VQ + B / 2, counted
        with a 5 mV dead band against carrier ripple, and ramp_b_v
+   * - imd3
+     - two tones of tone_v around 1.85 GHz, spacing_hz apart, from 30 ns,
+       into RFIN and into two bench drivers, one biased by OUT and one by
+       an ideal source set to OUT at the operating point of the same run;
+       RFOUT of both read over two envelope periods from one period after
+       the tones start, 25 ps steps
+     - vq_fixed_v; a post script gives the lower and upper third-order
+       sidebands of each copy in dBc against the nearer tone, by FFT, and
+       improve_db (worse sideband of the fixed copy minus the worse of the
+       copy on OUT)
 
 ``tests/test_classd_benches.py`` runs the benches on stand-ins of known
 behaviour: a parallel tank whose peak and band edge are known by hand, an
 RC that settles to 0.45 VDD, an RC step whose fall is 2.2 RC (also ten times
 the limit, case DR8), and a sum of two cosines whose peaks and ratio are
-known. ``tests/test_post.py`` checks the two post scripts on synthetic
-waveforms, including chatter, ripple inside the dead band and windows that
-are not whole envelope periods.
+known, and for imd3 a stand-in whose OUT is 0.70 V or 0.70 V plus eq. (1),
+whose IMD3 must equal that of the driver alone under the same bias within
+0.2 dB. ``tests/test_post.py`` checks the three post scripts on synthetic
+waveforms, including chatter, ripple inside the dead band, windows that are
+not whole envelope periods and, for imd3, a memoryless cubic whose IM3 is
+known by hand (within 0.5 dB) and sidebands made unequal in both orders.
 
-10. Open items
+10. IMD3 of the driver
+======================
+
+The stretch row imd3_gain compares the bench driver biased by OUT with a
+copy on a fixed source at the VQ of the same run (the imd3 bench). The
+table gives, for each corner over its four supply and temperature points,
+the worse sideband of each copy and improve_db, from the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fixed copy
+     - Copy on OUT
+     - improve_db
+     - Sideband difference on OUT
+   * - tt
+     - -22.7 dBc to -15.4 dBc
+     - -20.3 dBc to -14.5 dBc
+     - -4.72 dB to 0.01 dB
+     - up to 0.55 dB
+   * - ss
+     - -25.1 dBc to -16.6 dBc
+     - -21.5 dBc to -14.8 dBc
+     - -7.78 dB to -0.51 dB
+     - up to 0.41 dB
+   * - ff
+     - -20.1 dBc to -14.2 dBc
+     - -19.1 dBc to -14.2 dBc
+     - -2.27 dB to 0.58 dB
+     - up to 0.85 dB
+   * - sf
+     - -19.5 dBc to -13.9 dBc
+     - -18.9 dBc to -14.2 dBc
+     - -1.77 dB to 0.66 dB
+     - up to 0.80 dB
+   * - fs
+     - -27.1 dBc to -17.4 dBc
+     - -22.1 dBc to -14.9 dBc
+     - -10.06 dB to -1.32 dB
+     - up to 0.40 dB
+
+The row asks for at least 1.0 dB and is missed at all 20 points. The
+injection helps a little only at 1.35 V (up to 0.66 dB at sf, 125 C) and
+costs most at 1.95 V, where the fixed copy is already linear (-27.1 dBc at
+fs, -40 C). The two sidebands of the fixed copy agree within 0.1 dB; on
+OUT they part by up to 0.85 dB, the lower one worse at 17 of the 20
+points.
+
+The injection study of the sizing report (section 6) reads OUT of the same
+bench at tt, sf and fs and applies its parts to the driver alone, from the
+run ``build/studies/imd3_injection``. The table gives the parts of OUT over
+two envelope periods and the IMD3 that each part alone gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean above VQ
+     - At the spacing, delay
+     - r, signed
+     - Fixed bias
+     - Parts at the spacing and twice it
+     - The same with the mean
+   * - tt, 27 C, 1.5 V
+     - 0.145 V
+     - 0.104 V, 17.1 ns
+     - -0.58
+     - -16.4 dBc
+     - -22.8 dBc
+     - -15.1 dBc
+   * - sf, -40 C, 1.35 V
+     - 0.146 V
+     - 0.100 V, 15.0 ns
+     - -0.62
+     - -13.7 dBc
+     - -18.4 dBc
+     - -13.5 dBc
+   * - fs, 125 C, 1.95 V
+     - 0.139 V
+     - 0.108 V, 19.5 ns
+     - -0.51
+     - -24.3 dBc
+     - -40.3 dBc
+     - -19.7 dBc
+
+The parts at the spacing and at twice it improve the driver by 4.7 dB to
+16.0 dB, as eq. (1) predicts, but the mean of the one-sided injection moves
+the driver's bias up by about 0.14 V, where its IMD3 is worse (at tt,
+-16.4 dBc at 0.70 V and -13.6 dBc at 0.80 V with no injection), and that
+takes the gain back. The negative r comes from the same shape: OUT is high
+for about 70 % of each envelope period and drops only near the nulls, where
+eq. (1) with a positive r would be flat.
+
+The threshold sets how long OUT stays high, so four ITH sizes were run in
+the same study. The table gives improve_db for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ITH
+     - tt
+     - sf
+     - fs
+   * - 13 half fingers (1.4 I1q, milestone 2c)
+     - -1.43 dB
+     - -0.10 dB
+     - -6.14 dB
+   * - 14 half fingers (1.5 I1q, as built)
+     - -0.97 dB
+     - 0.23 dB
+     - -4.96 dB
+   * - 16 half fingers (1.7 I1q)
+     - -0.03 dB
+     - 0.95 dB
+     - -3.19 dB
+   * - 19 half fingers (2.0 I1q)
+     - 0.63 dB
+     - 1.39 dB
+     - -5.20 dB
+
+No size reaches 1.0 dB at all three corners. ITH was raised from 13 to 14
+half fingers in this milestone, which leaves the outcome of every row of
+sections 5 and 6 and of every crossing of section 11 as it was. A run of the
+crossing study with 16 half fingers lost both edges of the ramp bench at
+three of the four points with res low at 125 C (ss at both supplies, fs at
+1.95 V), because its 0.3 V carrier no longer reached the threshold, and
+raised b_v to 0.302 V at fs, 1.35 V, 125 C with res low, so the threshold
+was not raised further. Within this architecture the injection
+is one-sided above VQ by construction, so the mean shift stays; imd3_gain
+is printed with its best figure and gates nothing.
+
+11. Crossing runs
+=================
+
+The locked corners pair ss and fs with res and cap high, and ff and sf with
+res and cap low. The crossing study runs the benches at the points that the
+specification's ranges allow and the corners leave out, on the schematic,
+outside CI.
+
+.. code-block:: text
+
+   build/venv/bin/python -m studies.classd_crossings
+
+Each point runs dc, powerup, rail and ramp, the twotone bench at 0.05 V,
+0.20 V and 0.40 V tones 5 MHz apart, and the fall bench, each once. The
+slow and cold points (ss and fs at -40 C) and the fast and hot point at low
+supply (ff and sf at 125 C, 1.35 V) keep their corner's res and cap, so for
+the rows run at both supply and temperature ends they repeat points of the
+sign-off run; they are listed for the rows run at the corner's own point.
+The table gives every point from the run ``build/studies/classd_crossings``
+(``report.txt``). b_v is at 0.20 V tones, vmax at 0.40 V, ripple at
+0.05 V; peak is the higher powerup_peak of the two ramps and zrail the
+higher of the two loads. vq_powerup equals vq within 0.1 mV at every point.
+
+.. csv-table::
+   :header: "Point", "vq, V", "iq, uA", "b_v, V", "vmax, V", "ripple, mV", "fall, ns", "rail, %", "peak, V", "edges", "zrail, ohm"
+
+   "ss, 1.35 V, -40 C, res high", 0.715, 335, 0.221, 0.935, 1.21, 6.18, 0.03, 0.716, 2, 14.2
+   "ss, 1.95 V, -40 C, res high", 0.707, 343, 0.222, 0.928, 1.16, 0.83, 2.44, 0.716, 2, 13.9
+   "fs, 1.35 V, -40 C, res high", 0.716, 330, 0.249, 0.962, 1.22, 7.06, 0.01, 0.723, 2, 14.2
+   "fs, 1.95 V, -40 C, res high", 0.709, 342, 0.238, 0.954, 1.16, 0.79, 3.31, 0.728, 2, 14.0
+   "ff, 1.35 V, 125 C, res low", 0.676, 397, 0.252, 0.924, 1.26, 2.69, 0.49, 0.781, 2, 18.2
+   "sf, 1.35 V, 125 C, res low", 0.680, 391, 0.228, 0.906, 1.23, 2.70, 0.52, 0.774, 2, 18.5
+   "ss, 1.35 V, -40 C, res low", 0.762, 477, 0.242, 1.003 (miss), 1.26, 8.69, 0.21, 0.783, 2, 10.6
+   "ss, 1.35 V, 125 C, res low", 0.763, 444, 0.280, 1.041 (miss), 1.22, 5.55, 0.21, 0.886, 2, 16.6
+   "ss, 1.95 V, -40 C, res low", 0.755, 485, 0.236, 0.992, 1.19, 0.79, 1.50, 0.763, 2, 10.1
+   "ss, 1.95 V, 125 C, res low", 0.757, 450, 0.267, 1.018 (miss), 1.18, 1.25, 2.43, 0.793, 2, 15.8
+   "fs, 1.35 V, -40 C, res low", 0.762, 468, 0.272, 1.032 (miss), 1.26, 9.48, 0.20, 0.781, 2, 10.5
+   "fs, 1.35 V, 125 C, res low", 0.754, 456, 0.299, 1.051 (miss), 1.23, 5.70, 0.35, 0.880, 2, 16.4
+   "fs, 1.95 V, -40 C, res low", 0.756, 481, 0.259, 1.013 (miss), 1.20, 0.74, 2.00, 0.769, 2, 10.0
+   "fs, 1.95 V, 125 C, res low", 0.751, 472, 0.287, 1.033 (miss), 1.19, 1.21, 3.10, 0.770, 2, 15.7
+   "ff, 1.35 V, -40 C, res high", 0.650, 297, 0.207, 0.861, 1.23, 2.08, 1.48, 0.653, 2, 15.8
+   "ff, 1.35 V, 125 C, res high", 0.613 (miss), 276, 0.221, 0.832, 1.21, 2.31, 1.72, 0.638, 2, 24.8
+   "ff, 1.95 V, -40 C, res high", 0.642, 309, 0.203, 0.850, 1.18, 0.76, 3.43, 0.654, 2, 15.4
+   "ff, 1.95 V, 125 C, res high", 0.607 (miss), 289, 0.210, 0.825, 1.18, 1.21, 3.62, 0.624, 2, 24.3
+   "sf, 1.35 V, -40 C, res high", 0.648, 301, 0.194, 0.842, 1.22, 2.08, 1.23, 0.649, 2, 15.7
+   "sf, 1.35 V, 125 C, res high", 0.615 (miss), 266, 0.199, 0.812, 1.19, 2.36, 1.37, 0.653, 2, 24.99
+   "sf, 1.95 V, -40 C, res high", 0.640, 308, 0.198, 0.833, 1.17, 0.79, 2.68, 0.649, 2, 15.3
+   "sf, 1.95 V, 125 C, res high", 0.608 (miss), 272, 0.195, 0.810, 1.16, 1.26, 2.81, 0.618, 2, 24.3
+
+The block keeps working at every point: it starts, injects, falls and
+holds its rail. It misses two rows. With res high and a fast nfet at
+125 C, vq (and with it vq_powerup) falls to 0.607 V to 0.615 V, under the
+0.62 V limit. With res low and a slow nfet, vout_max reaches 1.003 V to
+1.051 V at seven of the eight points, over the 1.00 V limit. Both come from
+the reference. VQ0 is 6/7 of the gate voltage of MR, and the current of MR
+is that voltage over the RS chain, so the poly's 14 % spread moves the
+current by as much and VGS of MR by about half its overdrive times that:
+VQ spans 0.607 V to 0.763 V over the crossings against 0.671 V to 0.716 V
+over the locked corners. B is a mirror of the same current into RL of the
+same poly, so it does not cancel the rise of VQ, and VQ near 0.76 V plus B
+passes 1.00 V. A mend needs a reference whose level does not follow the
+poly's sheet value, such as a ratio of resistors against a junction
+voltage, which changes the topology of REF and takes a design review; it
+is not made in this milestone. The 15 cases (vq, vq_powerup and vout_max at
+their points) are kept in ``tests/test_crossings.py`` and listed in
+``tests/misses`` with their figures.
+
+Three rows pass at a crossing with little left: zrail reaches 24.99 ohm at
+sf, 1.35 V, 125 C with res high; b_v reaches 0.299 V at fs, 1.35 V, 125 C
+with res low; and iq reaches 485 uA at ss, 1.95 V, -40 C with res low.
+Extraction will spend these margins, so the same runs are repeated on the
+extracted netlist with milestone 3.
+
+12. Open items
 ==============
 
 The layout and with it drc, lvs, pex and the out_vdd_short fault come with
-milestone 3, and the imd3 bench with milestone 2d. The stretch row r_ratio
-is measured and missed at every point (section 6). The VQBUF tail runs under
-its saturation voltage at the cold corners (design review DR20), and rail
-and zrail keep 0.88 % and 2.8 ohm of margin on the schematic, which
-extraction will spend.
+milestone 3. The stretch rows are measured and missed: r_ratio at 25 of 40
+points (section 6), imd3_gain at all 20 (section 10). The crossings miss
+vq and vout_max with the poly against the transistors (section 11). The
+VQBUF tail runs under its saturation voltage at the cold corners (design
+review DR20), and rail_return and zrail keep 0.89 % and 2.8 ohm of margin on
+the schematic, which extraction will spend.

@@ -99,9 +99,10 @@ version 2.2.
      - medium
      - the sizing generator sets b_v from eq. (6), clipped to the window,
        and reports eq. (6), b_v, the measured amplitude and the shortfall.
-     - the generator's report (0.090 V measured at the spacing against
-       0.200 V of eq. (6), with its unit test) and the r_ratio stretch row,
-       measured at 40 points (milestone 2c)
+     - the generator's report (0.104 V measured at the spacing against
+       0.200 V of eq. (6), with its unit test), the r_ratio stretch row,
+       measured at 40 points (milestone 2c), and the imd3_gain stretch row
+       with the injection study (milestone 2d)
    * - DR8
      - milestone 2 has no layout, so every row fails; a fault aimed at a
        failing item cannot be caught; a short fall window voids the run.

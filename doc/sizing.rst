@@ -173,9 +173,10 @@ is clipped to its edge and reported as clipped. Eq. (6) gives the amplitude
 of a two-sided injection at the spacing, while b_v is the peak of a
 one-sided injection above VQ (case DR7). Once the sizes are set, the
 generator draws the block with them and runs its two-tone bench at tt with
-two 0.20 V tones 5 MHz apart. That run gave b_v = 0.228 V, an amplitude of
-OUT at the spacing of 0.090 V and r = 0.69, so the amplitude falls 0.110 V
-short of eq. (6); the report and the sizes file quote all three.
+two 0.20 V tones 5 MHz apart. That run gave b_v = 0.229 V, an amplitude of
+OUT at the spacing of 0.104 V and r = 0.58, so the amplitude falls 0.096 V
+short of eq. (6); the report and the sizes file quote all three. Section 6
+shows that the driver itself wants less than eq. (6) gives.
 
 5. Injection devices
 ====================
@@ -302,7 +303,88 @@ replica), which is the slope term of the B budget (architecture, section
 nominal drive crossing ITH at the weakest corner) is not part of this
 generator yet; it comes with the detector in milestone 2b.
 
-6. Against the plan
+6. Amplitude against the driver's IMD3
+======================================
+
+Eq. (6) rests on a third-order expansion of the drain current at one point.
+The injection study checks it against the IMD3 of the bench driver itself.
+The driver alone takes two 0.20 V tones 5 MHz apart on its CS gate, biased
+at the generator's 0.70 V, with eq. (1) of the reference paper (section
+II.B) added by an ideal source in step with the envelope, so both terms
+peak with it. IMD3 is the worse of the two third-order sidebands of RFOUT in
+dBc, each against the nearer tone, from an FFT over 400 ns (two envelope
+periods and 740 carrier periods) that starts one envelope period after the
+tones. B is swept from 0 V to 0.40 V in 10 mV steps, at r = 0.33 and at the
+r that the block's own OUT shows at the same corner, with both signs. The
+command is given below; it is a study outside CI, and every figure of this
+section is from its run ``build/studies/imd3_injection``.
+
+.. code-block:: text
+
+   build/venv/bin/python -m studies.imd3_injection
+
+The corners are tt and the two corners of the largest and smallest eq. (6)
+amplitude in section 4. The table gives the least IMD3 of each sweep and
+the IMD3 at the amplitude of eq. (6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IMD3, B = 0
+     - eq. (6), r = 0.33
+     - least IMD3, r = 0.33
+     - IMD3 at eq. (6)
+     - least IMD3, r = 0.58, 0.62, 0.51
+   * - tt, 27 C, 1.5 V
+     - -16.4 dBc
+     - 0.200 V
+     - -30.6 dBc at 0.11 V
+     - -17.5 dBc
+     - -31.0 dBc at 0.09 V
+   * - sf, -40 C, 1.35 V
+     - -13.7 dBc
+     - 0.217 V
+     - -33.3 dBc at 0.15 V
+     - -20.6 dBc
+     - -33.0 dBc at 0.13 V
+   * - fs, 125 C, 1.95 V
+     - -24.3 dBc
+     - 0.152 V
+     - -38.9 dBc at 0.04 V
+     - -15.9 dBc
+     - -39.0 dBc at 0.03 V
+
+Eq. (6) asks for 1.4 to 3.8 times the amplitude of least IMD3. At tt and
+sf it still improves the driver by 1.1 dB and 7.0 dB, but at fs it makes
+IMD3 8.5 dB worse than no injection. The likely cause is the expansion point. Eq.
+(6) is taken at the top of the swing (1.10 V), while two 0.20 V tones move
+the gate from 0.30 V to 1.10 V, and the driver's IMD3 is set by the whole
+swing. With no injection, IMD3 at tt falls from -16.4 dBc at a 0.70 V bias
+to -40.1 dBc at 0.60 V, a cancellation between the curve's expansion near
+threshold and its compression near the knee that one point cannot see. The
+local G2 and G3 also leave out the fifth and higher orders, which a swing
+of this size brings in. The same sweep with r of the opposite sign, the
+sign of the block's own OUT (classd_bias datasheet, section 10), lowers
+IMD3 further (down to -37.8 dBc at tt with B = 0.25 V), so the two-term
+model of eq. (1) with a positive r is not the best shape for this driver
+either.
+
+The IMD3 readings depend little on the time step away from the null: at
+tt with no injection, 12.5 ps steps gave -16.30 dBc against -16.38 dBc at
+the study's 25 ps. At the null (B = 0.11 V) they gave -32.4 dBc against
+-30.6 dBc, so the depth of a null is known to about 2 dB and its amplitude
+to the 10 mV step.
+
+.. figure:: figures/imd3_injection.png
+
+   Worse IMD3 of the driver against B at r = 0.33 and at plus and minus the
+   block's measured r (0.575 at tt, 0.617 at sf, 0.508 at fs), with eq. (6)
+   at r = 0.33 and the block's own point (its amplitude at the spacing and
+   the IMD3 of the driver on OUT), from the run
+   ``build/studies/imd3_injection`` (generator ``studies/imd3_injection.py``).
+
+7. Against the plan
 ===================
 
 RL is the plan's 340 ohm. The other sizes differ from the starting points of
@@ -344,7 +426,7 @@ the architecture's section 3.5, for the reasons given.
      - 400 um
      - sized at the current of res low (704 uA), not at 590 uA
 
-7. Tests
+8. Tests
 ========
 
 ``tests/test_sizing.py`` holds the tests below.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_classd_benches.py    quiescent benches of classd_bias on stand-ins
+# test_classd_benches.py    benches of classd_bias on stand-ins
 # ----------------------------------------------------------------------------
 import contextlib
 import io
@@ -10,9 +10,13 @@ from pathlib import Path
 import pytest
 
 from coabias.blocks import classd_bias
+from coabias.post.imd3 import main as imd3_main
+from coabias.post.imd3 import trace_sidebands
 from coabias.post.twotone import main as ratio_main
+from coabias.post.waveform import read_numbers, read_traces
 from coabias.sim.deck import standalone
-from coabias.sim.ngspice import Corner, SimulationError, figure_lists, parse_figures, run
+from coabias.sim.ngspice import Corner, SimulationError, figure_lists, model_header, parse_figures, run
+from coabias.sizing.driver import injection_deck
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = Corner()
@@ -161,3 +165,40 @@ def test_twotone_figures_of_known_cosines(tmp_path, first, second):
     with contextlib.redirect_stdout(printed):
         assert ratio_main([str(tmp_path)]) == 0
     assert parse_figures(printed.getvalue())["r_ratio"] == pytest.approx(second / first, rel=0.01)
+
+
+# imd3 bench against the driver alone under the same injection
+
+def imd3_run(folder, b, r):
+    text = (CASES / "standin_injection.sp").read_text().replace(".param b=0.1 r=0.33", f".param b={b} r={r}")
+    deck = with_parameters(standalone(classd_bias.bench("imd3"), NOMINAL, text),
+                           "tone_v=0.2 spacing_hz=5e6 cload=20p")
+    run(deck, folder, expect=("vq_fixed_v",))
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        assert imd3_main([str(folder)]) == 0
+    return parse_figures(printed.getvalue())
+
+
+def driver_alone(folder, b, r):
+    run(injection_deck(model_header(NOMINAL), 0.7, b, r), folder)
+    start, stop, spacing, carrier = read_numbers(folder / "window.txt", 4)
+    time, (wave,) = read_traces(folder / "drivers.txt", 1)
+    return trace_sidebands(time, wave, start, stop, spacing, carrier)
+
+
+def test_imd3_copies_agree_without_injection(tmp_path):
+    figures = imd3_run(tmp_path, 0, 0)
+    assert figures["improve_db"] == pytest.approx(0, abs=0.02)
+    assert figures["im3_low_fixed_dbc"] == pytest.approx(figures["im3_low_biased_dbc"], abs=0.02)
+
+
+def test_imd3_bench_matches_the_driver_alone(tmp_path):
+    figures = imd3_run(tmp_path / "bench", 0.1, 0.33)
+    fixed = driver_alone(tmp_path / "fixed", 0, 0)
+    injected = driver_alone(tmp_path / "injected", 0.1, 0.33)
+    assert figures["im3_low_fixed_dbc"] == pytest.approx(fixed[0], abs=0.2)
+    assert figures["im3_high_biased_dbc"] == pytest.approx(injected[1], abs=0.2)
+    assert figures["improve_db"] == pytest.approx(max(fixed) - max(injected), abs=0.2)
+    # the injection of eq. (1) near its best amplitude improves this driver
+    assert figures["improve_db"] > 5

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_post.py    r_ratio and edge count from written waveforms
+# test_post.py    r_ratio, IMD3 and edge count from written waveforms
 # ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
-from coabias.post import ramp, twotone
+from coabias.post import imd3, ramp, twotone
 from coabias.post.waveform import WaveformError
+from coabias.sim.ngspice import parse_figures
 
 SPACING = 5e6
 STEP = 30e-12
@@ -146,3 +147,111 @@ def test_edge_command_prints_the_count(tmp_path, capsys):
     write(tmp_path, time, value, quiet=0.7)
     assert ramp.main([str(tmp_path)]) == 0
     assert "edges = 2" in capsys.readouterr().out
+
+
+# IMD3 against a memoryless cubic
+
+CARRIER = 1.85e9
+CUBIC_STEP = 25e-12
+
+
+def two_tones(amplitude, periods=2, extra_low=0.0, extra_high=0.0, a1=1.0, a3=-0.5):
+    """y = a1 x + a3 x^3 of two tones, with optional lines added at 2 f1 - f2 and 2 f2 - f1."""
+    time = np.arange(0, 30e-9 + periods / SPACING + 10e-9, CUBIC_STEP)
+    low, high = CARRIER - SPACING / 2, CARRIER + SPACING / 2
+    x = amplitude * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
+    y = a1 * x + a3 * x ** 3
+    y += extra_low * np.sin(2 * np.pi * (2 * low - high) * time)
+    y += extra_high * np.sin(2 * np.pi * (2 * high - low) * time)
+    return time, y, 30e-9, 30e-9 + periods / SPACING
+
+
+def cubic_dbc(amplitude, a1=1.0, a3=-0.5):
+    tone = a1 * amplitude + 9 / 4 * a3 * amplitude ** 3
+    product = 3 / 4 * a3 * amplitude ** 3
+    return 20 * np.log10(abs(product / tone))
+
+
+def cubic_sidebands(time, value, start, stop):
+    return imd3.trace_sidebands(time, value, start, stop, SPACING, CARRIER)
+
+
+def test_tone_bins_of_the_nominal_window():
+    assert imd3.tone_bins(230e-9, 630e-9, SPACING, CARRIER) == (739, 741, 737, 743)
+
+
+@pytest.mark.parametrize("amplitude", [0.1, 0.3])
+def test_cubic_products_match_the_hand_values(amplitude):
+    time, value, start, stop = two_tones(amplitude)
+    lower, upper = cubic_sidebands(time, value, start, stop)
+    assert lower == pytest.approx(cubic_dbc(amplitude), abs=0.5)
+    assert upper == pytest.approx(cubic_dbc(amplitude), abs=0.5)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_worse_sideband_is_picked_in_both_orders(side):
+    # a line added on one side raises that product alone; the cubic's own
+    # product is -0.010 in the same phase, so the sum is 0.040
+    time, plain, start, stop = two_tones(0.3)
+    lift = {"extra_low": 0.05} if side == "low" else {"extra_high": 0.05}
+    _, lifted, _, _ = two_tones(0.3, **lift)
+    fixed = cubic_sidebands(time, plain, start, stop)
+    biased = cubic_sidebands(time, lifted, start, stop)
+    raised, other = (biased[0], biased[1]) if side == "low" else (biased[1], biased[0])
+    assert raised > other + 3
+    assert imd3.improvement(fixed, biased) == pytest.approx(max(fixed) - raised)
+    # and in the other order the lifted copy is the fixed one
+    assert imd3.improvement(biased, fixed) == pytest.approx(raised - max(fixed))
+
+
+@pytest.mark.parametrize("periods, message", [(1, "lower tone periods, not a whole number"),
+                                              (1.5, "envelope periods, not a whole number"),
+                                              (0.5, "less than one")])
+def test_window_off_whole_periods_is_refused(periods, message):
+    with pytest.raises(WaveformError, match=message):
+        imd3.tone_bins(230e-9, 230e-9 + periods / SPACING, SPACING, CARRIER)
+
+
+def test_too_few_samples_are_refused():
+    time, value, start, stop = two_tones(0.3)
+    bins = imd3.tone_bins(start, stop, SPACING, CARRIER)
+    with pytest.raises(WaveformError, match="alias"):
+        imd3.sidebands(value[:1000], bins)
+
+
+def write_drivers(folder, time, biased, fixed, window):
+    np.savetxt(folder / "drivers.txt", np.column_stack([time, biased, time, fixed]))
+    (folder / "window.txt").write_text(" ".join(f"{number:.9g}" for number in window) + "\n")
+
+
+def test_imd3_command_prints_both_copies(tmp_path, capsys):
+    time, fixed, start, stop = two_tones(0.3)
+    _, biased, _, _ = two_tones(0.3, a3=-0.25)
+    write_drivers(tmp_path, time, biased, fixed, (start, stop, SPACING, CARRIER))
+    assert imd3.main([str(tmp_path)]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert figures["im3_low_fixed_dbc"] == pytest.approx(cubic_dbc(0.3), abs=0.5)
+    assert figures["im3_high_biased_dbc"] == pytest.approx(cubic_dbc(0.3, a3=-0.25), abs=0.5)
+    assert figures["improve_db"] == pytest.approx(cubic_dbc(0.3) - cubic_dbc(0.3, a3=-0.25), abs=0.5)
+    assert figures["improve_db"] > 5
+
+
+@pytest.mark.parametrize("broken", ["no spectrum", "one copy", "garbled spectrum", "no window",
+                                    "three numbers", "one period"])
+def test_imd3_command_fails_on_bad_inputs(tmp_path, capsys, broken):
+    time, value, start, stop = two_tones(0.3)
+    write_drivers(tmp_path, time, value, value, (start, stop, SPACING, CARRIER))
+    if broken == "no spectrum":
+        (tmp_path / "drivers.txt").unlink()
+    elif broken == "one copy":
+        np.savetxt(tmp_path / "drivers.txt", np.column_stack([time, value]))
+    elif broken == "garbled spectrum":
+        (tmp_path / "drivers.txt").write_text("0 0 0 0\n1e-9 x 1e-9 0\n")
+    elif broken == "no window":
+        (tmp_path / "window.txt").unlink()
+    elif broken == "three numbers":
+        (tmp_path / "window.txt").write_text(f"{start} {stop} {SPACING}\n")
+    else:
+        (tmp_path / "window.txt").write_text(f"{start} {start + 1 / SPACING} {SPACING} {CARRIER}\n")
+    assert imd3.main([str(tmp_path)]) == 2
+    assert "improve_db" not in capsys.readouterr().out

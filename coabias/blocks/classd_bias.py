@@ -32,7 +32,7 @@ SIZES = {
     "m1r_w": 2.86, "m1r_m": 1, "m1_w": 2.86, "m1_l": 1, "m1_m": 5, "mc_w": 5, "mc_l": 0.35, "mcb_w": 1, "mcb_l": 2, "cg_units": 4, "rg_bars": 2, "rg_l": 20, "cc_w": 10, "cc_l": 6,
     "cc_m": 4,
     # CMP
-    "ith_fingers": 13, "ih_fingers": 1, "switch_w": 2, "c1_units": 0, "logic_l": 0.35,
+    "ith_fingers": 14, "ih_fingers": 1, "switch_w": 2, "c1_units": 0, "logic_l": 0.35,
     "inv_wn": 1, "inv_wp": 2, "gate_wn": 1, "gate_wp": 2,
     "buf3_wn": 1, "buf3_wp": 2, "drv3_wn": 5, "drv3_wp": 10, "drv3_m": 1,
     "bufs_wn": 2, "bufs_wp": 4, "drvs_wn": 10, "drvs_wp": 20, "drvs_m": 2,
@@ -77,6 +77,8 @@ BENCHES = {
                                   "fall": "500n", "carrier": 1.85e9, "step": "40p", "high_window": 20e-9}),
     "ramp": ("bench_ramp.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "ramp": "500n", "amax": 0.3, "tail": "100n",
                                   "carrier": 1.85e9, "step": "30p", "cload": "20p"}),
+    "imd3": ("bench_imd3.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "25p",
+                                  "settle_periods": 1, "window_periods": 2}),
     "rail": ("bench_rail.sp.j2", {"sinks": [0, 0.75e-3], "points": 100, "start": 1e6, "stop": 1e8,
                                   "band_hz": 1e6, "limit_hz": 30e6}),
 }

@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-import numpy as np
-
-from .waveform import WaveformError, read_numbers, read_waveform, run_folder
+from .waveform import read_numbers, read_waveform, report
 
 # OUT must pass this far beyond the level on each side for a crossing to
 # count, so carrier ripple on a clean edge is not counted twice
@@ -33,19 +31,15 @@ def crossings(value, quiet):
     return count, lift
 
 
+def figures(folder):
+    (quiet,) = read_numbers(folder / "quiet.txt", 1)
+    _, value = read_waveform(folder / "out.txt")
+    count, lift = crossings(value, quiet)
+    return {"ramp_b_v": f"{lift:.6g}", "edges": f"{count}"}
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        folder = run_folder(argv)
-        (quiet,) = read_numbers(folder / "quiet.txt", 1)
-        _, value = read_waveform(folder / "out.txt")
-        count, lift = crossings(value, quiet)
-    except WaveformError as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 2
-    print(f"ramp_b_v = {lift:.6g}")
-    print(f"edges = {count}")
-    return 0
+    return report("ramp", argv, figures)
 
 
 if __name__ == "__main__":

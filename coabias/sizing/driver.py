@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import math
 
+from coabias.templates import render
+
 CARRIER_HZ = 1.85e9
 TANK_Q     = 3.0
 
@@ -29,3 +31,22 @@ def driver_values():
     values["tank_l"] = f"{reactance / omega * 1e9:.3f}n"
     values["tank_c"] = f"{1 / (omega * reactance) * 1e12:.4f}p"
     return values
+
+
+# ----------------------------------------------------------------------------
+# Injection deck
+# ----------------------------------------------------------------------------
+# The driver alone under two tones, with eq. (1) of the reference paper
+# (section II.B) added to its CS gate bias by an ideal source. Its output is
+# written over whole periods of the two-tone signal, one envelope period
+# after the start, and read by coabias.post.imd3.trace_sidebands.
+
+INJECTION_STEP = "25p"
+
+
+def injection_deck(header, bias, inj_b, inj_r, tone_v=0.20, spacing=5e6, periods=2, step=INJECTION_STEP):
+    start = 1 / spacing
+    stop = start + periods / spacing
+    return render("study_injection.sp.j2", header=header, driver=driver_values(), bias=bias,
+                  inj_b=inj_b, inj_r=inj_r, tone_v=tone_v, spacing=spacing, carrier=CARRIER_HZ,
+                  step=step, start=start, stop=stop)

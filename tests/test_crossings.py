@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py    classd_bias rows at crossings outside the corners
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from coabias.blocks import classd_bias
+from coabias.sim.deck import standalone
+from coabias.sim.ngspice import Corner, figure_lists, run
+from coabias.sizing.generator import load_limits, spec_row
+
+OWN_ROWS = Path(__file__).parents[1] / "signoff" / "classd_bias.toml"
+
+# The crossing runs of studies/classd_crossings.py that missed a row; each
+# is kept as a case. Corner: process, vdd, temp, res and cap.
+MISSES = [
+    ("vq",         Corner("ff", 1.35, 125, "high", "high")),
+    ("vq",         Corner("ff", 1.95, 125, "high", "high")),
+    ("vq",         Corner("sf", 1.35, 125, "high", "high")),
+    ("vq",         Corner("sf", 1.95, 125, "high", "high")),
+    ("vq_powerup", Corner("ff", 1.35, 125, "high", "high")),
+    ("vq_powerup", Corner("ff", 1.95, 125, "high", "high")),
+    ("vq_powerup", Corner("sf", 1.35, 125, "high", "high")),
+    ("vq_powerup", Corner("sf", 1.95, 125, "high", "high")),
+    ("vout_max",   Corner("ss", 1.35, -40, "low", "low")),
+    ("vout_max",   Corner("ss", 1.35, 125, "low", "low")),
+    ("vout_max",   Corner("ss", 1.95, 125, "low", "low")),
+    ("vout_max",   Corner("fs", 1.35, -40, "low", "low")),
+    ("vout_max",   Corner("fs", 1.35, 125, "low", "low")),
+    ("vout_max",   Corner("fs", 1.95, -40, "low", "low")),
+    ("vout_max",   Corner("fs", 1.95, 125, "low", "low")),
+]
+
+# bench and parameters of each row, as the limits give them at 5 MHz
+BENCHES = {
+    "vq":         ("dc", None),
+    "vq_powerup": ("powerup", None),
+    "vout_max":   ("twotone", "tone_v=0.4 spacing_hz=5e6 cload=20p"),
+}
+
+
+@pytest.mark.parametrize("row, corner", MISSES, ids=[f"{row}-{corner.name}" for row, corner in MISSES])
+def test_row_holds_at_the_crossing(tmp_path, row, corner):
+    limits = spec_row({"spec": load_limits()["spec"] + load_limits(OWN_ROWS)["spec"]}, row)
+    bench, parameters = BENCHES[row]
+    deck = standalone(classd_bias.bench(bench), corner, classd_bias.schematic())
+    if parameters:
+        deck = deck.replace(".param tquiet=", f".param {parameters}\n.param tquiet=", 1)
+    figure = limits["figure"].split(".")[1]
+    run(deck, tmp_path, expect=(figure,))
+    for value in figure_lists((tmp_path / "run.log").read_text())[figure]:
+        assert limits.get("min", value) <= value <= limits.get("max", value), f"{row} {value:.4g} at {corner.name}"
