@@ -42,6 +42,14 @@ test: all
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
+	echo "---- imd3 of classd_bias at each combination: sidebands of both copies (dBc) and improve_db"; \
+	for run in $(BUILD)/signoff/classd_bias/spec/imd3/*/; do \
+		if [ -s $$run/post.log ]; then \
+			echo "$$(basename $$run): $$(tr -s '\n' ' ' < $$run/post.log)"; \
+		else \
+			echo "$$run: no figures"; status=1; \
+		fi; \
+	done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -212,6 +212,27 @@ def test_window_off_whole_periods_is_refused(periods, message):
         imd3.tone_bins(230e-9, 230e-9 + periods / SPACING, SPACING, CARRIER)
 
 
+@pytest.mark.parametrize("extra, refused", [(0.4e-12, False), (0.7e-12, True)])
+def test_window_just_past_a_whole_carrier_count_is_refused(extra, refused):
+    # the tolerance is 1e-3 periods, 0.54 ps of the 1.85 GHz carrier
+    if refused:
+        with pytest.raises(WaveformError, match="carrier periods, not a whole number"):
+            imd3.tone_bins(230e-9, 630e-9 + extra, SPACING, CARRIER)
+    else:
+        assert imd3.tone_bins(230e-9, 630e-9 + extra, SPACING, CARRIER) == (739, 741, 737, 743)
+
+
+@pytest.mark.parametrize("count, refused", [(1487, False), (1486, True)])
+def test_sample_count_just_under_the_upper_product_is_refused(count, refused):
+    bins = imd3.tone_bins(230e-9, 630e-9, SPACING, CARRIER)
+    samples = np.cos(2 * np.pi * np.arange(count) * bins[0] / count)
+    if refused:
+        with pytest.raises(WaveformError, match="alias"):
+            imd3.sidebands(samples, bins)
+    else:
+        assert len(imd3.sidebands(samples + 1e-3 * np.cos(2 * np.pi * np.arange(count) * bins[1] / count), bins)) == 2
+
+
 def test_too_few_samples_are_refused():
     time, value, start, stop = two_tones(0.3)
     bins = imd3.tone_bins(start, stop, SPACING, CARRIER)

@@ -19,7 +19,7 @@ Two commands do all set-up on a fresh machine, from a clean clone.
 | Command     | What it does                                                              |
 |-------------|---------------------------------------------------------------------------|
 | `make`      | makes a virtual environment in build/venv, then writes every schematic, bench and layout into build/, the classd_bias schematic and its benches among them |
-| `make test` | runs `make`, the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | runs `make`, the unit tests, `signoff run` on every configuration in signoff/, prints the IMD3 sidebands and improve_db of classd_bias at each locked combination, and prints signoff/pending |
 
 `make sizes` runs the sizing generator of classd_bias, which rewrites the
 committed file coabias/blocks/classd_bias_sizes.toml and its figure in
