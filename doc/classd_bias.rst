@@ -597,8 +597,8 @@ holds OUT with 20 pF and the CS gate of the bench driver of
      - two tones of tone_v around 1.85 GHz, spacing_hz apart, from 30 ns,
        into RFIN and into two bench drivers, one biased by OUT and one by
        an ideal source set to OUT at the operating point of the same run;
-       RFOUT of both read over two envelope periods from one period after
-       the tones start, 25 ps steps
+       RFOUT of both, and OUT, written over two envelope periods from one
+       period after the tones start, 25 ps steps
      - vq_fixed_v; a post script gives the lower and upper third-order
        sidebands of each copy in dBc against the nearer tone, by FFT, and
        improve_db (worse sideband of the fixed copy minus the worse of the

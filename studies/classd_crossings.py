@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # classd_crossings.py    classd_bias benches at the crossings of the ranges
 # ----------------------------------------------------------------------------
-import contextlib
-import io
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +9,7 @@ from pathlib import Path
 from coabias.blocks import classd_bias
 from coabias.post import ramp, twotone
 from coabias.sim.deck import standalone
-from coabias.sim.ngspice import Corner, figure_lists, parse_figures, run
+from coabias.sim.ngspice import Corner, figure_lists, run
 
 RUN = Path("build/studies/classd_crossings")
 LIMITS = Path("signoff/classd_bias.limits.toml")
@@ -28,14 +26,14 @@ POINTS = SLOW_COLD + FAST_HOT + PASSIVES
 
 # bench runs of each point: (tag, bench, parameters)
 RUNS = [
-    ("dc",      "dc",      None),
+    ("dc",      "dc",      ""),
     ("nominal", "twotone", "tone_v=0.2 spacing_hz=5e6 cload=20p"),
     ("weak",    "twotone", "tone_v=0.05 spacing_hz=5e6 cload=20p"),
     ("strong",  "twotone", "tone_v=0.4 spacing_hz=5e6 cload=20p"),
     ("fall",    "fall",    "tone_v=0.2 cload=20p"),
-    ("powerup", "powerup", None),
-    ("ramp",    "ramp",    None),
-    ("rail",    "rail",    None),
+    ("powerup", "powerup", ""),
+    ("ramp",    "ramp",    ""),
+    ("rail",    "rail",    ""),
 ]
 
 # table columns: (row, run tag, figure, how two printed values are read)
@@ -68,27 +66,18 @@ def corner_of(point):
     return Corner(process, vdd, temp, spread, spread)
 
 
-def post(main, folder):
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        status = main([str(folder)])
-    if status != 0:
-        raise RuntimeError(f"post of {folder} failed")
-    return {name: [value] for name, value in parse_figures(printed.getvalue()).items()}
+# benches whose figures come partly from a post script
+POSTS = {"twotone": twotone.figures, "ramp": ramp.figures}
 
 
 def one_run(point, tag, bench, parameters, netlist):
     corner = corner_of(point)
-    deck = standalone(classd_bias.bench(bench), corner, netlist)
-    if parameters:
-        deck = deck.replace(".param tquiet=", f".param {parameters}\n.param tquiet=", 1)
+    deck = standalone(classd_bias.bench(bench), corner, netlist, parameters)
     folder = RUN / corner.name / tag
     run(deck, folder)
     figures = figure_lists((folder / "run.log").read_text())
-    if bench == "twotone":
-        figures.update(post(twotone.main, folder))
-    if bench == "ramp":
-        figures.update(post(ramp.main, folder))
+    if bench in POSTS:
+        figures.update({name: [value] for name, value in POSTS[bench](folder).items()})
     return figures
 
 

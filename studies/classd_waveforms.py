@@ -21,8 +21,7 @@ PROBES = "v(out) v(vq) v(xdut.x) v(xdut.gs) v(xdut.g3)"
 
 def traces(name, parameters, corner):
     netlist = classd_bias.schematic()
-    deck = standalone(classd_bias.bench(name), corner, netlist)
-    deck = deck.replace(".param tquiet=", f".param {parameters}\n.param tquiet=", 1)
+    deck = standalone(classd_bias.bench(name), corner, netlist, parameters)
     # the traces are written before linearize, which leaves only OUT in the plot
     anchor = "linearize" if "linearize" in deck else ".endc"
     deck = deck.replace(anchor, f"wrdata traces.txt {PROBES}\n{anchor}", 1)

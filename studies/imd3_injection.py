@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from coabias.blocks import classd_bias  # noqa: E402
-from coabias.post.imd3 import improvement, trace_sidebands  # noqa: E402
+from coabias.post.imd3 import improvement, run_sidebands, trace_sidebands  # noqa: E402
 from coabias.post.waveform import read_numbers, read_traces  # noqa: E402
 from coabias.sim.deck import standalone  # noqa: E402
 from coabias.sim.ngspice import model_header, run  # noqa: E402
@@ -41,10 +41,8 @@ HALF_STEP = "12.5p"
 
 def block_run(name, corner, fingers):
     netlist = classd_bias.schematic({"ith_fingers": fingers})
-    deck = standalone(classd_bias.bench("imd3"), corner, netlist)
-    deck = deck.replace(".param tquiet=", f".param tone_v={TONE_V} spacing_hz={SPACING:g} cload=20p\n.param tquiet=", 1)
-    deck = deck.replace("linearize v(rfbiased) v(rffixed)", "linearize v(rfbiased) v(rffixed) v(out)")
-    deck = deck.replace("wrdata drivers.txt v(rfbiased) v(rffixed)", "wrdata drivers.txt v(rfbiased) v(rffixed) v(out)")
+    parameters = f"tone_v={TONE_V} spacing_hz={SPACING:g} cload=20p"
+    deck = standalone(classd_bias.bench("imd3"), corner, netlist, parameters)
     folder = RUN / "block" / f"{name}_ith{fingers}"
     figures = run(deck, folder, expect=("vq_fixed_v", "vquiet"))
     start, stop, spacing, carrier = read_numbers(folder / "window.txt", 4)
@@ -70,9 +68,7 @@ def block_run(name, corner, fingers):
 def driver_run(name, corner, bias, amplitude, ratio, step=INJECTION_STEP):
     folder = RUN / "driver" / name / f"bias{bias:g}_b{amplitude:g}_r{ratio:+.3f}_{step}"
     run(injection_deck(model_header(corner), bias, amplitude, ratio, tone_v=TONE_V, spacing=SPACING, step=step), folder)
-    start, stop, spacing, carrier = read_numbers(folder / "window.txt", 4)
-    time, (wave,) = read_traces(folder / "drivers.txt", 1)
-    return max(trace_sidebands(time, wave, start, stop, spacing, carrier))
+    return max(run_sidebands(folder, 1)[0])
 
 
 # ----------------------------------------------------------------------------

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_classd_benches.py    benches of classd_bias on stand-ins
 # ----------------------------------------------------------------------------
-import contextlib
-import io
 import math
 import re
 from pathlib import Path
@@ -10,12 +8,9 @@ from pathlib import Path
 import pytest
 
 from coabias.blocks import classd_bias
-from coabias.post.imd3 import main as imd3_main
-from coabias.post.imd3 import trace_sidebands
-from coabias.post.twotone import main as ratio_main
-from coabias.post.waveform import read_numbers, read_traces
+from coabias.post import imd3, twotone
 from coabias.sim.deck import standalone
-from coabias.sim.ngspice import Corner, SimulationError, figure_lists, model_header, parse_figures, run
+from coabias.sim.ngspice import Corner, SimulationError, figure_lists, model_header, run
 from coabias.sizing.driver import injection_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -110,7 +105,8 @@ def test_iq_is_the_sum_of_the_supply_branches(tmp_path):
                        for index, name in enumerate(sources))
     total = " + ".join(f"abs(b{index})" for index in range(len(sources)))
     deck = standalone(classd_bias.bench("dc"), NOMINAL, netlist)
-    deck = deck.replace("print vq_v iq_ua", f"{probes}\nlet branches_ua = ({total}) * 1e6\nprint vq_v iq_ua branches_ua")
+    deck = deck.replace("print vq_v iq_ua",
+                        f"{probes}\nlet branches_ua = ({total}) * 1e6\nprint vq_v iq_ua branches_ua")
     figures = run(deck, tmp_path, expect=("iq_ua", "branches_ua"))
     assert len(sources) > 20
     assert figures["branches_ua"] == pytest.approx(figures["iq_ua"], rel=0.005)
@@ -129,14 +125,10 @@ def test_schematic_holds_only_kit_devices():
 
 # fall against 2.2 RC, two-tone figures against known cosines
 
-def with_parameters(deck, text):
-    return deck.replace(".param tquiet=", f".param {text}\n.param tquiet=", 1)
-
-
 @pytest.mark.parametrize("rout, slow", [("1k", False), ("3.4k", True)])
 def test_fall_reads_an_rc_discharge(tmp_path, rout, slow):
     netlist = (CASES / "standin_rc_fall.sp").read_text().replace(".param rout=1k", f".param rout={rout}")
-    deck = with_parameters(standalone(classd_bias.bench("fall"), NOMINAL, netlist), "tone_v=0.2 cload=20p")
+    deck = standalone(classd_bias.bench("fall"), NOMINAL, netlist, "tone_v=0.2 cload=20p")
     figures = run(deck, tmp_path, expect=("t90_10_ns",))
     # the load is 20 pF and the driver's CS gate of about 0.09 pF
     resistance = 3.4e3 if slow else 1e3
@@ -153,38 +145,29 @@ def cosine_standin(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.09, 0.03), (0.03, 0.09)])
 def test_twotone_figures_of_known_cosines(tmp_path, first, second):
-    deck = with_parameters(standalone(classd_bias.bench("twotone"), NOMINAL, cosine_standin(first, second)),
-                           "tone_v=0.2 spacing_hz=5e6 cload=20p")
+    deck = standalone(classd_bias.bench("twotone"), NOMINAL, cosine_standin(first, second),
+                      "tone_v=0.2 spacing_hz=5e6 cload=20p")
     figures = run(deck, tmp_path, expect=("b_v", "vmax_v", "ripple_mv"))
     phase = [2 * math.pi * k / 4000 for k in range(4000)]
     wave = [first * math.cos(x) + second * math.cos(2 * x) - first - second for x in phase]
     assert figures["b_v"] == pytest.approx(max(wave), abs=1e-3)
     assert figures["vmax_v"] == pytest.approx(0.7 + max(wave), abs=1e-3)
     assert figures["ripple_mv"] == pytest.approx((max(wave) - min(wave)) * 1e3, abs=1)
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        assert ratio_main([str(tmp_path)]) == 0
-    assert parse_figures(printed.getvalue())["r_ratio"] == pytest.approx(second / first, rel=0.01)
+    assert twotone.figures(tmp_path)["r_ratio"] == pytest.approx(second / first, rel=0.01)
 
 
 # imd3 bench against the driver alone under the same injection
 
 def imd3_run(folder, b, r):
     text = (CASES / "standin_injection.sp").read_text().replace(".param b=0.1 r=0.33", f".param b={b} r={r}")
-    deck = with_parameters(standalone(classd_bias.bench("imd3"), NOMINAL, text),
-                           "tone_v=0.2 spacing_hz=5e6 cload=20p")
+    deck = standalone(classd_bias.bench("imd3"), NOMINAL, text, "tone_v=0.2 spacing_hz=5e6 cload=20p")
     run(deck, folder, expect=("vq_fixed_v",))
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        assert imd3_main([str(folder)]) == 0
-    return parse_figures(printed.getvalue())
+    return imd3.figures(folder)
 
 
 def driver_alone(folder, b, r):
     run(injection_deck(model_header(NOMINAL), 0.7, b, r), folder)
-    start, stop, spacing, carrier = read_numbers(folder / "window.txt", 4)
-    time, (wave,) = read_traces(folder / "drivers.txt", 1)
-    return trace_sidebands(time, wave, start, stop, spacing, carrier)
+    return imd3.run_sidebands(folder, 1)[0]
 
 
 def test_imd3_copies_agree_without_injection(tmp_path):

@@ -34,8 +34,8 @@ MISSES = [
 
 # bench and parameters of each row, as the limits give them at 5 MHz
 BENCHES = {
-    "vq":         ("dc", None),
-    "vq_powerup": ("powerup", None),
+    "vq":         ("dc", ""),
+    "vq_powerup": ("powerup", ""),
     "vout_max":   ("twotone", "tone_v=0.4 spacing_hz=5e6 cload=20p"),
 }
 
@@ -44,9 +44,7 @@ BENCHES = {
 def test_row_holds_at_the_crossing(tmp_path, row, corner):
     limits = spec_row({"spec": load_limits()["spec"] + load_limits(OWN_ROWS)["spec"]}, row)
     bench, parameters = BENCHES[row]
-    deck = standalone(classd_bias.bench(bench), corner, classd_bias.schematic())
-    if parameters:
-        deck = deck.replace(".param tquiet=", f".param {parameters}\n.param tquiet=", 1)
+    deck = standalone(classd_bias.bench(bench), corner, classd_bias.schematic(), parameters)
     figure = limits["figure"].split(".")[1]
     run(deck, tmp_path, expect=(figure,))
     for value in figure_lists((tmp_path / "run.log").read_text())[figure]:

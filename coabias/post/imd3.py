@@ -48,17 +48,20 @@ def improvement(fixed, biased):
     return max(fixed) - max(biased)
 
 
-def figures(folder):
+def run_sidebands(folder, copies):
+    """(lower, upper) products in dBc of each of the first copies vectors in a run's drivers.txt."""
     start, stop, spacing, carrier = read_numbers(folder / "window.txt", 4)
-    tone_bins(start, stop, spacing, carrier)
-    time, (biased_wave, fixed_wave) = read_traces(folder / "drivers.txt", 2)
-    biased = trace_sidebands(time, biased_wave, start, stop, spacing, carrier)
-    fixed = trace_sidebands(time, fixed_wave, start, stop, spacing, carrier)
+    time, waves = read_traces(folder / "drivers.txt", copies)
+    return [trace_sidebands(time, wave, start, stop, spacing, carrier) for wave in waves]
+
+
+def figures(folder):
+    biased, fixed = run_sidebands(folder, 2)
     printed = {}
     for copy, (lower, upper) in (("fixed", fixed), ("biased", biased)):
-        printed[f"im3_low_{copy}_dbc"] = f"{lower:.4f}"
-        printed[f"im3_high_{copy}_dbc"] = f"{upper:.4f}"
-    printed["improve_db"] = f"{improvement(fixed, biased):.4f}"
+        printed[f"im3_low_{copy}_dbc"] = lower
+        printed[f"im3_high_{copy}_dbc"] = upper
+    printed["improve_db"] = improvement(fixed, biased)
     return printed
 
 

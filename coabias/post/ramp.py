@@ -35,7 +35,7 @@ def figures(folder):
     (quiet,) = read_numbers(folder / "quiet.txt", 1)
     _, value = read_waveform(folder / "out.txt")
     count, lift = crossings(value, quiet)
-    return {"ramp_b_v": f"{lift:.6g}", "edges": f"{count}"}
+    return {"ramp_b_v": lift, "edges": count}
 
 
 def main(argv=None):

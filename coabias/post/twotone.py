@@ -24,7 +24,7 @@ def figures(folder):
     start, stop, spacing = read_numbers(folder / "window.txt", 3)
     time, value = read_waveform(folder / "out.txt")
     first, second, ratio = spectrum_ratio(time, value, start, stop, spacing)
-    return {"amp_df_v": f"{first:.6g}", "amp_2df_v": f"{second:.6g}", "r_ratio": f"{ratio:.6g}"}
+    return {"amp_df_v": first, "amp_2df_v": second, "r_ratio": ratio}
 
 
 def main(argv=None):

@@ -28,8 +28,8 @@ def report(name, argv, measure):
     except WaveformError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 2
-    for figure, text in figures.items():
-        print(f"{figure} = {text}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 

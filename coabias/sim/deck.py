@@ -4,7 +4,9 @@
 from .ngspice import model_header
 
 
-def standalone(deck, corner, netlist):
-    """A bench deck with the corner's models and the block's netlist after its title line."""
+def standalone(deck, corner, netlist, parameters=""):
+    """A bench deck with the corner's models, the bench parameters that sign-off would set, and the
+    block's netlist after its title line."""
     title, _, body = deck.partition("\n")
-    return "\n".join([title, model_header(corner), netlist, body])
+    settings = f".param {parameters}\n" if parameters else ""
+    return "\n".join([title, model_header(corner) + settings, netlist, body])

@@ -2,7 +2,6 @@
 # generator.py    classd_bias sizing generator, writes the sizes file
 # ----------------------------------------------------------------------------
 import argparse
-import math
 import os
 import sys
 import tomllib
@@ -19,7 +18,8 @@ from coabias.sim.deck import standalone
 from coabias.sim.ngspice import Corner, model_header, run
 from coabias.templates import render
 
-from .coefficients import STEP_V, SizingError, clip, coefficients, eq6, evaluation_point, fit_at, read_curve
+from .coefficients import (SECOND_TONE, STEP_V, SizingError, clip, coefficients, eq6, evaluation_point, fit_at,
+                           read_curve)
 from .driver import driver_values
 from .search import first_failing, grid_up, smallest_passing, worst
 
@@ -371,9 +371,8 @@ def measure_block(runs, design):
     sizes_path = folder / "sizes.toml"
     sizes_path.write_text(sizes_text(design))
     netlist = classd_bias.schematic(path=sizes_path)
-    deck = standalone(classd_bias.bench("twotone"), Corner(), netlist)
-    deck = deck.replace(".param tquiet=", f".param tone_v={NOMINAL_TONE_V} spacing_hz={MEASURE_SPACING:g} "
-                        f"cload=20p\n.param tquiet=", 1)
+    deck = standalone(classd_bias.bench("twotone"), Corner(), netlist,
+                      f"tone_v={NOMINAL_TONE_V} spacing_hz={MEASURE_SPACING:g} cload=20p")
     figures = run(deck, folder / "twotone", expect=("b_v",))
     start, stop, spacing = read_numbers(folder / "twotone" / "window.txt", 3)
     time, value = read_waveform(folder / "twotone" / "out.txt")
@@ -430,7 +429,7 @@ def generate(folder, jobs, report=print):
         "design": {
             "bias_v": BIAS_V,
             "evaluation_v": round(point, 4),
-            "r": 0.33,
+            "r": SECOND_TONE,
             "b_eq6_v": round(nominal["b_eq6"], 4),
             "b_v": round(b_design, 4),
             "b_clipped": clipped,

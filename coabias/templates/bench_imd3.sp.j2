@@ -3,9 +3,9 @@ classd_bias IMD3 of the bench driver with and without the injection, written by 
 {% include "driver.sp.j2" %}
 * Two copies of the bench driver take the same tones. XBIASED has its CS
 * gate on OUT of the block; XFIXED has it on an ideal source set, in the
-* same run, to OUT at the operating point with no drive. Both outputs are
-* written over whole periods of the two-tone signal, settle_periods
-* envelope periods after the tones start.
+* same run, to OUT at the operating point with no drive. Both outputs, and
+* OUT after them, are written over whole periods of the two-tone signal,
+* settle_periods envelope periods after the tones start.
 .param tquiet={{ quiet }}
 .csparam quiet_s={tquiet}
 .csparam spacing={spacing_hz}
@@ -32,7 +32,7 @@ tran {{ step }} $&window_stop 0 {{ step }}
 meas tran vquiet avg v(out) from={{ quiet_settle }} to=$&quiet_s
 print vquiet
 echo "$&window_start $&window_stop $&spacing {{ carrier }}" > window.txt
-linearize v(rfbiased) v(rffixed)
-wrdata drivers.txt v(rfbiased) v(rffixed)
+linearize v(rfbiased) v(rffixed) v(out)
+wrdata drivers.txt v(rfbiased) v(rffixed) v(out)
 .endc
 .end
