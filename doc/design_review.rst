@@ -372,3 +372,93 @@ The reviewer also noted the mismatch of VQ (sigma 10 mV to 13 mV, mostly
 from MR) against the 15 mV of 3 sigma that the plan budgets; the row holds
 with 0.659 V to 0.733 V over 160 samples, and the budget line is restated in
 ``doc/classd_bias.rst``.
+
+6. Review of plan version 4 and of the new reference (milestone 2e)
+===================================================================
+
+The crossing runs of milestone 2d showed that a reference built on the VGS
+of one device at a resistor-defined current follows the poly sheet (DR22).
+Plan version 4 replaced it with the weak-inversion reference of architecture
+section 3.3 and had one review (DR24 to DR28). DR23 is the shape of the
+injection, which the stretch rows carry. The figures of DR22 to DR28 are
+those of the plan's record. The project's own runs that now hold each case
+are named in the last column; section 7 holds the review of the reference
+as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - Crossings on the schematic of milestone 2d: with res high and a
+       fast nfet at 125 C VQ was 0.607 V to 0.615 V, and with res low and
+       a slow nfet OUT reached 1.003 V to 1.051 V at the strongest drive.
+       VQ0 was a share of the VGS of MR at a current set by that VGS over
+       a poly chain, so the sheet moved both.
+     - high
+     - the reference of architecture section 3.3: VR is the VGS of MR plus
+       R2 / R1 times a PTAT voltage, so the sheet enters only through the
+       logarithm of MR's current; every mirror current is VQ0 / RS.
+     - own rows vq_rhigh, vq_powerup_rhigh and zrail_rhigh at ff and sf
+       with res high (0.637 V at worst on the schematic); the eight vq and
+       vq_powerup cases of tests/test_crossings.py pass; six of the seven
+       vout_max cases pass at 5 MHz, one stays listed (the top of the
+       output is the next repair)
+   * - DR23
+     - tt, 27 C, 1.5 V, two 0.20 V tones: OUT is high for about 70 % of
+       each envelope period, so r is -0.58 and the mean sits 0.145 V above
+       VQ; imd3_gain is -10.1 dB to +0.7 dB.
+     - medium (stretch rows)
+     - none in the binding design; the threshold relation is in
+       architecture section 4.2.
+     - stretch rows r_ratio and imd3_gain at every point of the sign-off
+       run (missed, printed with their figures)
+   * - DR24
+     - The core with a real pfet mirror whose diode sits on MB's drain:
+       VQ0 rose 18.9 mV to 21.7 mV from 1.35 V to 1.95 V, because MB's
+       drain follows VDD.
+     - high
+     - MA and MB are both diodes whose drains an amplifier holds at one
+       voltage through the pfet gates; long channels; the feasibility run
+       repeated with real mirrors at both supply ends.
+     - the feasibility study ``studies.ref_feasibility`` repeats the case
+       (+19.9 mV to +23.1 mV with the mirror's diode on MB's drain) and
+       gives +2.5 mV to +5.9 mV for the reference as built; own rows
+       supply_step and supply_peak at every corner, -40 C and 125 C
+   * - DR25
+     - With B a fixed share of VQ0, B is largest where VQ is; at fs_rlow,
+       1.95 V, 125 C a nominal part reached 0.996 V and a +3 sigma part
+       1.021 V.
+     - high
+     - beta from both ends of the window and the kick of MS under 10 mV
+       (architecture section 4.3).
+     - not built in this milestone: the next repair of the top of the
+       output; vout_max holds on the schematic at the locked corners
+       (0.992 V at worst) and one crossing case stays listed
+   * - DR26
+     - Four more corners would take the transient rows past the 60 minutes
+       of CI once extracted.
+     - high
+     - each crossing case that stresses a row is an own row at its point.
+     - the crossing rows run through command benches that write the
+       crossing's res and cap corner around the netlist sign-off hands
+       them, and only at their points (datasheet section 12)
+   * - DR27
+     - No fixed threshold puts r in 0.2 to 0.5 at every corner.
+     - medium (stretch rows)
+     - none in the binding design; milestone 2f.
+     - stretch rows r_ratio and imd3_gain, printed
+   * - DR28
+     - 40 samples at tt: VQ0 sigma of 7.7 mV with 4/4 um mirror pfets
+       against 4.6 mV with ideal mirrors.
+     - medium
+     - mirror pfets, MA, MB and MR sized for matching and drawn
+       common-centroid.
+     - the feasibility study (sigma 4.56 mV of VQ0 over 40 samples) and
+       vq_mismatch on the block; the layout of milestone 3 draws them
+       common-centroid

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from coabias.blocks import classd_bias
-from coabias.post import ramp, twotone
+from coabias.post import ramp, supply, twotone
 from coabias.sim.deck import standalone
 from coabias.sim.ngspice import Corner, figure_lists, run
 
@@ -15,6 +15,7 @@ RUN = Path("build/studies/classd_crossings")
 LIMITS = Path("signoff/classd_bias.limits.toml")
 OWN = Path("signoff/classd_bias.toml")
 JOBS = 8
+SUPPLY_START = 1.35
 
 # crossing points: (group, process, vdd, temp, res and cap)
 SLOW_COLD = [("slow, cold", process, vdd, -40, "high") for process in ("ss", "fs") for vdd in (1.35, 1.95)]
@@ -34,6 +35,7 @@ RUNS = [
     ("powerup", "powerup", ""),
     ("ramp",    "ramp",    ""),
     ("rail",    "rail",    ""),
+    ("supply",  "supply",  ""),
 ]
 
 # table columns: (row, run tag, figure, how two printed values are read)
@@ -50,6 +52,7 @@ COLUMNS = [
     ("powerup_peak", "powerup", "peak_v",     "both"),
     ("edges",        "ramp",    "edges",      "last"),
     ("zrail",        "rail",    "zrail_ohm",  "both"),
+    ("supply_step",  "supply",  "settled_v",  "all"),
 ]
 
 
@@ -67,7 +70,7 @@ def corner_of(point):
 
 
 # benches whose figures come partly from a post script
-POSTS = {"twotone": twotone.figures, "ramp": ramp.figures}
+POSTS = {"twotone": twotone.figures, "ramp": ramp.figures, "supply": supply.figures}
 
 
 def one_run(point, tag, bench, parameters, netlist):
@@ -77,8 +80,14 @@ def one_run(point, tag, bench, parameters, netlist):
     run(deck, folder)
     figures = figure_lists((folder / "run.log").read_text())
     if bench in POSTS:
-        figures.update({name: [value] for name, value in POSTS[bench](folder).items()})
+        figures.update({name: value if isinstance(value, list) else [value]
+                        for name, value in POSTS[bench](folder).items()})
     return figures
+
+
+def runs_at(tag, point):
+    """The supply bench starts from the low end of the supply and steps to the high end."""
+    return tag != "supply" or point[2] == SUPPLY_START
 
 
 def judge(value, bounds):
@@ -92,7 +101,7 @@ def main():
     netlist = classd_bias.schematic()
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {(point, tag): pool.submit(one_run, point, tag, bench, parameters, netlist)
-                   for point in POINTS for tag, bench, parameters in RUNS}
+                   for point in POINTS for tag, bench, parameters in RUNS if runs_at(tag, point)}
         results = {key: future.result() for key, future in futures.items()}
 
     RUN.mkdir(parents=True, exist_ok=True)
@@ -102,8 +111,11 @@ def main():
     for point in POINTS:
         cells = []
         for name, tag, figure, reading in COLUMNS:
+            if (point, tag) not in results:
+                cells.append("-")
+                continue
             values = results[(point, tag)][figure]
-            shown = values if reading == "both" else values[-1:]
+            shown = {"both": values, "all": [min(values), max(values)]}.get(reading, values[-1:])
             verdicts = [judge(value, rows[name]) for value in shown]
             cells.append(" / ".join(f"{value:.4g}{verdict}" for value, verdict in zip(shown, verdicts)))
             if any(verdict == " MISS" for verdict in verdicts):

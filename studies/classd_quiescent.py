@@ -18,9 +18,11 @@ TEMPERATURES = (-40, 27, 125)
 
 # supply branches, by the pfets whose source is on VDD
 BRANCHES = {
-    "reference loop, MR and its divider": ("XPMR",),
     "RS and the VQ0 tap":                 ("XPRS",),
-    "reference amplifier and start-up":  ("XRPD", "XRPO", "XRTB", "XSU2"),
+    "reference core, PA, PB and PR":      ("XPA", "XPB", "XPR"),
+    "core amplifier":                     ("XCPA", "XCPB", "XCTB"),
+    "unit amplifier":                     ("XRPD", "XRPO", "XRTB"),
+    "start-up":                           ("XSU2", "XSU6"),
     "nfet bias diode":                    ("XPNG",),
     "VQBUF amplifier":                    ("XQPD", "XQPO"),
     "VQBUF source into the rail":         ("XPSRC",),
@@ -31,11 +33,6 @@ BRANCHES = {
     "M2 with MS open":                    ("XM2",),
     "pg capacitor":                       ("XCPG",),
 }
-
-
-def supply_pfets(netlist):
-    return [line.split()[0] for line in netlist.splitlines()
-            if line.startswith("X") and "pfet" in line and line.split()[3] == "VDD"]
 
 
 def branch_of(name):
@@ -89,7 +86,7 @@ def rectification_run(corner, netlist, amplitude):
 
 def main():
     netlist = classd_bias.schematic()
-    names = supply_pfets(netlist)
+    names = classd_bias.supply_pfets(netlist)
     unassigned = [name for name in names if branch_of(name) is None]
     if unassigned:
         print(f"no branch for {', '.join(unassigned)}", file=sys.stderr)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ from coabias.sim.ngspice import Corner, SimulationError, figure_lists, model_hea
 from coabias.sizing.driver import injection_deck
 
 CASES = Path(__file__).parent / "cases"
+OWN_ROWS = Path(__file__).parents[1] / "signoff" / "classd_bias.toml"
 NOMINAL = Corner()
 
 
@@ -99,8 +101,7 @@ def test_bench_that_prints_no_figure_fails(tmp_path):
 
 def test_iq_is_the_sum_of_the_supply_branches(tmp_path):
     netlist = classd_bias.schematic()
-    sources = [line.split()[0] for line in netlist.splitlines()
-               if line.startswith("X") and "pfet" in line and line.split()[3] == "VDD"]
+    sources = classd_bias.supply_pfets(netlist)
     probes = "\n".join(f"let b{index} = @m.xdut.{name.lower()}.msky130_fd_pr__pfet_01v8_lvt[id]"
                        for index, name in enumerate(sources))
     total = " + ".join(f"abs(b{index})" for index in range(len(sources)))
@@ -185,3 +186,32 @@ def test_imd3_bench_matches_the_driver_alone(tmp_path):
     assert figures["improve_db"] == pytest.approx(max(fixed) - max(injected), abs=0.2)
     # the injection of eq. (1) near its best amplitude improves this driver
     assert figures["improve_db"] > 5
+
+
+# the reference restarts when its core stops while VQ0 is still up (review of milestone 2e)
+
+def test_reference_restarts_after_its_core_is_stopped(tmp_path):
+    netlist = re.sub(r"^(\.subckt classd_bias .*)$", r"\1 pc", classd_bias.schematic(), flags=re.M)
+    corner = Corner("ss", 1.35, 125, "high", "high")
+    deck = "\n".join([
+        "classd_bias core stopped for 5 us, then released",
+        model_header(corner) + netlist,
+        "Vsupply vdd 0 {vdd}",
+        "Vrfin rfin 0 0",
+        "Xdut vdd 0 rfin out vq pcx classd_bias",
+        "Cload out 0 20p",
+        "Vstop stop 0 pwl(0 0 10u 0 10.01u 1 15u 1 15.01u 0)",
+        "Sstop pcx vdd stop 0 hold",
+        ".model hold sw vt=0.5 vh=0.01 ron=100 roff=1e12",
+        ".control",
+        "tran 10n 40u",
+        "meas tran stopped find v(out) at=15u",
+        "meas tran restarted avg v(out) from=34u to=40u",
+        "print stopped restarted",
+        ".endc",
+        ".end",
+    ])
+    figures = run(deck, tmp_path, expect=("stopped", "restarted"))
+    limits = next(row for row in tomllib.loads(OWN_ROWS.read_text())["spec"] if row["name"] == "vq_powerup")
+    assert figures["stopped"] < limits["min"] - 0.01
+    assert limits["min"] <= figures["restarted"] <= limits["max"]

@@ -12,9 +12,10 @@ from coabias.sizing.generator import load_limits, spec_row
 
 OWN_ROWS = Path(__file__).parents[1] / "signoff" / "classd_bias.toml"
 
-# The crossing runs of studies/classd_crossings.py that missed a row; each
-# is kept as a case. Corner: process, vdd, temp, res and cap.
-MISSES = [
+# The crossing runs of studies/classd_crossings.py that missed a row on the
+# reference of milestone 2b; each is kept as a case. Corner: process, vdd,
+# temp, res and cap.
+CASES = [
     ("vq",         Corner("ff", 1.35, 125, "high", "high")),
     ("vq",         Corner("ff", 1.95, 125, "high", "high")),
     ("vq",         Corner("sf", 1.35, 125, "high", "high")),
@@ -40,7 +41,7 @@ BENCHES = {
 }
 
 
-@pytest.mark.parametrize("row, corner", MISSES, ids=[f"{row}-{corner.name}" for row, corner in MISSES])
+@pytest.mark.parametrize("row, corner", CASES, ids=[f"{row}-{corner.name}" for row, corner in CASES])
 def test_row_holds_at_the_crossing(tmp_path, row, corner):
     limits = spec_row({"spec": load_limits()["spec"] + load_limits(OWN_ROWS)["spec"]}, row)
     bench, parameters = BENCHES[row]

@@ -17,16 +17,22 @@ MAGIC_L_ADD = 0.16      # um, Magic's reading of a res_high_po body
 SIZES = {
     # REF
     "unit_w": 10, "unit_l": 2, "nunit_w": 6, "det_unit_w": 5,
-    "mr_w": 2.6, "mr_l": 0.7, "mr_units": 4,
-    "rs_top": 1, "rs_bottom": 6, "rs_l": 19.2,
-    "ota_in_w": 10, "ota_l": 1, "ref_load_w": 10, "ota_tail_w": 2, "ref_tail_l": 6,
+    "core_p_w": 10, "core_p_l": 10, "core_p_fingers": 4, "core_load_w": 20, "core_load_l": 20, "core_load_fingers": 1,
+    "pair_w": 10, "pair_l": 2, "ma_fingers": 4, "pair_ratio": 16,
+    "mr_w": 20, "mr_l": 10, "mr_fingers": 4,
+    "core_bar_l": 20, "r1_bars": 5, "r2_bars": 14, "rp_bars": 2, "deg_bars": 2, "deg_l": 83.4,
+    "core_in_w": 10, "core_in_l": 6, "core_in_fingers": 4, "core_in_bars": 1, "core_in_bar_l": 104.5, "pc_cap_units": 24,
+    "rs_top": 1, "rs_bottom": 21, "rs_l": 4.3,
+    "ota_in_w": 10, "ota_l": 6, "ota_in_fingers": 4, "ref_load_w": 10, "ref_load_l": 10, "ref_load_fingers": 1,
+    "ota_tail_w": 2, "ota_tail_m": 1, "ota_diode_m": 1, "core_tail_l": 20, "core_tail_m": 4, "ota_bias_l": 2.5, "ota_bias_m": 1,
     "cap_w": 10, "cap_l": 10, "small_cap_w": 5, "small_cap_l": 5,
-    "pg_cap_units": 2, "vq0_cap_units": 24, "rf_bars": 4, "startup_l": 20,
+    "pg_cap_units": 24, "rz_bars": 1, "vq0_cap_units": 24, "rf_bars": 1, "rf_l": 80.1,
+    "sense_w": 2, "startup_l": 20, "kick_l": 4, "kick_sense_w": 2, "kick_sense_m": 1, "su_sense_m": 4,
     # VQBUF
-    "qota_in_w": 5, "qota_in_m": 8, "qota_l": 0.5, "qota_load_w": 5, "qota_load_l": 1, "qota_load_m": 4,
+    "qota_in_w": 5, "qota_in_m": 8, "qota_l": 0.5, "qota_load_w": 5, "qota_load_l": 0.7, "qota_load_m": 4,
     "qota_tail_w": 6, "qota_tail_l": 2,
     "qota_tail_units": 8,
-    "mq_w": 5, "mq_l": 0.35, "mq_m": 4, "source_units": 5,
+    "mq_w": 5, "mq_l": 0.35, "mq_m": 4, "source_units": 9,
     "rq_bars": 16, "rq_l": 1.0, "cq_w": 10, "cq_l": 10, "cq_units": 354, "cq_direct_units": 0,
     # DET
     "m1r_w": 2.86, "m1r_m": 1, "m1_w": 2.86, "m1_l": 1, "m1_m": 5, "mc_w": 5, "mc_l": 0.35, "mcb_w": 1, "mcb_l": 2, "cg_units": 4, "rg_bars": 2, "rg_l": 20, "cc_w": 10, "cc_l": 6,
@@ -63,6 +69,21 @@ def schematic(overrides=None, cell=CELL, path=GENERATED):
                   rl_model_l=round(made.RL.bar_l + MAGIC_L_ADD, 3))
 
 
+def supply_pfets(netlist):
+    """Names of the pfets that draw the supply current: source on VDD, or on a node that only a
+    chain of resistors ties to VDD (the degenerated mirrors of the reference)."""
+    instances = [line.split() for line in netlist.splitlines() if line.startswith("X")]
+    fed = {"VDD"}
+    grown = True
+    while grown:
+        grown = False
+        for words in instances:
+            if "res_high_po" in words[4] and (words[1] in fed) != (words[2] in fed):
+                fed.add(words[2] if words[1] in fed else words[1])
+                grown = True
+    return [words[0] for words in instances if "pfet" in words[5] and words[3] in fed and words[1] != words[3]]
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -79,6 +100,8 @@ BENCHES = {
                                   "carrier": 1.85e9, "step": "30p", "cload": "20p"}),
     "imd3": ("bench_imd3.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "25p",
                                   "settle_periods": 1, "window_periods": 2}),
+    "supply": ("bench_supply.sp.j2", {"start": "2u", "edge": "1u", "hold": "20u", "top": 1.95, "step": "5n",
+                                      "edge_s": 1e-6, "settle_s": 10e-6}),
     "rail": ("bench_rail.sp.j2", {"sinks": [0, 0.75e-3], "points": 100, "start": 1e6, "stop": 1e8,
                                   "band_hz": 1e6, "limit_hz": 30e6}),
 }

@@ -29,7 +29,8 @@ def report(name, argv, measure):
         print(f"{name}: {error}", file=sys.stderr)
         return 2
     for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
+        for one in value if isinstance(value, (list, tuple)) else [value]:
+            print(f"{figure} = {one:.6g}")
     return 0
 
 

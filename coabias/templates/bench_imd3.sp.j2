@@ -19,7 +19,6 @@ Vdrive_supply drvsupply 0 {vdd}
 Xbiased out rfin rfbiased drvsupply cascode_driver
 Vfixed fixed 0 dc 0.7
 Xfixed fixed rfin rffixed drvsupply cascode_driver
-.nodeset v(xdut.ref_a)=0.85
 .control
 * the window is set before op, in the constant plot that tran still sees
 let window_start = quiet_s + {{ settle_periods }} / spacing

@@ -15,7 +15,6 @@ Vdrive_supply drvsupply 0 {vdd}
 Xdriver out rfdrive rfout drvsupply cascode_driver
 Isink 0 vq dc {isink}
 Iprobe 0 vq dc 0 ac 1
-.nodeset v(xdut.ref_a)=0.85
 .control
 {%- for current in sinks %}
 alterparam isink={{ current }}

@@ -13,7 +13,6 @@ Xdut vdd vss rfin out vq {{ cell }}
 Cload out 0 {{ cload }}
 Vdrive_supply drvsupply 0 {vdd}
 Xdriver out rfin rfout drvsupply cascode_driver
-.nodeset v(xdut.ref_a)=0.85
 .control
 tran {{ step }} $&end_s 0 {{ step }}
 meas tran vquiet avg v(out) from={{ quiet_settle }} to=$&quiet_s

@@ -12,7 +12,6 @@ Cload out 0 20p
 Vdrive_rf rfdrive 0 0
 Vdrive_supply drvsupply 0 {vdd}
 Xdriver out rfdrive rfout drvsupply cascode_driver
-.nodeset v(xdut.ref_a)=0.85
 .ic v(out)={vstart}
 .control
 {%- for level in levels %}

@@ -15,7 +15,6 @@ Xdut vdd vss rfin out vq {{ cell }}
 Cload out 0 {cload}
 Vdrive_supply drvsupply 0 {vdd}
 Xdriver out rfin rfout drvsupply cascode_driver
-.nodeset v(xdut.ref_a)=0.85
 .control
 let window_start = quiet_s + 0.5 / spacing
 let window_stop = quiet_s + 1.5 / spacing

@@ -1,53 +1,14 @@
 * {{ cell }}, schematic written by coabias from classd_bias.spice.j2
 {%- set n = "sky130_fd_pr__nfet_01v8_lvt" %}
 {%- set p = "sky130_fd_pr__pfet_01v8_lvt" %}
-{%- macro chain(name, top, bottom, count, model, length) %}
-{%- for bar in range(count) %}
-X{{ name }}{{ bar }} {{ top if bar == 0 else name ~ "_" ~ bar }} {{ bottom if bar == count - 1 else name ~ "_" ~ (bar + 1) }} VSS sky130_fd_pr__res_high_po_{{ model }} l={{ length }}
-{%- endfor %}
-{%- endmacro %}
+{%- from "classd_parts.j2" import chain, fingers, reference %}
 {%- macro inverter(name, input, output, wn, wp, mn=1, mp=1) %}
 X{{ name }}N {{ output }} {{ input }} VSS VSS {{ n }} w={{ wn }} l={{ s.logic_l }} m={{ mn }}
 X{{ name }}P {{ output }} {{ input }} VDD VDD {{ p }} w={{ wp }} l={{ s.logic_l }} m={{ mp }}
 {%- endmacro %}
 .subckt {{ cell }} VDD VSS RFIN OUT VQ
 
-* ---------------------------------------------------------------------------
-* REF: MR at its zero-TC density, RS with the VQ0 tap, loop amplifier
-* ---------------------------------------------------------------------------
-XMR ref_a ref_a VSS VSS {{ n }} w={{ s.mr_w }} l={{ s.mr_l }}
-XPMR ref_a pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ 2 * (s.mr_units + 1) }}
-XPRS ref_a2 pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m=2
-{{- chain("RS", "ref_a2", "VQ0", s.rs_top, "0p69", s.rs_l) }}
-{{- chain("RSB", "VQ0", "VSS", s.rs_bottom, "0p69", s.rs_l) }}
-{{- chain("RD", "ref_a", "ref_ta", s.rs_top, "0p69", s.rs_l) }}
-{{- chain("RDB", "ref_ta", "VSS", s.rs_bottom, "0p69", s.rs_l) }}
-
-* loop amplifier, VQ0 on the diode side; its tail does not follow the loop,
-* so it keeps its gain at any loop current
-XRA ref_oad VQ0 ref_ot VSS {{ n }} w={{ s.ota_in_w }} l={{ s.ota_l }}
-XRB pg ref_ta ref_ot VSS {{ n }} w={{ s.ota_in_w }} l={{ s.ota_l }}
-XRPD ref_oad ref_oad VDD VDD {{ p }} w={{ s.ref_load_w }} l={{ s.ota_l }}
-XRPO pg ref_oad VDD VDD {{ p }} w={{ s.ref_load_w }} l={{ s.ota_l }}
-XRT ref_ot ref_tb VSS VSS {{ n }} w={{ s.ota_tail_w }} l={{ s.ota_l }}
-XRTB ref_tb VSS VDD VDD {{ p }} w=0.42 l={{ s.ref_tail_l }}
-XRTD ref_tb ref_tb VSS VSS {{ n }} w={{ s.ota_tail_w }} l={{ s.ota_l }}
-XCPG VDD pg VDD VDD {{ p }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.pg_cap_units }}
-
-* VQ0 filtered for the rail's amplifier, outside the reference loop
-{{- chain("RF", "VQ0", "vq0f", s.rf_bars, "0p69", s.rs_l) }}
-XCVQ0 VSS vq0f VSS VSS {{ n }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vq0_cap_units }}
-
-* reference-good: su is high while ref_a is down
-XSU1 su ref_a VSS VSS {{ n }} w=1 l=0.35
-XSU2 su VSS VDD VDD {{ p }} w=0.42 l={{ s.startup_l }}
-
-* start-up, pulls pg down while su is high
-XSU3 pg su VSS VSS {{ n }} w=0.5 l=0.35
-
-* nfet bias from one unit
-XPNG ng pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m=2
-XNG ng ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m=2
+{{- reference(s) }}
 
 * ---------------------------------------------------------------------------
 * VQBUF: error amplifier, sink MQ, source units, CQ behind its damping

@@ -12,7 +12,6 @@ Vdrive_rf rfdrive 0 0
 Vdrive_supply drvsupply 0 {vdd}
 Xdriver out rfdrive rfout drvsupply cascode_driver
 Istep 0 vq pulse(0 {{ istep }} 100n 1n 1n 400n 2u)
-.nodeset v(xdut.ref_a)=0.85
 .control
 tran 0.1n 900n
 meas tran vrest avg v(vq) from=50n to=100n
