@@ -462,3 +462,83 @@ as built.
      - the feasibility study (sigma 4.56 mV of VQ0 over 40 samples) and
        vq_mismatch on the block; the layout of milestone 3 draws them
        common-centroid
+
+7. Review of the reference as built (milestone 2e)
+==================================================
+
+The reference of section 6 departs from the plan in its core: MA and MB
+are each diode-connected, on a resistor pedestal, with a degenerated pfet
+mirror, because the plan's core with MB's gate on MA's drain could not be
+made stable (``doc/classd_bias.rst``, section 4). The schematic had one
+review. The reviewer had only the requirements of the issue, the plan and
+the schematic, ran operating points, power-ups, supply steps, loop gains
+and mismatch on the kit models with their own decks, and reported the four
+findings below. Attacks that did not break the block are listed after the
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - The offset of VQBUF (VQ against vq0f) runs from -23.2 mV (ff, res
+       high, 1.95 V, 125 C) to +6.0 mV (ss, res low, 1.35 V, -40 C), against
+       the +/- 5 mV line of the budget; OUT falls 7 mV to 11 mV from
+       1.35 V to 1.95 V while VQ0 rises 2.5 mV to 6.0 mV. The short loads
+       of the VQBUF amplifier see drain voltages up to about 1 V apart.
+     - medium
+     - none that holds pm_rail: loads at L = 1 um bring the low end to
+       -14.6 mV but take pm_rail to 47 degrees while sinking; an input
+       pair at L = 1 um moves it to -21.3 mV. The finding stands.
+     - vq and vq_rhigh at every point (the rows hold); the offset is an
+       open item of the datasheet and of the repair of the top of the
+       output, which moves the same amplifier
+   * - DR30
+     - 40 samples at tt, 1.5 V, 27 C: OUT sigma 6.9 mV (3 sigma 20.7 mV
+       against 15 mV); VQ0 alone 4.87 mV. The core amplifier's offset
+       (sigma 1.27 mV) reaches VQ0 multiplied by 3.2; with an ideal
+       amplifier VQ0's sigma was 2.6 mV.
+     - medium
+     - the core amplifier's loads from one 10/10 um finger to one 20/20 um
+       device, and pc's capacitor from 16 to 24 units to keep the core
+       loop's margin.
+     - the feasibility study (VQ0 sigma over 200 samples) and
+       vq_mismatch on the block (datasheet section 6); the part of VQBUF
+       carries the pessimism of m of the datasheet's section 6
+   * - DR31
+     - With pc held at VDD for 5 us and released (ss, res high, 1.35 V,
+       125 C) the core stayed off and OUT was 0.434 V 500 us later: su
+       watched VQ0 only, and VQ0 decayed slowly on the unit loop's
+       capacitors, so the kick stayed disarmed.
+     - medium
+     - su is pulled low only through XSU1 (VQ0 up) in series with XSU8, a
+       copy of the core current, so a stopped core arms the kick again.
+     - unit test ``test_reference_restarts_after_its_core_is_stopped``
+       (the same stimulus, OUT back inside the vq window 20 us after the
+       release)
+   * - DR32
+     - At 125 C the reference settles within 5 mV only 17 us to 20 us
+       after a 1 us ramp, so vq_powerup reads up to 5.8 mV short (ss, res
+       low); the lowest OUT found was at 50 C (0.6453 V, sf, res high,
+       1.95 V), not at a temperature end.
+     - low
+     - none; the row reads inside its window at every point.
+     - vq_powerup and vq_powerup_rhigh; the interior temperature is named
+       in the datasheet's open items
+
+The attacks that did not break the reference were: vq at 75 points (0.6473 V
+to 0.7403 V), iq (at most 460.8 uA, fs, res low, 1.95 V, 125 C), vq_powerup
+and powerup_peak at 60 points with ramps of 1 us and 100 us and without a
+node set, ramps of 10 ns to 1 ms, supply dips to 0 V to 1.0 V, the supply
+step at 30 points, the loop margins (core loop at least 69.3 degrees, unit
+loop 74.5 degrees, rail loop 57.9 degrees over 360 cases), zrail at 40
+points (at most 21.1 ohm), ten node sets and nine initial states, all of
+which returned to the one running point. The reviewer did not run the
+twotone, fall and imd3 rows, the VBP loop, mismatch beyond five points,
+cap corners apart from res corners, or an extracted netlist. These figures
+are the reviewer's, on the schematic before the fixes of DR30 and DR31.

@@ -365,7 +365,7 @@ to -40.1 dBc at 0.60 V, a cancellation between the curve's expansion near
 threshold and its compression near the knee that one point cannot see. The
 local G2 and G3 also leave out the fifth and higher orders, which a swing
 of this size brings in. The same sweep with r of the opposite sign, the
-sign of the block's own OUT (classd_bias datasheet, section 10), lowers
+sign of the block's own OUT (classd_bias datasheet, section 11), lowers
 IMD3 further (down to -37.8 dBc at tt with B = 0.25 V), so the two-term
 model of eq. (1) with a positive r is not the best shape for this driver
 either.

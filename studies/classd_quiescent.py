@@ -31,7 +31,6 @@ BRANCHES = {
     "MBP and its drain replica":          ("XMBP", "XPTOP", "XBPD", "XBPO"),
     "inverters and gates":                ("XINV", "XNOR", "XNAND", "XEN"),
     "M2 with MS open":                    ("XM2",),
-    "pg capacitor":                       ("XCPG",),
 }
 
 

@@ -28,7 +28,7 @@ BUDGET = {"spread": 0.045, "supply": 0.005, "mismatch": 0.015}
 AMPLIFIER = re.compile(r"^X(CA|CB|CPA|CPB|CT|CTD|CTB|CPC|RCA|RCB)\d*\s", re.M)
 DEGENERATION = re.compile(r"^XRD[ABR]\d+\s.*\n", re.M)
 PEDESTAL = re.compile(r"^XRP\d+\s.*\n", re.M)
-PAIR_B = re.compile(r"^(XMB\d+ ref_b) ref_b ", re.M)
+PAIR_B = re.compile(r"^(XMB\d* ref_b) ref_b ", re.M)
 
 VARIANTS = {
     "mirror": "gates of MA and MB tied, PB a diode on MB's drain, no amplifier, no pedestal (case DR24)",
@@ -37,18 +37,26 @@ VARIANTS = {
 }
 
 
+def changed(pattern, replacement, text):
+    """A substitution that must apply: a variant that silently equals the built core is no variant."""
+    text, count = pattern.subn(replacement, text)
+    if count == 0:
+        raise RuntimeError(f"variant edit {pattern.pattern!r} found nothing in the reference netlist")
+    return text
+
+
 def core_netlist(variant):
     """The reference core and unit-current loop as a subcircuit, in one of the variants."""
     parts = environment.get_template("classd_parts.j2").module
     sizes, _ = classd_bias.sizes()
     text = str(parts.core(sizes))
     if variant in ("mirror", "plan"):
-        text = PAIR_B.sub(r"\1 ref_a ", text)
+        text = changed(PAIR_B, r"\1 ref_a ", text)
     text += "\n" + str(parts.unit_current(sizes))
     if variant == "mirror":
-        text = AMPLIFIER.sub("* ", text)
-        text = PEDESTAL.sub("", text).replace(" ref_p ", " VSS ").replace("ref_p\n", "VSS\n")
-        text = DEGENERATION.sub("", text)
+        text = changed(AMPLIFIER, "* ", text)
+        text = changed(PEDESTAL, "", text).replace(" ref_p ", " VSS ").replace("ref_p\n", "VSS\n")
+        text = changed(DEGENERATION, "", text)
         for source in ("ref_sa", "ref_sb", "ref_sr"):
             text = text.replace(f" {source} ", " VDD ")
         text = re.sub(r"(?<=\s)pc(?=\s|$)", "ref_b", text, flags=re.M)
@@ -156,7 +164,8 @@ def main():
 
     keys = ("core_p_w", "core_p_l", "core_p_fingers", "pair_w", "pair_l", "ma_fingers", "pair_ratio",
             "mr_w", "mr_l", "mr_fingers", "core_bar_l", "r1_bars", "r2_bars", "rp_bars", "rs_top", "rs_bottom",
-            "rs_l", "deg_bars", "core_in_w", "core_in_l", "core_in_fingers", "core_in_bars", "core_load_fingers",
+            "rs_l", "deg_bars", "core_in_w", "core_in_l", "core_in_fingers", "core_in_bars", "core_load_w",
+            "core_load_l", "core_load_fingers",
             "core_tail_m", "pc_cap_units")
     lines.append("sizes, um and counts: " + ", ".join(f"{key} {getattr(sizes, key)}" for key in keys))
     (RUN / "report.txt").write_text("\n".join(lines) + "\n")
