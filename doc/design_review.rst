@@ -17,7 +17,9 @@ part of DR4, DR9, DR15, DR16 and SR2 with its own runs, and the report part
 of DR7. The schematic of milestones 2b and 2c meets the rows that the other findings
 name, on the schematic only; the layout belongs to milestone 3, and every
 row stands in signoff/pending under ``classd_bias:spec`` until it passes
-after extraction. Section 5 holds the review of the schematic itself.
+after extraction. Section 5 holds the review of the schematic itself,
+section 6 the review of plan version 4 and its new reference, and section
+7 the review of that reference as built (milestone 2e).
 
 2. Findings
 ===========
@@ -405,7 +407,7 @@ as built.
        R2 / R1 times a PTAT voltage, so the sheet enters only through the
        logarithm of MR's current; every mirror current is VQ0 / RS.
      - own rows vq_rhigh, vq_powerup_rhigh and zrail_rhigh at ff and sf
-       with res high (0.637 V at worst on the schematic); the eight vq and
+       with res high (0.638 V at worst on the schematic); the eight vq and
        vq_powerup cases of tests/test_crossings.py pass; six of the seven
        vout_max cases pass at 5 MHz, one stays listed (the top of the
        output is the next repair)
@@ -428,7 +430,7 @@ as built.
        repeated with real mirrors at both supply ends.
      - the feasibility study ``studies.ref_feasibility`` repeats the case
        (+19.9 mV to +23.1 mV with the mirror's diode on MB's drain) and
-       gives +2.5 mV to +5.9 mV for the reference as built; own rows
+       gives +2.5 mV to +5.8 mV for the reference as built; own rows
        supply_step and supply_peak at every corner, -40 C and 125 C
    * - DR25
      - With B a fixed share of VQ0, B is largest where VQ is; at fs_rlow,
@@ -459,7 +461,7 @@ as built.
      - medium
      - mirror pfets, MA, MB and MR sized for matching and drawn
        common-centroid.
-     - the feasibility study (sigma 4.56 mV of VQ0 over 40 samples) and
+     - the feasibility study (sigma 4.17 mV of VQ0 over 40 samples) and
        vq_mismatch on the block; the layout of milestone 3 draws them
        common-centroid
 
@@ -469,7 +471,7 @@ as built.
 The reference of section 6 departs from the plan in its core: MA and MB
 are each diode-connected, on a resistor pedestal, with a degenerated pfet
 mirror, because the plan's core with MB's gate on MA's drain could not be
-made stable (``doc/classd_bias.rst``, section 4). The schematic had one
+made stable (classd_bias datasheet, section 4.2). The schematic had one
 review. The reviewer had only the requirements of the issue, the plan and
 the schematic, ran operating points, power-ups, supply steps, loop gains
 and mismatch on the kit models with their own decks, and reported the four
@@ -507,9 +509,10 @@ table.
      - the core amplifier's loads from one 10/10 um finger to one 20/20 um
        device, and pc's capacitor from 16 to 24 units to keep the core
        loop's margin.
-     - the feasibility study (VQ0 sigma over 200 samples) and
-       vq_mismatch on the block (datasheet section 6); the part of VQBUF
-       carries the pessimism of m of the datasheet's section 6
+     - the feasibility study (VQ0 sigma 4.17 mV over 40 samples) and
+       vq_mismatch on the block (datasheet section 6, sigma 7.0 mV to
+       7.4 mV); the part of VQBUF carries the pessimism of m of the
+       datasheet's section 4.6
    * - DR31
      - With pc held at VDD for 5 us and released (ss, res high, 1.35 V,
        125 C) the core stayed off and OUT was 0.434 V 500 us later: su
