@@ -82,12 +82,13 @@ the nodes that the benches probe.
      - MA and MB in weak inversion give R1 a PTAT voltage; PR copies the
        core current into R2 above the diode MR, so VR is flat in
        temperature and sheet; the unit loop holds the tap of RS at VR,
-       so VQ0 = VR x 22/21 and every mirror current is a unit of pg
+       so VQ0 = VR x 35/33 and every mirror current is a unit of pg
        (section 4)
    * - VQBUF
-     - amplifier, MQ, source units, CQ behind RQ
+     - folded amplifier QA, QB, QSA, QSB, QNA, QNB; MQ, source units, CQ
+       behind RQ
      - holds VQ at VQ0 (filtered to vq0f) and sinks the injection and the
-       charge of each fall
+       charge of each fall (section 4.7)
    * - DET
      - M1, M1R, cascodes MC and MCR, CC, RG, CG
      - M1 (five fingers of M1R) is biased from M1R through RG and takes
@@ -141,9 +142,13 @@ diode MR, so VR is the VGS of MR plus R2 / R1 times the PTAT voltage:
 flat in temperature, and the poly sheet enters only through the
 logarithm of MR's current.
 
-The unit loop drives one unit of pg (XPRS) into RS, 22 bars of 4.3 um with
-the tap one bar below the top, and its amplifier (RA, RB, loads RPD and
-RPO) holds the tap at VR, so VQ0 = VR x 22/21 and one unit is VQ0 / RS.
+The unit loop drives one unit of pg (XPRS) into RS, 35 bars of 2.34 um with
+the tap two bars below the top, and its amplifier (RA, RB, loads RPD and
+RPO) holds the tap at VR, so VQ0 = VR x 35/33 and one unit is VQ0 / RS.
+The tap sat one bar below the top of 22 bars of 4.3 um until VQBUF lost its
+offset; the finer bars raise VQ by 8.6 mV at tt to centre it in its window
+(section 6.2), and their length was chosen to keep the unit current at
+its former value.
 Every mirror current of the block is a count of units of pg. The
 amplifier's tail is a degenerated copy of the core current (XRTB), so it
 slews pg as soon as the core runs. pg's capacitor sits behind RZ, whose
@@ -177,29 +182,29 @@ core loop cut at pc, at the 60 points at -40 C and 125 C.
      - As built
    * - VQ0 over 90 points
      - +/- 45 mV with the supply
-     - 0.657 V to 0.777 V (+/- 59.9 mV)
-     - 0.650 V to 0.735 V (+/- 42.6 mV)
-     - 0.647 V to 0.736 V (+/- 44.9 mV)
+     - 0.665 V to 0.787 V (+/- 60.7 mV)
+     - 0.658 V to 0.744 V (+/- 43.1 mV)
+     - 0.655 V to 0.745 V (+/- 45.4 mV)
    * - supply step, 1.35 V to 1.95 V
      - +/- 5 mV
-     - +19.9 mV to +23.1 mV
+     - +20.1 mV to +23.4 mV
      - -0.2 mV to +0.1 mV
-     - +2.5 mV to +5.8 mV
+     - +2.5 mV to +5.9 mV
    * - sigma over 40 samples
      - 5 mV (15 mV of 3 sigma)
-     - 4.12 mV
-     - 2.83 mV
+     - 3.95 mV
+     - 3.18 mV
      - 4.17 mV
    * - core loop phase margin
      - at least 45 degrees (row pm_ref)
      - no amplifier
-     - -23.0 to -6.3 degrees
-     - 65.6 to 83.0 degrees
+     - -27.2 to -14.6 degrees
+     - 59.2 to 80.4 degrees
    * - reference supply current
      - none
-     - 27.0 uA to 44.2 uA
-     - 30.7 uA to 53.0 uA
-     - 30.5 uA to 53.2 uA
+     - 26.9 uA to 44.2 uA
+     - 30.6 uA to 53.1 uA
+     - 30.4 uA to 53.2 uA
 
 The mirror core repeats case DR24: MB's drain follows VDD and VQ0 rises
 by about 20 mV over the supply span. The plan's core meets the budget in
@@ -210,12 +215,19 @@ run before this one, with 16 units on pc and 10 x 10 um core loads, gave
 -6.7 to 1.4 degrees; neither run came near 45 degrees.
 The built core makes MB a diode too, which turns ref_b into a low
 impedance and leaves pc the one dominant node; it pays for it with a
-supply step of 2.5 mV to 5.8 mV (the output impedance of PA and PB across
-the degeneration), whose top end is 0.8 mV over the 5 mV budget of VQ0,
+supply step of 2.5 mV to 5.9 mV (the output impedance of PA and PB across
+the degeneration), whose top end is 0.9 mV over the 5 mV budget of VQ0,
 and with a sigma of 4.17 mV. The block's own supply_step row holds with
-58 mV of margin (section 4.4). The widest spreads at one point of the others
-are 60.2 mV over the process corners, 21.3 mV over the poly sheet and
-10.1 mV over temperature. The sizes of the study are those of section 5.
+50 mV of margin (section 4.4). The widest spreads at one point of the others
+are 61.0 mV over the process corners, 21.5 mV over the poly sheet and
+10.2 mV over temperature. The tap of RS at 35/33 raised VQ0 by 1.3 % to
+centre VQ (section 6.2), and the spread over the 90 points grew with it
+to +/- 45.4 mV, 0.4 mV past the budget line of VQ0; the block's rows hold
+at every point with the margins of section 6. The core amplifier's pair
+grew from 40 x 6 um to 80 x 12 um in the same repair, for the sigma of VQ
+at its lowest and highest points (section 6.2), and the core loop's least
+margin fell from 65.6 to 59.2 degrees. The run is of 2026-12-22, after both
+changes; the sizes of the study are those of section 5.
 
 4.3 Loop margins
 ----------------
@@ -245,35 +257,35 @@ both supply and temperature ends, from the sign-off run of section 6.
      - Crossover there
    * - core (pm_ref)
      - 20
-     - 65.6 degrees
+     - 59.5 degrees
      - fs, 1.95 V, -40 C
-     - 40 kHz
+     - 39 kHz
    * - unit (pm_ref)
      - 20
-     - 74.4 degrees
+     - 74.2 degrees
      - ss, 1.95 V, -40 C
-     - 1.09 MHz
+     - 0.91 MHz
    * - rail at rest, 0 pF and 20 pF (pm_rail)
      - 40
-     - 70.3 degrees
+     - 59.7 degrees
      - fs, 1.95 V, 125 C, 20 pF
-     - 30 MHz
+     - 27 MHz
    * - rail sinking 0.75 mA (pm_rail)
      - 40
-     - 57.6 degrees
-     - fs, 1.95 V, 125 C, 20 pF
-     - 59 MHz
+     - 49.9 degrees
+     - ff, 1.95 V, 125 C, 20 pF
+     - 50 MHz
    * - rail injecting (pm_rail)
      - 40
-     - 62.2 degrees
-     - fs, 1.95 V, 125 C, 20 pF
-     - 57 MHz
+     - 54.0 degrees
+     - ff, 1.95 V, 125 C, 20 pF
+     - 49 MHz
 
 At 125 C with res low, where the review of the former schematic found 38
-to 42 degrees, the core loop keeps 77.0 to 82.9 degrees and the unit loop
-84.5 to 85.8 degrees (ff and sf). The VQ0 filter is outside both loops.
+to 42 degrees, the core loop keeps 72.5 to 80.4 degrees and the unit loop
+82.4 to 83.1 degrees (ff and sf). The VQ0 filter is outside both loops.
 More capacitance on the VQ pin lowers the rail's margin, so the port
-table bounds it at 20 pF; the rail's own 300 pF of CQ sits inside the
+table bounds it at 20 pF; the rail's own 340 pF of CQ sits inside the
 block.
 
 4.4 Supply step
@@ -282,8 +294,8 @@ block.
 The supply bench settles the block at 1.35 V, steps VDD to 1.95 V in 1 us
 and back 20 us later; supply_step is OUT from 10 us after each edge, and
 supply_peak the highest OUT throughout. In the sign-off run of section 6,
-OUT stayed at 0.661 V to 0.711 V (40 values, worst at sf, 125 C) and
-peaked at 0.729 V (fs, -40 C) against 1.00 V. The tests check the reading
+OUT stayed at 0.673 V to 0.730 V (40 values, nearest a limit at fs,
+125 C) and peaked at 0.765 V (fs, 125 C) against 1.00 V. The tests check the reading
 just past each limit and on a garbled input.
 
 4.5 Start-up
@@ -296,7 +308,9 @@ run. While su is high and the core carries no current, kick is high and
 XSU3 pulls pc down; a copy of the core current (XSU6 into the diode XSU7)
 takes kick low as soon as the core conducts, before its slow nodes have
 moved. A core that stops while VQ0 is still up arms the kick again (case
-DR31, test ``test_reference_restarts_after_its_core_is_stopped``). With
+DR31, test ``test_reference_restarts_after_a_longer_stop``; the
+5 us stop of the first test no longer takes OUT out of its window with the
+larger CQ, and that test is a listed miss). With
 both loops running, XSU3 is off and su is low. The powerup rows start
 from 0 V on every node, with no node set, after ramps of 1 us and
 100 us; the fault no_startup (XSU3 left out) leaves OUT at 0 V.
@@ -304,15 +318,100 @@ from 0 V on every node, with no node set, after ramps of 1 us and
 4.6 Mismatch and the pessimism of m
 -----------------------------------
 
-The kit draws one mismatch value per instance with the sigma of a single
-finger, so a group written with m on a kit device carries about sqrt(m)
-more mismatch on the schematic than the same group drawn finger by
-finger. In REF, each mirror pfet, MA, MB, MR and each load of the core
-amplifier is one instance of the summed width, which the kit scales
-correctly; the rows that still carry the pessimism of m are the core
-amplifier's tail (m = 4), the VQBUF input pair (m = 8), its loads
-(m = 4) and MQ (m = 4), and through VQBUF's offset the vq_mismatch
-figures of section 6. The schematic for LVS keeps the m groups.
+The kit's models divide each device's mismatch by sqrt(l w mult), where
+mult is a parameter of the kit's subcircuit that m on the instance does
+not set, so a group written with m on a kit device draws one value with
+the sigma of a single finger and carries about sqrt(m) more mismatch on
+the schematic than the same group drawn finger by finger. In REF, each mirror pfet, MA,
+MB, MR and each load of the core amplifier is one instance of the summed
+width, which the kit scales correctly, and so is every device of VQBUF's
+amplifier except its tail. The m groups left on the path of VQ are the
+core amplifier's tail (m = 4), the VQBUF tail (m = 12), the unit into RS
+and the rail's source units, whose mismatch the loops hold off VQ to first
+order. Section 6.2 gives the share of sigma that the groups carry. The
+schematic for LVS keeps the m groups.
+
+4.7 Rail amplifier
+------------------
+
+VQBUF's amplifier is a folded current mirror. The input pair QA (gate VQ)
+and QB (gate vq0f) shares the tail XQT, six units of the nfet mirror ng.
+Each drain sits under a fixed source of 3.5 units of pg (QSA, QSB, 70 x
+2 um each, the unit pfets' own length), so three units pass each input
+device and half a unit folds. Side A folds into the diode QNA, side B into
+the output q_g, and QNB copies side A's folded current onto q_g. QNA and
+QNB are 2.38 x 1 um, the density of MQ when MQ carries its idle 12 units, so
+q_n sits at q_g when VQ equals vq0f and every pair of the amplifier sees
+one drain voltage at every corner and supply. The loop passes QA, the
+diode QNA and QNB to MQ; the fixed sources carry no signal, so their
+gates stay on pg and their matching is that of 70 x 2 um devices.
+
+The former amplifier, a five-transistor OTA with its output at MQ's gate
+and its diode at VDD - VSG, ran from -23.2 mV to +6.0 mV (case DR29). In
+the runs that chose the topology, which the project does not keep, a
+symmetrical OTA with pfet mirrors on both sides removed the systematic
+part, but its pfet mirrors carried the loop and dominated the sigma of
+the offset: a pfet mirror long enough to match put a pole at its diode
+that took pm_rail under 45 degrees, and degenerating it took zrail over
+25 ohm. The folded amplifier keeps only nfets in the loop.
+
+The table gives the offset VQ - vq0f (the dc bench's vqbuf_offset_mv) at
+each corner and crossing over both supply ends and -40 C to 125 C in 10 C
+steps, from the run ``build/venv/bin/python -m studies.classd_vq_spread``
+on 2026-12-22 (``build/studies/classd_vq_spread/report.txt``, section
+6.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Res and cap
+     - Offset, mV
+   * - tt
+     - nominal
+     - -0.25 to +0.08
+   * - ss
+     - high (locked)
+     - -0.28 to +0.04
+   * - ss
+     - low (crossing)
+     - -0.45 to -0.17
+   * - ff
+     - low (locked)
+     - -0.24 to +0.13
+   * - ff
+     - high (crossing)
+     - -0.12 to +0.30
+   * - sf
+     - low (locked)
+     - -0.44 to -0.14
+   * - sf
+     - high (crossing)
+     - -0.31 to +0.02
+   * - fs
+     - high (locked)
+     - -0.10 to +0.35
+   * - fs
+     - low (crossing)
+     - -0.26 to +0.13
+
+The offset runs from -0.45 mV (ss, res low, 1.35 V, -30 C) to +0.35 mV
+(fs, res high, 1.95 V, 125 C), against the +/- 5 mV line of the budget
+(architecture section 4.1). Over 40 mismatch samples its sigma is 2.05 mV
+to 2.13 mV at the three points of section 6.2. The own rows vqbuf_offset,
+vqbuf_offset_rhigh and vqbuf_offset_rlow hold it at every corner and
+crossing (section 6). While the rail sinks 0.75 mA, VQ sits 2.9 mV to
+6.1 mV above vq0f over the corners and crossings at both supply and
+temperature ends: that is the rail's DC impedance, which zrail holds, and
+not an offset of the amplifier (design review DR33).
+
+The amplifier takes 7 units (102.0 uA at its worst point, section 8). Its
+first sizes had sources of 4 units, which put mean + 3 sigma of the supply
+current at 503.8 uA at its worst crossing (design review DR34). Over the
+corners and crossings at the supply and temperature ends the tail keeps
+0.098 V to 0.188 V of drain voltage, at least 2.8 mV above its saturation
+voltage (ss, res low, 1.35 V, -40 C), from the run of section 6.1 (case
+DR20).
 
 5. Sizes
 ========
@@ -343,14 +442,14 @@ the kit device; every finger of a row is the same device.
      - 2 bars of 83.4 um in series each
    * - core amplifier CA, CB; RCA, RCB; CPA, CPB; tail
      - nfet; res_high_po 0.69 um; pfet; nfet
-     - 40 x 6 um each; one bar of 104.5 um each; 20 x 20 um each; 4
+     - 80 x 12 um each; one bar of 104.5 um each; 20 x 20 um each; 4
        fingers of 2 x 2 um from a 0.42 x 20 um pfet
    * - pc capacitor
      - pfet MOS capacitor
      - 24 units of 10 x 10 um
    * - RS
      - res_high_po 0.69 um
-     - 22 bars of 4.3 um, tap one bar below the top
+     - 35 bars of 2.34 um, tap two bars below the top
    * - unit amplifier RA, RB; RPD, RPO
      - nfet; pfet
      - 40 x 6 um each; 10 x 10 um each
@@ -363,17 +462,18 @@ the kit device; every finger of a row is the same device.
      - fingers of 10 x 2 um, two to a unit (DET copies 5 x 2 um)
    * - MQ
      - nfet_01v8_lvt
-     - 4 fingers of 5 x 0.35 um
-   * - VQBUF pair, loads, tail
-     - nfet, pfet, nfet
-     - 8 fingers of 5 x 0.5 um; 4 of 5 x 0.7 um; 16 of 6 x 2 um
+     - one device of 20 x 0.35 um
+   * - VQBUF pair QA, QB; sources QSA, QSB; mirror QNA, QNB; tail
+     - nfet, pfet, nfet, nfet
+     - 30 x 0.6 um each; 70 x 2 um each (3.5 units of pg); 2.38 x 1 um
+       each; 12 fingers of 6 x 2 um
    * - VQBUF source into the rail
      - pfet_01v8_lvt
      - 9 units of pg (18 fingers of 10 x 2 um)
    * - CQ, RQ
      - nfet MOS capacitor, res_high_po 5.73 um
-     - 354 units of 10 x 10 um (about 300 pF); 16 bars of 1 um in parallel
-       (about 9 ohm)
+     - 400 units of 10 x 10 um (about 340 pF); 14 bars of 1 um in parallel
+       (about 10 ohm)
    * - VQ0 filter capacitor
      - nfet MOS capacitor
      - 24 units of 10 x 10 um (about 20 pF)
@@ -391,16 +491,16 @@ the kit device; every finger of a row is the same device.
      - 14 and 1 fingers of 5 x 2 um
    * - M2, MBP, MS
      - pfet_01v8_lvt
-     - 320, 21 and 80 fingers of 5 x 1 um (generated)
+     - 320, 24 and 90 fingers of 5 x 1 um (generated)
    * - MSR
      - pfet_01v8_lvt
-     - 5 fingers of 5 x 1 um
+     - 7 fingers of 5 x 1 um
    * - M3
      - nfet_01v8_lvt
      - 20 fingers of 10 x 0.35 um (generated)
    * - RL, RLR
      - res_high_po 1.41 um
-     - 4 bars of 4.54 um in parallel (340 ohm, generated); RLR 4 in series
+     - 4 bars of 4.54 um in parallel (340 ohm, generated); RLR 3 in series
    * - VBP capacitor
      - nfet MOS capacitor
      - 24 units of 10 x 10 um
@@ -426,74 +526,124 @@ distance from the worst value to the nearer limit.
      - Margin
    * - vq
      - 0.62 V to 0.78 V
-     - 0.657 V to 0.711 V (45 points)
-     - sf, 1.95 V, 27 C
-     - 37 mV
+     - 0.673 V to 0.725 V (45 points)
+     - sf, 1.35 V, 27 C
+     - 53 mV
    * - iq
      - at most 500 uA
-     - 314 uA to 423 uA (45 points)
+     - 311 uA to 423 uA (45 points)
      - sf, 1.95 V, -40 C
      - 77 uA
    * - vq_mismatch
      - 0.62 V to 0.78 V
-     - 0.663 V to 0.707 V (160 samples)
-     - tt, 1.95 V, 125 C, sample 33
-     - 43 mV
+     - 0.688 V to 0.713 V (160 samples)
+     - tt, 1.95 V, 125 C, sample 36
+     - 67 mV
    * - vq_powerup (own)
      - 0.62 V to 0.78 V
-     - 0.661 V to 0.713 V (1 us and 100 us ramps, 40 values)
-     - sf, 1.95 V, 125 C
-     - 41 mV
+     - 0.675 V to 0.726 V (1 us and 100 us ramps, 40 values)
+     - fs, 1.95 V, 125 C
+     - 54 mV
    * - powerup_peak (own)
      - at most 1.00 V
-     - 0.664 V to 0.794 V
+     - 0.676 V to 0.847 V
      - fs, 1.95 V, -40 C
-     - 206 mV
+     - 153 mV
    * - zrail (own)
      - at most 25 ohm
-     - 4.7 ohm to 19.0 ohm (40 values, at rest and sinking 0.75 mA)
+     - 4.9 ohm to 21.7 ohm (40 values, at rest and sinking 0.75 mA)
      - ss, 1.35 V, 125 C
-     - 6.0 ohm
+     - 3.3 ohm
    * - vq_release (own)
      - 0.62 V to 0.78 V
-     - 0.666 V to 0.701 V (from 1.0 V and from 0 V)
-     - ff, 125 C
-     - 46 mV
+     - 0.692 V to 0.725 V (from 1.0 V and from 0 V)
+     - fs, 125 C
+     - 55 mV
    * - pm_ref (own)
      - at least 45 degrees
-     - 65.6 to 85.8 degrees (40 values, core and unit loops)
+     - 59.5 to 83.1 degrees (40 values, core and unit loops)
      - fs, 1.95 V, -40 C, core
-     - 20.6 degrees
+     - 14.5 degrees
    * - pm_rail (own)
      - at least 45 degrees
-     - 57.6 to 79.3 degrees (120 values)
-     - fs, 1.95 V, 125 C, sinking, 20 pF
-     - 12.6 degrees
+     - 49.9 to 67.9 degrees (120 values)
+     - ff, 1.95 V, 125 C, sinking, 20 pF
+     - 4.9 degrees
    * - supply_step (own)
      - 0.62 V to 0.78 V
-     - 0.661 V to 0.711 V (40 values)
+     - 0.673 V to 0.730 V (40 values)
      - sf, 125 C
-     - 41 mV
+     - 50 mV
    * - supply_peak (own)
      - at most 1.00 V
-     - 0.687 V to 0.729 V (10 values)
-     - fs, -40 C
-     - 271 mV
+     - 0.710 V to 0.765 V (10 values)
+     - fs, 125 C
+     - 235 mV
+   * - vqbuf_offset (own)
+     - -5 mV to +5 mV
+     - -0.44 mV to +0.35 mV (45 points)
+     - sf, 1.35 V, -40 C
+     - 4.56 mV
    * - vq_rhigh (own, crossing)
      - 0.62 V to 0.78 V
-     - 0.638 V to 0.651 V (ff and sf, res high, 125 C)
-     - sf, 1.95 V
-     - 18 mV
+     - 0.654 V to 0.674 V (ff and sf, res high, -40 C, 30 C, 125 C)
+     - sf, 1.35 V, 30 C
+     - 34 mV
+   * - vq_rlow (own, crossing)
+     - 0.62 V to 0.78 V
+     - 0.728 V to 0.746 V (ss and fs, res low)
+     - fs, 1.95 V, 125 C
+     - 34 mV
    * - vq_powerup_rhigh (own, crossing)
      - 0.62 V to 0.78 V
-     - 0.638 V to 0.651 V (8 values)
-     - sf, 1.95 V
-     - 18 mV
+     - 0.655 V to 0.674 V (24 values)
+     - sf, 1.35 V, 30 C
+     - 35 mV
+   * - vqbuf_offset_rhigh (own, crossing)
+     - -5 mV to +5 mV
+     - -0.31 mV to +0.30 mV (12 values)
+     - sf, 1.35 V, -40 C
+     - 4.69 mV
+   * - vqbuf_offset_rlow (own, crossing)
+     - -5 mV to +5 mV
+     - -0.45 mV to +0.13 mV (8 values)
+     - ss, 1.35 V, -40 C
+     - 4.55 mV
    * - zrail_rhigh (own, crossing)
      - at most 25 ohm
-     - 5.2 ohm to 20.9 ohm (16 values)
+     - 5.8 ohm to 22.9 ohm (16 values)
      - sf, 1.35 V, 125 C
-     - 4.1 ohm
+     - 2.1 ohm
+   * - vq_mismatch_low (own)
+     - 0.62 V to 0.78 V
+     - 0.644 V to 0.663 V (40 samples)
+     - sf, res high, 1.35 V, 30 C, sample 3
+     - 24 mV
+   * - vq_3sigma_low (own)
+     - mean - 3 sigma at least 0.62 V
+     - 0.6412 V
+     - sf, res high, 1.35 V, 30 C
+     - 21.2 mV
+   * - vq_mismatch_high (own)
+     - 0.62 V to 0.78 V
+     - 0.735 V to 0.755 V (40 samples)
+     - fs, res low, 1.95 V, 125 C, sample 36
+     - 25 mV
+   * - vq_3sigma_high (own)
+     - mean + 3 sigma at most 0.78 V
+     - 0.7598 V
+     - fs, res low, 1.95 V, 125 C
+     - 20.2 mV
+   * - iq_3sigma (own)
+     - mean + 3 sigma at most 500 uA
+     - 480.5 uA (40 samples)
+     - fs, res low, 1.95 V, 125 C
+     - 19.5 uA
+   * - zrail_3sigma (own)
+     - mean + 3 sigma at most 25 ohm
+     - 24.58 ohm (40 samples, at rest)
+     - sf, res high, 1.35 V, 125 C
+     - 0.42 ohm
 
 The table gives vq, iq, zrail and powerup_peak at each corner over its
 supply and temperature points, from the same run.
@@ -507,37 +657,150 @@ supply and temperature points, from the same run.
      - zrail, ohm
      - powerup_peak, V
    * - tt
-     - 0.673 to 0.693
-     - 349 to 371
-     - 5.0 to 17.6
-     - 0.680 to 0.754
+     - 0.692 to 0.703
+     - 345 to 373
+     - 5.4 to 20.1
+     - 0.697 to 0.799
    * - ss
-     - 0.686 to 0.707
-     - 314 to 336
-     - 5.4 to 19.0
-     - 0.690 to 0.765
+     - 0.704 to 0.714
+     - 311 to 340
+     - 5.9 to 21.7
+     - 0.706 to 0.805
    * - ff
-     - 0.662 to 0.681
-     - 403 to 422
-     - 4.7 to 16.0
-     - 0.671 to 0.741
+     - 0.682 to 0.695
+     - 399 to 420
+     - 4.9 to 18.2
+     - 0.688 to 0.789
    * - sf
-     - 0.657 to 0.677
-     - 394 to 423
-     - 4.9 to 16.7
-     - 0.664 to 0.723
+     - 0.673 to 0.685
+     - 389 to 423
+     - 5.1 to 18.5
+     - 0.676 to 0.759
    * - fs
-     - 0.691 to 0.711
-     - 322 to 349
-     - 5.1 to 18.2
-     - 0.694 to 0.794
+     - 0.713 to 0.725
+     - 321 to 346
+     - 5.7 to 21.2
+     - 0.717 to 0.847
 
-The mismatch of VQ has a sigma of 7.0 mV to 7.4 mV over the four points
-of vq_mismatch in the same run (40 samples each), against the 5 mV that
-the plan budgets for VQ0. The reference alone gives 4.17 mV (section 4.2);
-the rest is VQBUF's offset, whose input pair, loads and MQ are m groups
-and carry the pessimism of section 4.6, so these figures are an upper
-bound on the schematic. The row holds with 43 mV of margin.
+The mismatch of VQ has a sigma of 4.36 mV to 5.26 mV over the four points
+of vq_mismatch in the same run (40 samples each), against 7.0 mV to 7.4 mV
+with the former rail amplifier. The reference gives about 3.9 mV of it
+(section 6.2) and VQBUF's offset about 2.1 mV. The row holds with 67 mV
+of margin. Sections 6.1 and 6.2 give the points where VQ is lowest and
+highest, and the mismatch rows there.
+
+6.1 Temperature sweep
+---------------------
+
+The run ``build/venv/bin/python -m studies.classd_vq_spread`` on
+2026-12-22 (``build/studies/classd_vq_spread/report.txt``) sweeps the dc
+bench from -40 C to 125 C in 10 C steps at every corner and crossing and
+at both supply ends (324 points). The table gives the lowest and highest
+VQ of each corner with the temperature where it falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, res and cap
+     - VDD
+     - Lowest VQ
+     - Highest VQ
+   * - tt, nominal
+     - 1.35 V / 1.95 V
+     - 0.6920 V / 0.6952 V at 30 C
+     - 0.6998 V / 0.7031 V at 125 C
+   * - ss, high
+     - 1.35 V / 1.95 V
+     - 0.7037 V / 0.7068 V at 30 C
+     - 0.7109 V / 0.7141 V at -40 C
+   * - ss, low
+     - 1.35 V / 1.95 V
+     - 0.7221 V / 0.7254 V at 20 C
+     - 0.7320 V / 0.7353 V at 125 C
+   * - ff, low
+     - 1.35 V / 1.95 V
+     - 0.6822 V / 0.6856 V at 20 C
+     - 0.6910 V / 0.6951 V at 125 C
+   * - ff, high
+     - 1.35 V / 1.95 V
+     - 0.6638 V / 0.6668 V at 30 C
+     - 0.6716 V at -40 C / 0.6743 V at 125 C
+   * - sf, low
+     - 1.35 V / 1.95 V
+     - 0.6726 V / 0.6762 V at 20 C
+     - 0.6815 V / 0.6852 V at 125 C
+   * - sf, high
+     - 1.35 V / 1.95 V
+     - 0.6544 V / 0.6576 V at 30 C
+     - 0.6620 V / 0.6654 V at -40 C
+   * - fs, high
+     - 1.35 V / 1.95 V
+     - 0.7128 V at 30 C / 0.7163 V at 20 C
+     - 0.7202 V at -40 C / 0.7254 V at 125 C
+   * - fs, low
+     - 1.35 V / 1.95 V
+     - 0.7313 V / 0.7350 V at 20 C
+     - 0.7412 V / 0.7457 V at 125 C
+
+VQ is lowest at 0.6544 V (sf, res high, 1.35 V, 30 C), an interior
+temperature, and highest at 0.7457 V (fs, res low, 1.95 V, 125 C). Every
+corner has its minimum at 20 C or 30 C, where the falling VGS of MR and
+the rising PTAT part of VR cancel in slope, so the crossing rows vq_rhigh, vq_powerup_rhigh and
+vqbuf_offset_rhigh run at 30 C as well as at the ends. The row vq_rlow
+holds the crossings with res low, where VQ is highest.
+
+6.2 Mismatch and centre
+-----------------------
+
+The same run draws 40 mismatch samples (seeds 1 to 40, those of
+sign-off) at the lowest and highest points of section 6.1 and at tt. The
+own rows vq_mismatch_low and vq_mismatch_high hold every sample of the
+first two points in the window, and vq_3sigma_low and vq_3sigma_high hold
+mean - 3 sigma and mean + 3 sigma there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Sigma of the offset
+   * - sf, res high, 1.35 V, 30 C
+     - 0.6546 V
+     - 4.46 mV
+     - 0.6412 V
+     - 0.6679 V
+     - 2.13 mV
+   * - fs, res low, 1.95 V, 125 C
+     - 0.7459 V
+     - 4.63 mV
+     - 0.7320 V
+     - 0.7598 V
+     - 2.05 mV
+   * - tt, 1.5 V, 27 C
+     - 0.6932 V
+     - 4.50 mV
+     - 0.6797 V
+     - 0.7067 V
+     - 2.10 mV
+
+Mean - 3 sigma at the lowest point sits 21.2 mV above 0.62 V and mean + 3
+sigma at the highest point 20.2 mV under 0.78 V, so both ends are at least
+20 mV inside the window. The same run puts VQ 8.1 mV to 9.2 mV lower at
+the three points with the former tap of RS (section 4.1), which would
+leave the low end 13.1 mV inside. The sweep spans 91.3 mV and 3 sigma at the two ends adds
+27.3 mV, which leaves 1.4 mV of the 120 mV between the two targets. The
+next tap of RS would move VQ0 by about 3 %, so the tap cannot trim that
+slack further.
+
+Of sigma, the reference gives 3.9 mV to 4.2 mV at the two ends and
+VQBUF's offset 2.1 mV. The 40-sample figures are those of the rows; at tt, 200 samples
+of the same design give 3.82 mV, so the 40 seeds of sign-off sit on the
+high side. The same 200 samples with every kit device of m = K repeated as
+K instances give 3.97 mV: the m groups left on the path of VQ (section
+4.6) carry no share of sigma that 200 samples resolve.
 
 7. Transient figures
 ====================
@@ -556,34 +819,34 @@ bench, and the edge rows at the ramp bench.
      - Margin
    * - b_swing
      - 0.15 V to 0.30 V
-     - 0.207 V to 0.289 V (40 points)
-     - fs, 1.35 V, 125 C, 10 MHz (high); sf, 1.35 V, -40 C (low)
-     - 11 mV
+     - 0.177 V to 0.265 V (40 points)
+     - sf, 1.35 V, -40 C, 10 MHz (low); fs, 1.35 V, 125 C, 10 MHz (high)
+     - 27 mV
    * - vout_max
      - at most 1.00 V
-     - 0.874 V to 0.992 V (40 points)
+     - 0.856 V to 0.987 V (40 points)
      - fs, 1.35 V, 125 C, 10 MHz
-     - 8 mV
+     - 13 mV
    * - ripple
      - at most 20 mV
-     - 1.15 mV to 1.27 mV (40 points)
+     - 1.17 mV to 1.28 mV (40 points)
      - ff, 1.35 V, -40 C, 5 MHz
      - 18.7 mV
    * - fall
      - at most 15 ns
-     - 0.68 ns to 6.84 ns (20 points)
+     - 0.74 ns to 7.12 ns (20 points)
      - fs, 1.35 V, -40 C
-     - 8.16 ns
+     - 7.88 ns
    * - fall_mismatch (own)
      - at most 15 ns
-     - 4.91 ns to 7.71 ns (10 samples each at fs and ss, -40 C, 1.35 V)
-     - fs, sample 7
-     - 7.29 ns
+     - 5.03 ns to 7.86 ns (10 samples each at fs and ss, -40 C, 1.35 V)
+     - fs, sample 5
+     - 7.14 ns
    * - rail_return (own)
      - at most 5 %
-     - 0.08 % to 2.41 % (20 points)
+     - 0.31 % to 3.37 % (20 points)
      - fs, 1.95 V, 125 C
-     - 2.59 %
+     - 1.63 %
    * - edges, edges_corners (own)
      - exactly 2
      - 2 at every point (7 points)
@@ -591,36 +854,39 @@ bench, and the edge rows at the ramp bench.
      - none
    * - r_ratio (stretch)
      - 0.2 to 0.5
-     - 0.35 to 0.70 (40 points, 23 outside)
+     - 0.34 to 0.70 (40 points, 23 outside)
      - fs, 1.35 V, -40 C, 5 MHz
      - missed by up to 0.20
 
 b_v holds a short spike: when MS opens at the end of each injection, the
-coupling of its 400 um gate lifts OUT by 20 mV to 45 mV for about 1 ns before
-M3 takes it down (visible in both figures). The flat top of OUT sits 0.20 V
-to 0.21 V above VQ at tt, as designed, so the spike sets the upper half of
-the b_swing column and the top of vout_max. The low end of b_swing is sf,
-where res low lowers RL more than the mirror raises I2.
+coupling of its 450 um gate lifts OUT for about 1 ns before M3 takes it
+down, so the spike sets the upper half of the b_swing column and the top
+of vout_max. The low end of b_swing is sf, where res low lowers RL more
+than the mirror raises I2.
 
 With the unit current VQ0 / RS, B follows VQ0, so B and VQ are largest at
-one point: vout_max reaches 0.992 V at fs, 1.35 V, 125 C, 10 MHz, 8 mV
-under its limit, and b_swing 0.289 V there. The repair of the top of the
-output (architecture section 4.3) is the next milestone.
+one point. Once VQBUF lost its offset, VQ sat 14 mV to 22 mV higher at fs
+than in the former run, and with eq. (6)'s B the strongest drive took OUT
+past 1.00 V at fs, 125 C; the sizing generator now holds the design B at tt under
+0.172 V (sizing document, section 4), and vout_max reaches 0.987 V at fs,
+1.35 V, 125 C, 10 MHz, 13 mV under its limit, with b_swing 0.265 V there.
+Setting beta from both ends of the window, with the kick of MS, is the
+repair of the top of the output (architecture section 4.3).
 
 The output is a one-sided train of pulses at the spacing, high for about
 70 % of each envelope period, so its second harmonic is strong and of the
-opposite sign to the reference paper's: r_ratio lies between 0.35 and 0.70,
+opposite sign to the reference paper's: r_ratio lies between 0.34 and 0.70,
 and 17 of the 40 points (7 of 20 at 5 MHz, 10 of 20 at 10 MHz) fall inside
 the stretch window. At tt with 0.20 V tones 5 MHz apart, the amplitude of
-OUT at the spacing is 0.104 V against the 0.200 V of eq. (6) (case DR7,
+OUT at the spacing is 0.090 V against the 0.200 V of eq. (6) (case DR7,
 reported by the sizing generator). Section 11 gives what this shape does to
 the driver.
 
 .. figure:: figures/classd_fall.png
 
    The fall after one 0.40 V tone stops at 130 ns, tt, 27 C, 1.5 V, from
-   the same run of ``studies.classd_waveforms`` (2026-12-22): 1.61 ns
-   from 90 % to 10 %, with the rail 0.96 % of the step away from its quiet
+   the same run of ``studies.classd_waveforms`` (2026-12-22): 1.67 ns
+   from 90 % to 10 %, with the rail 2.50 % of the step away from its quiet
    level 3 ns after the 10 % crossing.
 
 The three planted faults are caught in the same run as the table gives.
@@ -636,10 +902,10 @@ The three planted faults are caught in the same run as the table gives.
      - vq_powerup: OUT down to 0 V, 37 of 40 values outside
    * - m3_one_finger
      - M3 drawn as one 10 um finger
-     - fall: 15.79 ns at fs, 1.35 V, -40 C, 4 of 20 values outside
+     - fall: 15.75 ns at fs, 1.35 V, -40 C, 3 of 20 values outside
    * - pullup_1to1
      - M2 at the width of M3, MBP unchanged
-     - b_swing: at most 0.075 V, 40 of 40 values outside
+     - b_swing: at most 0.078 V, 40 of 40 values outside
 
 8. Quiescent current
 ====================
@@ -676,31 +942,31 @@ The total is the worst iq of the same run.
      - ff, 1.95 V, 125 C
    * - RS and the VQ0 tap
      - 10 uA
-     - 14.4 uA
+     - 14.3 uA
      - sf, 1.95 V, -40 C
    * - nfet bias diode
      - none
-     - 14.5 uA
+     - 14.4 uA
      - sf, 1.95 V, -40 C
    * - VQBUF amplifier
      - 100 uA with the sink
-     - 100.6 uA
-     - sf, 1.95 V, 125 C
+     - 102.0 uA
+     - sf, 1.95 V, -40 C
    * - VQBUF source into the rail
      - (above)
-     - 129.7 uA
+     - 128.6 uA
      - sf, 1.95 V, -40 C
    * - detector replica and cascode bias
      - none
-     - 16.8 uA
+     - 16.7 uA
      - sf, 1.95 V, -40 C
    * - detector M1 through ITH
      - 100 uA
-     - 42.4 uA
+     - 42.1 uA
      - sf, 1.95 V, -40 C
    * - MBP and its drain replica
      - 70 uA
-     - 88.6 uA
+     - 87.9 uA
      - sf, 1.95 V, -40 C
    * - inverters and gates
      - 5 uA
@@ -708,19 +974,21 @@ The total is the worst iq of the same run.
      - fs, 1.95 V, 125 C (res high)
    * - M2 with MS open
      - 10 uA
-     - 7.1 uA
+     - 7.9 uA
      - fs, 1.95 V, 125 C (res high)
    * - total
      - 346 uA (about 400 uA at res low)
-     - 422.9 uA
+     - 422.6 uA
      - sf, 1.95 V, -40 C
 
 The new reference takes 24.7 uA in its core, amplifiers and start-up at
 their separate worst points, against 87.6 uA for the loop, divider and
 amplifier of milestone 2d. The rail's source went from 5 to 9 units of pg
-in this milestone and takes 129.7 uA against 73.0 uA, which takes most of
-that saving. The rail takes more than the plan: an amplifier fast enough for
-the zrail row and an idle sink current that keeps MQ's transconductance.
+in this milestone and takes 128.6 uA against 73.0 uA, which takes most of
+that saving. The folded amplifier of section 4.7 takes 102.0 uA at its
+worst point, its two sources of 3.5 units each. The rail takes more than
+the plan: an amplifier fast enough for the zrail row and an idle sink
+current that keeps MQ's transconductance.
 The detector runs at half the plan's current, which the iq row needed.
 The mirror currents rise with res low (ff and sf), which sets the worst
 total. The unit test ``test_iq_is_the_sum_of_the_supply_branches`` checks
@@ -747,38 +1015,40 @@ to stay within 5 % of the peak deviation.
      - Dip at release
      - Within 5 %
    * - tt, 1.5 V, 27 C
-     - 5.49 mV
-     - 2.23 mV
-     - 1.05 mV
-     - 7.1 ns
+     - 4.23 mV
+     - 4.41 mV
+     - 3.08 mV
+     - 8.8 ns
    * - ss, 1.35 V, 125 C
-     - 8.34 mV
-     - 1.57 mV
-     - 0.52 mV
-     - 9.3 ns
+     - 5.94 mV
+     - 5.06 mV
+     - 3.40 mV
+     - 12.1 ns
    * - ff, 1.95 V, -40 C
-     - 4.08 mV
-     - 2.11 mV
-     - 1.23 mV
-     - 5.3 ns
+     - 3.34 mV
+     - 3.56 mV
+     - 2.61 mV
+     - 6.7 ns
    * - sf, 1.35 V, -40 C
-     - 4.82 mV
-     - 1.34 mV
-     - 0.41 mV
-     - 5.9 ns
+     - 3.65 mV
+     - 3.25 mV
+     - 2.22 mV
+     - 7.3 ns
    * - fs, 1.95 V, 125 C
-     - 6.37 mV
-     - 3.32 mV
-     - 1.89 mV
-     - 8.7 ns
+     - 5.08 mV
+     - 5.68 mV
+     - 4.03 mV
+     - 10.8 ns
 
-The peak is the damping resistor RQ taking the edge before the loop does,
-not ringing: the rail settles without a second swing. RQ is 16 bars in
-parallel, about 9 ohm: with 10 bars (14 ohm) the rail was 5.8 % of the step
-away from its quiet level 3 ns after the fastest fall (fs, 1.95 V, 125 C),
-and with 22 bars zrail rose to 23.2 ohm. The VBP loop was run the same way
-with 2 uA stepped into rep; VBP moved by 3.2 mV to 6.0 mV with 0.4 % to
-8.8 % of overshoot over the five locked corners.
+The peak is the damping resistor RQ taking the edge before the loop does.
+The folded amplifier has more DC gain than the former OTA, so the settled
+step is smaller, and less bandwidth, so the peak is larger and the rail
+takes 6.7 ns to 12.1 ns to settle within 5 %. RQ is 14 bars in parallel,
+about 10 ohm, on 400 units of CQ, which the folded amplifier needs for
+zrail at sf, res high, 1.35 V, 125 C, where it is highest.
+The VBP loop was run the same way with 2 uA stepped into rep; VBP moved by
+3.1 mV to 5.8 mV with 2.1 % to 11.2 % of overshoot over the five locked
+corners.
 
 The detector's rectification is run by the same study with X held at
 1.0 V and one 1.85 GHz tone on RFIN. The table gives I1q and the average
@@ -795,39 +1065,39 @@ injection on at 1.5 I1q and off at 1.4 I1q.
      - 0.20 V
      - 0.40 V
    * - tt, 1.5 V, 27 C
-     - 32.5 uA
+     - 32.4 uA
      - 1.05
      - 1.16
      - 1.49
-     - 2.16
+     - 2.17
    * - ss, 1.35 V, 125 C
-     - 27.3 uA
+     - 27.4 uA
      - 1.04
      - 1.14
      - 1.46
-     - 2.21
+     - 2.20
    * - ff, 1.95 V, -40 C
-     - 39.2 uA
+     - 39.0 uA
+     - 1.05
+     - 1.18
+     - 1.49
+     - 2.06
+   * - sf, 1.35 V, -40 C
+     - 41.8 uA
      - 1.05
      - 1.18
      - 1.49
      - 2.05
-   * - sf, 1.35 V, -40 C
-     - 42.1 uA
-     - 1.05
-     - 1.18
-     - 1.49
-     - 2.04
    * - fs, 1.95 V, 125 C
-     - 26.2 uA
+     - 26.3 uA
      - 1.04
      - 1.14
      - 1.46
-     - 2.23
+     - 2.22
 
 Two tones of 0.05 V each peak at 0.10 V, where I1 reaches at most 1.18 I1q,
 under the 1.5 I1q that turns the injection on; two tones of 0.20 V peak at
-0.40 V, where I1 reaches at least 2.04 I1q.
+0.40 V, where I1 reaches at least 2.05 I1q.
 
 10. Benches
 ===========
@@ -845,7 +1115,8 @@ holds OUT with 20 pF and the CS gate of the bench driver of
      - Figures
    * - dc
      - operating point, RFIN at 0 V
-     - vq_v (OUT), iq_ua (all current from VDD)
+     - vq_v (OUT), iq_ua (all current from VDD), vqbuf_offset_mv (VQ
+       minus vq0f, the filtered VQ0 that VQBUF follows)
    * - powerup
      - VDD from 0 V in 1 us and in 100 us, every node at 0 V, 20 us of
        hold
@@ -859,7 +1130,8 @@ holds OUT with 20 pF and the CS gate of the bench driver of
      - 1 A of AC current into VQ, 1 MHz to 100 MHz, at rest and with
        0.75 mA sunk
      - zrail_ohm, the largest magnitude from 1 MHz to 30 MHz with the
-       value at 30 MHz interpolated, once for each load
+       value at 30 MHz interpolated, once for each load; zrail_rest_ohm,
+       the same at rest, once
    * - twotone
      - two tones of tone_v around 1.85 GHz, spacing_hz apart, from 30 ns;
        read over one envelope period from half a period later, 30 ps steps
@@ -896,9 +1168,10 @@ holds OUT with 20 pF and the CS gate of the bench driver of
        the gate of MQ; double injection, 100 Hz to 10 GHz
      - pm_deg of each case (section 4.3); the command writes cases.txt
        with the margin, crossover and DC loop gain of each
-   * - dc_rhigh, powerup_rhigh, rail_rhigh (commands)
+   * - dc_rhigh, dc_rlow, powerup_rhigh, rail_rhigh (commands)
      - the dc, powerup and rail decks with the crossing's res and cap
-       corner written around the netlist that sign-off hands the command
+       corner written around the netlist that sign-off hands the command,
+       mismatch samples included
      - the figures of the deck they wrap
 
 ``tests/test_classd_benches.py`` runs the benches on stand-ins of known
@@ -929,37 +1202,40 @@ the worse sideband of each copy and improve_db, from the run of section 6.
      - improve_db
      - Sideband difference on OUT
    * - tt
-     - -23.2 dBc to -15.9 dBc
-     - -20.3 dBc to -14.6 dBc
-     - -6.40 dB to 0.21 dB
-     - up to 0.69 dB
+     - -20.3 dBc to -15.4 dBc
+     - -19.1 dBc to -14.4 dBc
+     - -3.75 dB to 0.28 dB
+     - up to 0.64 dB
    * - ss
-     - -28.1 dBc to -17.3 dBc
-     - -21.3 dBc to -15.0 dBc
-     - -10.87 dB to -0.12 dB
-     - up to 0.55 dB
+     - -23.0 dBc to -16.7 dBc
+     - -20.1 dBc to -14.8 dBc
+     - -6.31 dB to -0.03 dB
+     - up to 0.53 dB
    * - ff
-     - -20.5 dBc to -14.7 dBc
-     - -19.4 dBc to -14.4 dBc
-     - -3.50 dB to 0.60 dB
-     - up to 0.98 dB
+     - -18.7 dBc to -14.4 dBc
+     - -18.2 dBc to -14.1 dBc
+     - -1.94 dB to 0.60 dB
+     - up to 0.85 dB
    * - sf
-     - -20.4 dBc to -14.6 dBc
-     - -19.4 dBc to -14.4 dBc
-     - -3.01 dB to 0.59 dB
-     - up to 0.87 dB
+     - -18.9 dBc to -14.4 dBc
+     - -18.5 dBc to -14.2 dBc
+     - -1.88 dB to 0.54 dB
+     - up to 0.76 dB
    * - fs
-     - -29.7 dBc to -17.7 dBc
-     - -21.3 dBc to -15.0 dBc
-     - -12.63 dB to -0.40 dB
-     - up to 0.65 dB
+     - -23.2 dBc to -16.7 dBc
+     - -19.8 dBc to -14.7 dBc
+     - -6.55 dB to -0.04 dB
+     - up to 0.64 dB
 
 The row asks for at least 1.0 dB and is missed at all 20 points. The
 injection helps a little only at 1.35 V and 125 C (up to 0.60 dB at ff)
-and costs most at 1.95 V, where the fixed copy is already linear
-(-29.7 dBc at fs, -40 C). The two sidebands of the fixed copy agree within
-0.1 dB; on OUT they part by up to 0.98 dB, the lower one worse at 17 of
-the 20 points.
+and costs most at 1.95 V and -40 C, where the fixed copy is most linear
+(-23.2 dBc at fs). The fixed copy sits at the VQ of each run, which the
+repair of VQBUF's offset raised, so its
+sidebands moved against the former run as well (VQ at fs rose by 14 mV
+to 22 mV, section 6). The two sidebands of the
+fixed copy agree within 0.1 dB; on OUT they part by up to 0.85 dB, the
+lower one worse at 18 of the 20 points.
 
 The injection study of the sizing report (section 6) reads OUT of the same
 bench at tt, sf and fs and applies its parts to the driver alone, from the
@@ -1066,7 +1342,8 @@ and fs at -40 C) and the fast and hot point at low supply (ff and sf at
 both supply and temperature ends they repeat points of the sign-off run;
 they are listed for the rows run at the corner's own point. The table
 gives every point from the run of 2026-12-22 with the reference of
-section 4 (``build/studies/classd_crossings/report.txt``). b_v is at
+section 4 and the folded rail amplifier of section 4.7
+(``build/studies/classd_crossings/report.txt``). b_v is at
 0.20 V tones, vmax at 0.40 V, ripple at 0.05 V; vq_powerup is the lower
 and peak the higher of the two ramps, zrail the higher of the two loads,
 and supply_step the range of OUT after both edges.
@@ -1074,35 +1351,36 @@ and supply_step the range of OUT after both edges.
 .. csv-table::
    :header: "Point", "vq, V", "iq, uA", "b_v, V", "vmax, V", "ripple, mV", "fall, ns", "rail, %", "vq_powerup, V", "peak, V", "edges", "zrail, ohm", "supply_step, V"
 
-   "ss, 1.35 V, -40 C, res high", 0.707, 330, 0.222, "0.927", 1.21, 5.84, 0.12, 0.707, 0.739, 2, 12.7, "0.696 to 0.707"
-   "ss, 1.95 V, -40 C, res high", 0.696, 336, 0.222, "0.918", 1.15, 0.80, 1.34, 0.696, 0.765, 2, 12.2, "-"
-   "fs, 1.35 V, -40 C, res high", 0.711, 327, 0.252, "0.961", 1.21, 6.84, 0.14, 0.711, 0.739, 2, 12.4, "0.701 to 0.711"
-   "fs, 1.95 V, -40 C, res high", 0.701, 334, 0.240, "0.949", 1.15, 0.76, 1.79, 0.701, 0.794, 2, 11.9, "-"
-   "ff, 1.35 V, 125 C, res low", 0.675, 406, 0.258, "0.930", 1.25, 2.72, 0.17, 0.670, 0.677, 2, 16.0, "0.666 to 0.674"
-   "sf, 1.35 V, 125 C, res low", 0.671, 394, 0.230, "0.899", 1.22, 2.67, 0.12, 0.663, 0.670, 2, 16.6, "0.661 to 0.670"
-   "ss, 1.35 V, -40 C, res low", 0.726, 445, 0.228, "0.952", 1.23, 6.40, 0.19, 0.726, 0.748, 2, 10.3, "0.716 to 0.726"
-   "ss, 1.35 V, 125 C, res low", 0.722, 425, 0.266, "0.986", 1.20, 4.48, 0.44, 0.711, 0.721, 2, 15.5, "0.712 to 0.721"
-   "ss, 1.95 V, -40 C, res low", 0.716, 452, 0.226, "0.941", 1.16, 0.77, 1.03, 0.716, 0.769, 2, 9.7, "-"
-   "ss, 1.95 V, 125 C, res low", 0.712, 431, 0.252, "0.960", 1.16, 1.24, 1.40, 0.712, 0.719, 2, 14.5, "-"
-   "fs, 1.35 V, -40 C, res low", 0.730, 440, 0.259, "0.987", 1.23, 7.36, 0.19, 0.730, 0.745, 2, 10.0, "0.721 to 0.730"
-   "fs, 1.35 V, 125 C, res low", 0.725, 445, 0.293, "1.017 (miss)", 1.22, 4.87, 0.60, 0.716, 0.730, 2, 15.1, "0.717 to 0.724"
-   "fs, 1.95 V, -40 C, res low", 0.721, 450, 0.247, "0.966", 1.17, 0.72, 1.36, 0.721, 0.786, 2, 9.4, "-"
-   "fs, 1.95 V, 125 C, res low", 0.717, 460, 0.280, "0.991", 1.17, 1.19, 1.90, 0.717, 0.726, 2, 14.1, "-"
-   "ff, 1.35 V, -40 C, res high", 0.662, 306, 0.218, "0.883", 1.24, 2.29, 0.50, 0.662, 0.696, 2, 13.0, "0.651 to 0.662"
-   "ff, 1.35 V, 125 C, res high", 0.651, 302, 0.250, "0.899", 1.24, 2.56, 0.37, 0.647, 0.654, 2, 19.9, "0.642 to 0.651"
-   "ff, 1.95 V, -40 C, res high", 0.651, 313, 0.212, "0.870", 1.19, 0.72, 1.54, 0.651, 0.748, 2, 12.5, "-"
-   "ff, 1.95 V, 125 C, res high", 0.643, 314, 0.237, "0.877", 1.20, 1.16, 2.06, 0.643, 0.668, 2, 18.9, "-"
-   "sf, 1.35 V, -40 C, res high", 0.658, 308, 0.201, "0.859", 1.23, 2.24, 0.39, 0.658, 0.694, 2, 13.5, "0.647 to 0.658"
-   "sf, 1.35 V, 125 C, res high", 0.648, 290, 0.223, "0.868", 1.21, 2.56, 0.24, 0.642, 0.648, 2, 20.9, "0.638 to 0.647"
-   "sf, 1.95 V, -40 C, res high", 0.647, 314, 0.204, "0.849", 1.18, 0.76, 1.20, 0.647, 0.719, 2, 12.8, "-"
-   "sf, 1.95 V, 125 C, res high", 0.638, 295, 0.214, "0.849", 1.18, 1.22, 1.43, 0.638, 0.655, 2, 19.6, "-"
+   "ss, 1.35 V, -40 C, res high", 0.711, 334, 0.190, "0.900", 1.21, 5.69, 0.54, 0.711, 0.758, 2, 14.0, "0.704 to 0.716"
+   "ss, 1.95 V, -40 C, res high", 0.714, 340, 0.194, "0.908", 1.17, 0.89, 3.00, 0.714, 0.805, 2, 13.6, "-"
+   "fs, 1.35 V, -40 C, res high", 0.720, 330, 0.223, "0.940", 1.22, 7.12, 0.31, 0.720, 0.766, 2, 13.7, "0.715 to 0.723"
+   "fs, 1.95 V, -40 C, res high", 0.723, 337, 0.213, "0.943", 1.18, 0.85, 3.35, 0.723, 0.847, 2, 13.4, "-"
+   "ff, 1.35 V, 125 C, res low", 0.691, 400, 0.234, "0.922", 1.26, 2.72, 1.69, 0.688, 0.694, 2, 18.2, "0.684 to 0.698"
+   "sf, 1.35 V, 125 C, res low", 0.681, 389, 0.202, "0.882", 1.23, 2.63, 1.53, 0.675, 0.681, 2, 18.5, "0.673 to 0.688"
+   "ss, 1.35 V, -40 C, res low", 0.729, 449, 0.195, "0.922", 1.23, 6.16, 0.30, 0.729, 0.764, 2, 10.7, "0.723 to 0.733"
+   "ss, 1.35 V, 125 C, res low", 0.732, 422, 0.235, "0.965", 1.20, 4.30, 1.12, 0.720, 0.731, 2, 17.6, "0.723 to 0.738"
+   "ss, 1.95 V, -40 C, res low", 0.732, 456, 0.197, "0.928", 1.18, 0.83, 2.42, 0.732, 0.805, 2, 10.4, "-"
+   "ss, 1.95 V, 125 C, res low", 0.735, 428, 0.224, "0.956", 1.17, 1.28, 2.49, 0.735, 0.757, 2, 17.3, "-"
+   "fs, 1.35 V, -40 C, res low", 0.738, 444, 0.228, "0.964", 1.24, 7.49, 0.13, 0.738, 0.768, 2, 10.4, "0.734 to 0.741"
+   "fs, 1.35 V, 125 C, res low", 0.741, 442, 0.267, "1.006 (miss)", 1.23, 4.78, 0.98, 0.731, 0.746, 2, 17.2, "0.733 to 0.748"
+   "fs, 1.95 V, -40 C, res low", 0.741, 453, 0.220, "0.958", 1.19, 0.78, 2.69, 0.741, 0.834, 2, 10.1, "-"
+   "fs, 1.95 V, 125 C, res low", 0.746, 457, 0.255, "0.997", 1.19, 1.25, 2.96, 0.746, 0.775, 2, 16.8, "-"
+   "ff, 1.35 V, -40 C, res high", 0.672, 305, 0.190, "0.864", 1.25, 2.35, 1.81, 0.672, 0.724, 2, 14.7, "0.667 to 0.674"
+   "ff, 1.35 V, 125 C, res high", 0.670, 298, 0.227, "0.895", 1.25, 2.65, 2.15, 0.670, 0.675, 2, 22.6, "0.660 to 0.679"
+   "ff, 1.95 V, -40 C, res high", 0.674, 312, 0.186, "0.865", 1.22, 0.82, 3.28, 0.674, 0.802, 2, 14.4, "-"
+   "ff, 1.95 V, 125 C, res high", 0.674, 310, 0.215, "0.888", 1.23, 1.26, 2.82, 0.674, 0.734, 2, 22.1, "-"
+   "sf, 1.35 V, -40 C, res high", 0.662, 308, 0.173, "0.835", 1.23, 2.22, 1.79, 0.662, 0.709, 2, 15.0, "0.655 to 0.667"
+   "sf, 1.35 V, 125 C, res high", 0.661, 287, 0.197, "0.855", 1.22, 2.61, 1.78, 0.659, 0.660, 2, 22.9, "0.650 to 0.669"
+   "sf, 1.95 V, -40 C, res high", 0.665, 314, 0.178, "0.842", 1.20, 0.86, 3.05, 0.665, 0.759, 2, 14.5, "-"
+   "sf, 1.95 V, 125 C, res high", 0.664, 292, 0.190, "0.852", 1.19, 1.31, 2.34, 0.664, 0.711, 2, 22.4, "-"
 
 The block keeps working at every point: it starts, injects, falls and
-holds its rail. With the reference of section 4, VQ spans 0.638 V to
-0.730 V over the crossings, against 0.607 V to 0.763 V with the former
-reference; the eight vq and vq_powerup cases with res high at ff and sf,
-125 C, now pass (at least 0.638 V), and the same cases are own rows of
-the sign-off run (vq_rhigh, vq_powerup_rhigh, with zrail_rhigh),
+holds its rail. VQ spans 0.661 V to 0.746 V over the crossings, against
+0.638 V to 0.730 V with the former rail amplifier and 0.607 V to 0.763 V
+with the former reference. The crossings with res high at ff and sf are
+own rows of the sign-off run at -40 C, 30 C and 125 C (vq_rhigh,
+vq_powerup_rhigh, vqbuf_offset_rhigh, with zrail_rhigh), and those with
+res low at ss and fs at both ends (vq_rlow, vqbuf_offset_rlow), all
 written by command benches that wrap the netlist that sign-off hands
 them in the crossing's res and cap corner. Command benches were chosen
 over [[corner]] entries: two more corners beside the five would run every
@@ -1110,18 +1388,19 @@ bench at both crossings, about 40 % more points in a sign-off run that
 already takes most of CI's time on 2 cores, where the commands run only
 the three benches that the crossing stresses (case DR26).
 
-One row misses: vout_max reaches 1.017 V at fs, 1.35 V, 125 C with res
-low, over the 1.00 V limit, and six of the seven former vout_max misses
-now pass at 5 MHz (0.952 V to 0.991 V). B follows the unit current into
-RL, so the top of OUT is largest where VQ is; the repair is the next
-milestone (architecture section 4.3). The case stays in
+One row misses: vout_max reaches 1.006 V at fs, 1.35 V, 125 C with res
+low, over the 1.00 V limit (1.017 V in the former run, before the ceiling
+on B of section 7). B follows the unit current into RL, so the top of OUT
+is largest where VQ is; the repair of the top of the output (architecture
+section 4.3) sets beta from both ends of the window. The case stays in
 ``tests/test_crossings.py`` and is listed in ``tests/misses`` with its
 figure.
 
-Rows that pass at a crossing with little left: b_v reaches 0.293 V at fs,
-1.35 V, 125 C with res low (7 mV under 0.30 V), zrail 20.9 ohm at sf,
-1.35 V, 125 C with res high, and iq 460 uA at fs, 1.95 V, 125 C with res
-low. Extraction will spend these margins, so the same runs are repeated
+Rows that pass at a crossing with little left: vout_max reaches 0.997 V
+at fs, 1.95 V, 125 C with res low, zrail 22.9 ohm at sf, 1.35 V, 125 C
+with res high (24.6 ohm at mean + 3 sigma, row zrail_3sigma), and iq
+457 uA at fs, 1.95 V, 125 C with res low (480.5 uA at mean + 3 sigma,
+row iq_3sigma). Extraction will spend these margins, so the same runs are repeated
 on the extracted netlist with milestone 3.
 
 13. Open items
@@ -1130,15 +1409,16 @@ on the extracted netlist with milestone 3.
 The layout and with it drc, lvs, pex and the out_vdd_short fault come with
 milestone 3. The stretch rows are measured and missed: r_ratio at 23 of 40
 points (section 7), imd3_gain at all 20 (section 11). The crossings miss
-vout_max at one point, fs, 1.35 V, 125 C with res low (section 12), and
-vout_max keeps 8 mV of margin at the locked corners; both belong to the
-repair of the top of the output. The offset of VQBUF runs from -23.2 mV to
-+6.0 mV over the reviewer's points against the +/- 5 mV line of the budget
-(design review DR29); the rows hold, and the same amplifier is moved by
-the repair of the top of the output. VQ0's supply step reaches 5.8 mV in
-the feasibility study, 0.8 mV over its budget line (section 4.2), while
-the block's supply_step row holds. The lowest OUT that the review found
-lay at 50 C, inside the temperature range and between the rows' points
-(DR32). The VQBUF tail runs under its saturation voltage at the cold
-corners (design review DR20). zrail keeps 6.0 ohm and rail_return 2.59 %
-of margin on the schematic, which extraction will spend.
+vout_max at one point, fs, 1.35 V, 125 C with res low (1.006 V, section
+12), and vout_max keeps 13 mV of margin at the locked corners with the
+design B held under its ceiling (section 7); no row yet holds vout_max at
+3 sigma. Both belong to the repair of the top of the output, which sets
+beta from both ends of the window (architecture section 4.3). VQ0's
+supply step reaches 5.9 mV in the feasibility study, 0.9 mV over its
+budget line, and its spread over process, sheet and temperature +/- 45.4
+mV, 0.4 mV over its line (section 4.2), while the block's rows hold. The
+centre of VQ has 1.4 mV of slack (section 6.2), so a later change of the
+reference or of VQBUF that widens the span or sigma moves one end under
+its 20 mV target. zrail_3sigma keeps 0.42 ohm and pm_rail 4.9 degrees of
+margin on the schematic, which extraction will spend. While the rail
+sinks 0.75 mA, VQ sits up to 6.1 mV above vq0f (design review DR33).

@@ -18,8 +18,9 @@ of DR7. The schematic of milestones 2b and 2c meets the rows that the other find
 name, on the schematic only; the layout belongs to milestone 3, and every
 row stands in signoff/pending under ``classd_bias:spec`` until it passes
 after extraction. Section 5 holds the review of the schematic itself,
-section 6 the review of plan version 4 and its new reference, and section
-7 the review of that reference as built (milestone 2e).
+section 6 the review of plan version 4 and its new reference, section 7
+the review of that reference as built, and section 8 the review of the
+folded rail amplifier that replaced VQBUF's OTA (both milestone 2e).
 
 2. Findings
 ===========
@@ -494,12 +495,14 @@ table.
        1.35 V to 1.95 V while VQ0 rises 2.5 mV to 6.0 mV. The short loads
        of the VQBUF amplifier see drain voltages up to about 1 V apart.
      - medium
-     - none that holds pm_rail: loads at L = 1 um bring the low end to
-       -14.6 mV but take pm_rail to 47 degrees while sinking; an input
-       pair at L = 1 um moves it to -21.3 mV. The finding stands.
-     - vq and vq_rhigh at every point (the rows hold); the offset is an
-       open item of the datasheet and of the repair of the top of the
-       output, which moves the same amplifier
+     - fixed: VQBUF's amplifier is a folded current mirror whose pairs see
+       one drain voltage (classd_bias datasheet, section 4.7); loads at
+       L = 1 um on the former OTA had brought the low end only to
+       -14.6 mV, at 47 degrees of pm_rail.
+     - own rows vqbuf_offset, vqbuf_offset_rhigh and vqbuf_offset_rlow at
+       every corner and crossing, both supply ends and -40 C, 30 C and
+       125 C; the sign-off run and the temperature sweep of the
+       datasheet's section 6.1 (-0.45 mV to +0.35 mV over 324 points)
    * - DR30
      - 40 samples at tt, 1.5 V, 27 C: OUT sigma 6.9 mV (3 sigma 20.7 mV
        against 15 mV); VQ0 alone 4.87 mV. The core amplifier's offset
@@ -521,9 +524,10 @@ table.
      - medium
      - su is pulled low only through XSU1 (VQ0 up) in series with XSU8, a
        copy of the core current, so a stopped core arms the kick again.
-     - unit test ``test_reference_restarts_after_its_core_is_stopped``
-       (the same stimulus, OUT back inside the vq window 20 us after the
-       release)
+     - unit test ``test_reference_restarts_after_a_longer_stop`` (pc held
+       at VDD for 10 us, OUT back inside the vq window 20 us after the
+       release); the 5 us stop of the review no longer takes OUT out of the
+       window with the larger CQ of section 8 and stays a listed miss
    * - DR32
      - At 125 C the reference settles within 5 mV only 17 us to 20 us
        after a 1 us ramp, so vq_powerup reads up to 5.8 mV short (ss, res
@@ -531,8 +535,10 @@ table.
        1.95 V), not at a temperature end.
      - low
      - none; the row reads inside its window at every point.
-     - vq_powerup and vq_powerup_rhigh; the interior temperature is named
-       in the datasheet's open items
+     - vq_powerup and vq_powerup_rhigh; the temperature sweep of the
+       classd_bias datasheet's section 6.1 puts the lowest VQ at 30 C (sf,
+       res high, 1.35 V), where vq_rhigh, vq_powerup_rhigh and the
+       mismatch rows vq_mismatch_low and vq_3sigma_low now run
 
 The attacks that did not break the reference were: vq at 75 points (0.6473 V
 to 0.7403 V), iq (at most 460.8 uA, fs, res low, 1.95 V, 125 C), vq_powerup
@@ -545,3 +551,66 @@ which returned to the one running point. The reviewer did not run the
 twotone, fall and imd3 rows, the VBP loop, mismatch beyond five points,
 cap corners apart from res corners, or an extracted netlist. These figures
 are the reviewer's, on the schematic before the fixes of DR30 and DR31.
+
+8. Review of the folded rail amplifier (milestone 2e)
+=====================================================
+
+The rail amplifier of section 7's DR29 was replaced by a folded current
+mirror, and the tap of RS moved to centre VQ (classd_bias datasheet,
+sections 4.1 and 4.7). The change had one review. The reviewer had only
+the requirements of the repair, the plan of the change and the schematic,
+ran operating points over 9 corners and crossings, 5 supplies and 13
+temperatures, 200 mismatch samples at 8 temperatures, rail impedance,
+324 loop-gain cases, power-up and release on the kit models with their own
+decks, and reported the two findings below. The review's figures are on
+the sizes it was given (sources of 4 units, core amplifier pair of 40 x
+6 um); the fix column gives the sizes that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR33
+     - With 0.75 mA sunk into VQ, VQ - vq0f reaches +7.28 mV (fs, 1.35 V,
+       125 C) and is over 5 mV at 327 of 585 points. q_g rises 0.32 V
+       above q_n, which leaves 0.43 V across XQSB and the amplifier's gain
+       near 43.
+     - low
+     - none: the offset row holds the quiescent rail, and the shift while
+       sinking is the rail's DC impedance, which zrail (sinking case),
+       b_swing and vout_max hold. On the final sizes the shift reads
+       +2.9 mV to +6.1 mV over the corners and crossings at both supply
+       and temperature ends (run of the classd_bias datasheet's section
+       6.1). A cascode at q_g would raise the gain; its
+       headroom at 1.35 V was not studied.
+     - zrail and zrail_rhigh while sinking 0.75 mA; b_swing and vout_max
+   * - DR34
+     - Supply current over 200 mismatch samples at ss, res low, 1.95 V,
+       -40 C: mean 472.9 uA, sigma 10.3 uA, mean + 3 sigma 503.8 uA
+       against 500 uA (highest sample 495.7 uA).
+     - medium
+     - the two sources of the amplifier from 4 to 3.5 units of pg each,
+       with the tail kept at 6 units, so half a unit folds; the highest
+       iq of the corners and crossings is 457.1 uA, and mean + 3 sigma
+       there 480.5 uA (run of the classd_bias datasheet's section 6.1).
+     - own row iq_3sigma at the highest point of the supply current over
+       the datasheet's temperature sweep
+
+The attacks that did not break the change were: vq over the full grid
+(0.6549 V to 0.7463 V), mean - 3 sigma and mean + 3 sigma over 200 samples
+at 8 temperatures (22.7 mV and 21.3 mV inside the window), rail impedance
+at 0 pF and 20 pF on VQ at 5 temperatures (at most 22.83 ohm at rest and
+13.46 ohm sinking), rail impedance over 120 samples at its worst point
+(mean + 3 sigma 24.49 ohm), the rail loop over 324 cases (at least 52.3
+degrees), its margin against 1 pF to 40 pF on the pin and 0.05 mA to 1 mA
+of sink, CQ split into five segments, the unit loop after the new tap (at
+least 74.1 degrees), and power-up and release at the five corners. The
+reviewer did not run the transient benches of the injection, phase margin
+under mismatch or an extracted netlist. The thin margin of the rail
+impedance under mismatch became the own row zrail_3sigma.
+

@@ -167,15 +167,22 @@ table gives the run's coefficients at 1.10 V.
      - 4.884e-3
      - 0.1522
 
-The design value b_v is the tt value, 0.2001 V, inside the specification's
-window of 0.15 V to 0.30 V, so it was not clipped. A value outside the window
-is clipped to its edge and reported as clipped. Eq. (6) gives the amplitude
-of a two-sided injection at the spacing, while b_v is the peak of a
-one-sided injection above VQ (case DR7). Once the sizes are set, the
-generator draws the block with them and runs its two-tone bench at tt with
-two 0.20 V tones 5 MHz apart. That run gave b_v = 0.229 V, an amplitude of
-OUT at the spacing of 0.104 V and r = 0.58, so the amplitude falls 0.096 V
-short of eq. (6); the report and the sizes file quote all three. Section 6
+The tt value, 0.2001 V, lies inside the specification's window of 0.15 V
+to 0.30 V, so it was not clipped. A value outside the window is clipped to
+its edge and reported as clipped. The design value b_v is then held under a
+ceiling of 0.172 V for the top of the output: B in the block runs about
+1.3 times its tt value at fs, 125 C, and once the rail amplifier lost its
+offset (classd_bias datasheet, section 4.7) VQ sat 14 mV to 22 mV higher
+at fs, so eq. (6)'s value took OUT past 1.00 V at the strongest drive. RL
+still follows eq. (6)'s value and the sink budget, 340 ohm, so the lower B
+sinks 509 uA instead of 583 uA and the fall search keeps its sizes. Eq. (6)
+gives the amplitude of a two-sided injection at the spacing, while b_v is the
+peak of a one-sided injection above VQ (case DR7). Once the sizes are set,
+the generator draws the block with them and runs its two-tone bench at tt
+with two 0.20 V tones 5 MHz apart. The run of ``make sizes`` on 2026-12-22
+(``build/sizing``) gave b_v = 0.202 V, an amplitude of OUT at the spacing of
+0.090 V and r = 0.58, so the amplitude falls 0.110 V short of eq. (6); the
+report and the sizes file quote all three. Section 6
 shows that the driver itself wants less than eq. (6) gives.
 
 5. Injection devices
@@ -201,13 +208,13 @@ The sizes file holds the values below.
      - pfet_01v8_lvt, 1600 um in 320 fingers of 5 um, L = 1 um
      - 8 W3
    * - MBP
-     - pfet_01v8_lvt, 105 um in 21 fingers of 5 um, L = 1 um
+     - pfet_01v8_lvt, 120 um in 24 fingers of 5 um, L = 1 um
      - IBP = 38.2 uA at the density of M2, then trimmed to whole fingers so
        that the settled B at tt is b_v; 38.2 uA is three units of the
        block's reference as its nfet sink carries them at tt (dc bench of
        ``doc/classd_bias.rst``)
    * - MS
-     - pfet_01v8_lvt, 400 um in 80 fingers of 5 um, L = 1 um
+     - pfet_01v8_lvt, 450 um in 90 fingers of 5 um, L = 1 um
      - drop under 0.1 V, then leakage under its 10 uA budget (case DR15)
 
 The fall bench (``sizing_fall.sp.j2``) holds OUT above the rail with an ideal
@@ -234,16 +241,16 @@ res and cap high (case SR2). The table gives the run's 90 % to 10 % times.
      - 13.89 ns
    * - 200 um, 10 um fingers
      - 0.78 V, 1 pF
-     - 14.72 ns
-     - 13.60 ns
+     - 14.52 ns
+     - 13.36 ns
    * - one finger of 10 um
      - 0.70 V, no wiring
-     - 16.20 ns
-     - 15.78 ns
+     - 16.12 ns
+     - 15.70 ns
    * - 200 um, 10 um fingers
      - 0.70 V, no wiring
-     - 7.29 ns
-     - 6.51 ns
+     - 7.03 ns
+     - 6.26 ns
 
 The width is searched with 5 um fingers, the widest unit finger that divides
 it and still falls at least 0.5 ns slower than the limit when alone at both
@@ -253,12 +260,12 @@ where a lone finger is strongest, so the fault m3_one_finger still fails
 there. The last row shows the same M3 at 0.70 V: the gate drive of M3 is
 0.57 V with the rail at 0.78 V and 0.65 V at 0.70 V, close to the threshold,
 so the fall halves over those 80 mV. The margin of the design at the SR2
-point is 0.28 ns; at the rail's own level it is 7.7 ns.
+point is 0.48 ns; at the rail's own level it is 8.0 ns.
 
 MS is sized with the current that flows at sf, -40 C, 1.35 V, res low, where
-I2 follows the reference resistor up to 704 uA, and with OUT at its top of
-0.968 V (VQ0 at 0.738 V, 10 mV of buffer offset and B at +10 %). 400 um drops
-96.7 mV there; its leakage when open is 7.33 uA at fs, 125 C, 1.95 V.
+I2 follows the reference resistor, and with OUT at its top of 0.937 V (VQ0
+at 0.748 V and B at +10 %). 450 um drops 93.8 mV at 605 uA there; its
+leakage when open is 8.24 uA at fs, 125 C, 1.95 V.
 
 The injection branch bench (``sizing_branch.sp.j2``) runs M2, MS and RL
 into an ideal rail at 0.70 V, with MBP's drain held at the top of OUT plus
@@ -275,28 +282,28 @@ settled B and the current of M2.
      - I2, uA
      - MS drop, mV
    * - tt, 27 C, 1.5 V
-     - 0.1981
-     - 582.5
-     - 66.2
+     - 0.1731
+     - 508.9
+     - 58.5
    * - ss, 125 C, 1.35 V
-     - 0.1981
-     - 491.4
-     - 57.0
+     - 0.1731
+     - 429.2
+     - 48.7
    * - ff, -40 C, 1.95 V
-     - 0.1981
-     - 691.7
-     - 80.3
+     - 0.1731
+     - 604.3
+     - 74.7
    * - sf, -40 C, 1.35 V
-     - 0.1983
-     - 697.7
-     - 136.0
+     - 0.1730
+     - 608.7
+     - 134.5
    * - fs, 125 C, 1.95 V
-     - 0.1980
-     - 487.3
-     - 45.1
+     - 0.1731
+     - 426.0
+     - 37.8
 
 B holds because the replica gives M2 and MBP the same source-drain voltage
-at the top of OUT. Where OUT sits above the replica level, M2 loses 1.77 %
+at the top of OUT. Where OUT sits above the replica level, M2 loses 1.80 %
 of its current for every 100 mV (tt, rail raised by 50 mV against the
 replica), which is the slope term of the B budget (architecture, section
 4.2). The detector threshold check of the architecture's section 6 (the

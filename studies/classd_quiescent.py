@@ -24,7 +24,7 @@ BRANCHES = {
     "unit amplifier":                     ("XRPD", "XRPO", "XRTB"),
     "start-up":                           ("XSU2", "XSU6"),
     "nfet bias diode":                    ("XPNG",),
-    "VQBUF amplifier":                    ("XQPD", "XQPO"),
+    "VQBUF amplifier":                    ("XQSA", "XQSB"),
     "VQBUF source into the rail":         ("XPSRC",),
     "detector replica and cascode bias":  ("XPM1R", "XPCB"),
     "detector M1 through ITH":            ("XITH", "XIH"),
@@ -66,7 +66,7 @@ def vbp_step_run(corner, netlist):
                         "meas tran vhigh max v(xdut.vbp) from=2u to=5u\n"
                         "let vbp_step_mv = (vafter - vbefore) * 1e3\n"
                         "let vbp_overshoot_pct = (vhigh - vafter) / (vafter - vbefore) * 100\n")
-    deck = deck.replace("print vq_v iq_ua", "print vbp_step_mv vbp_overshoot_pct")
+    deck = deck.replace("print vq_v iq_ua vqbuf_offset_mv", "print vbp_step_mv vbp_overshoot_pct")
     return run(deck, RUN / "vbp" / corner.name, expect=("vbp_step_mv", "vbp_overshoot_pct"))
 
 
@@ -79,7 +79,7 @@ def rectification_run(corner, netlist, amplitude):
     deck = deck.replace(".control\nop\n", ".control\ntran 5p 40n\n"
                         "meas tran i1 avg v.xdut.vhold#branch from=20n to=40n\n"
                         "let i1_ua = abs(i1) * 1e6\n")
-    deck = deck.replace("print vq_v iq_ua", "print i1_ua")
+    deck = deck.replace("print vq_v iq_ua vqbuf_offset_mv", "print i1_ua")
     return run(deck, RUN / "detector" / f"{corner.name}_{amplitude:g}", expect=("i1_ua",))["i1_ua"]
 
 

@@ -90,9 +90,14 @@ def test_stand_in_without_the_rail_port_fails(tmp_path):
         run_bench("dc", netlist, tmp_path, ("vq_v",))
 
 
+def test_offset_reads_the_rail_above_vq0f(tmp_path):
+    figures = run_bench("dc", settle("1u"), tmp_path, ("vqbuf_offset_mv",))
+    assert figures["vqbuf_offset_mv"] == [pytest.approx(2.0, abs=1e-3)]
+
+
 def test_bench_that_prints_no_figure_fails(tmp_path):
     deck = standalone(classd_bias.bench("dc"), NOMINAL, settle("1u"))
-    deck = re.sub(r"^print vq_v iq_ua$", "", deck, flags=re.M)
+    deck = re.sub(r"^print vq_v iq_ua vqbuf_offset_mv$", "", deck, flags=re.M)
     with pytest.raises(SimulationError, match="printed no vq_v"):
         run(deck, tmp_path, expect=("vq_v", "iq_ua"))
 
@@ -190,28 +195,41 @@ def test_imd3_bench_matches_the_driver_alone(tmp_path):
 
 # the reference restarts when its core stops while VQ0 is still up (review of milestone 2e)
 
-def test_reference_restarts_after_its_core_is_stopped(tmp_path):
+def core_stopped(folder, stop_s):
+    """OUT when the core's gate pc is held at VDD for stop_s from 10 us, and OUT 20 us after the release."""
     netlist = re.sub(r"^(\.subckt classd_bias .*)$", r"\1 pc", classd_bias.schematic(), flags=re.M)
     corner = Corner("ss", 1.35, 125, "high", "high")
+    release = 10e-6 + stop_s
     deck = "\n".join([
-        "classd_bias core stopped for 5 us, then released",
+        "classd_bias core stopped, then released",
         model_header(corner) + netlist,
         "Vsupply vdd 0 {vdd}",
         "Vrfin rfin 0 0",
         "Xdut vdd 0 rfin out vq pcx classd_bias",
         "Cload out 0 20p",
-        "Vstop stop 0 pwl(0 0 10u 0 10.01u 1 15u 1 15.01u 0)",
+        f"Vstop stop 0 pwl(0 0 10u 0 10.01u 1 {release:g} 1 {release + 10e-9:g} 0)",
         "Sstop pcx vdd stop 0 hold",
         ".model hold sw vt=0.5 vh=0.01 ron=100 roff=1e12",
         ".control",
-        "tran 10n 40u",
-        "meas tran stopped find v(out) at=15u",
-        "meas tran restarted avg v(out) from=34u to=40u",
+        f"tran 10n {release + 25e-6:g}",
+        f"meas tran stopped find v(out) at={release:g}",
+        f"meas tran restarted avg v(out) from={release + 19e-6:g} to={release + 25e-6:g}",
         "print stopped restarted",
         ".endc",
         ".end",
     ])
-    figures = run(deck, tmp_path, expect=("stopped", "restarted"))
+    figures = run(deck, folder, expect=("stopped", "restarted"))
     limits = next(row for row in tomllib.loads(OWN_ROWS.read_text())["spec"] if row["name"] == "vq_powerup")
+    return figures, limits
+
+
+def test_reference_restarts_after_its_core_is_stopped(tmp_path):
+    figures, limits = core_stopped(tmp_path, 5e-6)
+    assert figures["stopped"] < limits["min"] - 0.01
+    assert limits["min"] <= figures["restarted"] <= limits["max"]
+
+
+def test_reference_restarts_after_a_longer_stop(tmp_path):
+    figures, limits = core_stopped(tmp_path, 10e-6)
     assert figures["stopped"] < limits["min"] - 0.01
     assert limits["min"] <= figures["restarted"] <= limits["max"]

@@ -21,19 +21,17 @@ SIZES = {
     "pair_w": 10, "pair_l": 2, "ma_fingers": 4, "pair_ratio": 16,
     "mr_w": 20, "mr_l": 10, "mr_fingers": 4,
     "core_bar_l": 20, "r1_bars": 5, "r2_bars": 14, "rp_bars": 2, "deg_bars": 2, "deg_l": 83.4,
-    "core_in_w": 10, "core_in_l": 6, "core_in_fingers": 4, "core_in_bars": 1, "core_in_bar_l": 104.5, "pc_cap_units": 24,
-    "rs_top": 1, "rs_bottom": 21, "rs_l": 4.3,
+    "core_in_w": 10, "core_in_l": 12, "core_in_fingers": 8, "core_in_bars": 1, "core_in_bar_l": 104.5, "pc_cap_units": 24,
+    "rs_top": 2, "rs_bottom": 33, "rs_l": 2.34,
     "ota_in_w": 10, "ota_l": 6, "ota_in_fingers": 4, "ref_load_w": 10, "ref_load_l": 10, "ref_load_fingers": 1,
     "ota_tail_w": 2, "ota_tail_m": 1, "ota_diode_m": 1, "core_tail_l": 20, "core_tail_m": 4, "ota_bias_l": 2.5, "ota_bias_m": 1,
     "cap_w": 10, "cap_l": 10, "small_cap_w": 5, "small_cap_l": 5,
     "pg_cap_units": 24, "rz_bars": 1, "vq0_cap_units": 24, "rf_bars": 1, "rf_l": 80.1,
     "sense_w": 2, "startup_l": 20, "kick_l": 4, "kick_sense_w": 2, "kick_sense_m": 1, "su_sense_m": 4,
     # VQBUF
-    "qota_in_w": 5, "qota_in_m": 8, "qota_l": 0.5, "qota_load_w": 5, "qota_load_l": 0.7, "qota_load_m": 4,
-    "qota_tail_w": 6, "qota_tail_l": 2,
-    "qota_tail_units": 8,
-    "mq_w": 5, "mq_l": 0.35, "mq_m": 4, "source_units": 9,
-    "rq_bars": 16, "rq_l": 1.0, "cq_w": 10, "cq_l": 10, "cq_units": 354, "cq_direct_units": 0,
+    "qin_w": 30, "qin_l": 0.6, "qota_tail_w": 6, "qota_tail_l": 2, "qota_tail_units": 6, "qsrc_units": 3.5, "qsrc_w": 10, "qsrc_l": 2,
+    "mq_w": 20, "mq_l": 0.35, "qn_l": 1, "source_units": 9,
+    "rq_bars": 14, "rq_l": 1.0, "cq_w": 10, "cq_l": 10, "cq_units": 400, "cq_direct_units": 0,
     # DET
     "m1r_w": 2.86, "m1r_m": 1, "m1_w": 2.86, "m1_l": 1, "m1_m": 5, "mc_w": 5, "mc_l": 0.35, "mcb_w": 1, "mcb_l": 2, "cg_units": 4, "rg_bars": 2, "rg_l": 20, "cc_w": 10, "cc_l": 6,
     "cc_m": 4,
@@ -59,6 +57,12 @@ def sizes(overrides=None, path=GENERATED):
     values = dict(SIZES)
     values["msr_m"] = max(1, round(made.MS.nf * made.MBP.nf / made.M2.nf))
     values["rlr_bars"] = max(1, round(made.M2.nf / made.MBP.nf / made.RL.bars))
+    values.update(overrides or {})
+
+    # QNA and QNB at MQ's density, MQ idling at the rail's source and IBP units
+    folded_units = values["qsrc_units"] - values["qota_tail_units"] / 2
+    values["qn_w"] = round(values["mq_w"] * values["qn_l"] / values["mq_l"] * folded_units
+                           / (values["source_units"] + values["ibp_units"]), 2)
     values.update(overrides or {})
     return SimpleNamespace(**values), made
 

@@ -32,6 +32,10 @@ COMMAND = "build/venv/bin/python -m coabias.sizing.generator"
 # Design constants
 # ----------------------------------------------------------------------------
 BIAS_V          = 0.70       # quiescent CS gate
+# B at fs, 125 C runs about 1.3 times tt's; once VQBUF lost its offset, VQ
+# sat higher there and eq. (6)'s B took the strongest drive past 1.00 V, so
+# the design value at tt is held under this ceiling
+B_CEILING_V     = 0.172
 NOMINAL_TONE_V  = 0.20
 SWEEP           = (0.30, 1.30)
 
@@ -349,10 +353,13 @@ def sizes_text(design):
     return "\n".join(lines)
 
 
-def b_report(b_eq6, low, high, measured=None):
+def b_report(b_eq6, low, high, measured=None, ceiling=None):
     """Eq. (6) value, design value and the measured amplitude at the spacing, case DR7."""
     b_design, clipped = clip(float(b_eq6), low, high)
     note = f" (clipped to the specification's window of {low:g} V to {high:g} V)" if clipped else ""
+    if ceiling is not None and b_design > ceiling:
+        b_design = ceiling
+        note += f" (held at the ceiling of {ceiling:g} V for the top of the output)"
     lines = [f"eq. (6) at tt {b_eq6:.4f} V, design b_v {b_design:.4f} V{note}"]
     if measured is None:
         lines.append("measured amplitude at the spacing: not measured")
@@ -392,14 +399,16 @@ def generate(folder, jobs, report=print):
     nominal = table["tt"]
     if nominal["b_eq6"] is None:
         raise SizingError(f"tt at {point:.3f} V: {nominal['refused']}")
-    b_design, clipped = clip(float(nominal["b_eq6"]), low, high)
+    b_window, clipped = clip(float(nominal["b_eq6"]), low, high)
+    b_design = min(b_window, B_CEILING_V)
     report(f"driver coefficients at {point:.3f} V (run {folder}/transfer)")
     for name, row in table.items():
         shown = f"{row['b_eq6']:.4f} V" if row["b_eq6"] is not None else f"refused: {row['refused']}"
         report(f"  {name:<4} G1 {row['g1']:+.4e}  G2 {row['g2']:+.4e}  G3 {row['g3']:+.4e}  eq.6 {shown}")
 
-    # RL from the rail's sink budget, M3 and its unit finger from the fall
-    rl = grid_up(b_design / I2MAX_CEILING, RL_GRID)
+    # RL from the rail's sink budget at eq. (6)'s B, M3 and its unit finger
+    # from the fall; a B held under its ceiling sinks less through the same RL
+    rl = grid_up(b_window / I2MAX_CEILING, RL_GRID)
     w3, unit, fall, fault, fall_log = size_fall(runs, fall_limit, rl, b_design)
     worst_corner, worst_fall = worst(fall)
     report(f"RL {rl} ohm, W3 {w3} um in {w3 // unit} fingers of {unit} um (run {folder}/fall)")
@@ -454,7 +463,7 @@ def generate(folder, jobs, report=print):
                "nf": sizes["ms_fingers"]},
     }
     measured = measure_block(runs, design)
-    for line in b_report(nominal["b_eq6"], low, high, measured):
+    for line in b_report(nominal["b_eq6"], low, high, measured, B_CEILING_V):
         report(line)
     design["design"]["measured_b_v"] = round(measured["b_v"], 4)
     design["design"]["measured_amp_df_v"] = round(measured["amp_df_v"], 4)

@@ -14,6 +14,8 @@ Xdriver out rfdrive rfout drvsupply cascode_driver
 op
 let vq_v = v(out)
 let iq_ua = -i(vsupply) * 1e6
-print vq_v iq_ua
+* VQBUF's offset: the rail VQ against the filtered VQ0 that it follows
+let vqbuf_offset_mv = (v(vq) - v(xdut.vq0f)) * 1e3
+print vq_v iq_ua vqbuf_offset_mv
 .endc
 .end

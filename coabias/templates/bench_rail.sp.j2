@@ -28,6 +28,10 @@ if zedge > zband
   let zrail_ohm = zedge
 end
 print zrail_ohm
+{%- if current == 0 %}
+let zrail_rest_ohm = zrail_ohm
+print zrail_rest_ohm
+{%- endif %}
 {%- endfor %}
 .endc
 .end

@@ -13,12 +13,21 @@ X{{ name }}P {{ output }} {{ input }} VDD VDD {{ p }} w={{ wp }} l={{ s.logic_l 
 * ---------------------------------------------------------------------------
 * VQBUF: error amplifier, sink MQ, source units, CQ behind its damping
 * ---------------------------------------------------------------------------
-XQA q_oad VQ q_ot VSS {{ n }} w={{ s.qota_in_w }} l={{ s.qota_l }} m={{ s.qota_in_m }}
-XQB q_g vq0f q_ot VSS {{ n }} w={{ s.qota_in_w }} l={{ s.qota_l }} m={{ s.qota_in_m }}
-XQPD q_oad q_oad VDD VDD {{ p }} w={{ s.qota_load_w }} l={{ s.qota_load_l }} m={{ s.qota_load_m }}
-XQPO q_g q_oad VDD VDD {{ p }} w={{ s.qota_load_w }} l={{ s.qota_load_l }} m={{ s.qota_load_m }}
+
+* input pair; VQ's side QA folds into the diode QNA, vq0f's side QB into
+* the output q_g, each below a fixed source of pg units
+{{- fingers("QA", "q_n", "VQ", "q_ot", "VSS", n, s.qin_w, s.qin_l, 1) }}
+{{- fingers("QB", "q_g", "vq0f", "q_ot", "VSS", n, s.qin_w, s.qin_l, 1) }}
 XQT q_ot ng VSS VSS {{ n }} w={{ s.qota_tail_w }} l={{ s.qota_tail_l }} m={{ 2 * s.qota_tail_units }}
-XMQ VQ q_g VSS VSS {{ n }} w={{ s.mq_w }} l={{ s.mq_l }} m={{ s.mq_m }}
+{{- fingers("QSA", "q_n", "pg", "VDD", "VDD", p, s.qsrc_w, s.qsrc_l, (2 * s.qsrc_units) | int) }}
+{{- fingers("QSB", "q_g", "pg", "VDD", "VDD", p, s.qsrc_w, s.qsrc_l, (2 * s.qsrc_units) | int) }}
+
+* the folded current of side A copied onto q_g; QNA and QNB run at MQ's
+* density, so q_n sits at q_g when VQ is at vq0f and every pair of the
+* amplifier sees one drain voltage
+{{- fingers("QNA", "q_n", "q_n", "VSS", "VSS", n, s.qn_w, s.qn_l, 1) }}
+{{- fingers("QNB", "q_g", "q_n", "VSS", "VSS", n, s.qn_w, s.qn_l, 1) }}
+{{- fingers("MQ", "VQ", "q_g", "VSS", "VSS", n, s.mq_w, s.mq_l, 1) }}
 XPSRC VQ pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ 2 * s.source_units }}
 {%- for bar in range(s.rq_bars) %}
 XRQ{{ bar }} VQ cq VSS sky130_fd_pr__res_high_po_5p73 l={{ s.rq_l }}
