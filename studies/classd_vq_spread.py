@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from coabias.blocks import classd_bias
-from coabias.post.spread import dc_figures, highest, lowest, margins, three_sigma
+from coabias.post.spread import dc_figures, highest, inside, lowest, margins, three_sigma
 from coabias.sim.deck import standalone
 from coabias.sim.ngspice import Corner, run
 
@@ -146,15 +146,16 @@ def main():
               f"{(retapped[corner].result()['vq_v'] - sweep.get(corner, typical)['vq_v']) * 1e3:+.2f} mV"
               for corner in retapped]
     below, above = margins(spreads[low_point][0], spreads[high_point][0], WINDOW)
+    centred = inside(min(below, above), TARGET_MARGIN)
     lines += ["", "3. Centre",
               f"mean - 3 sigma at the lowest point is {below * 1e3:.1f} mV above {WINDOW[0]} V; "
               f"mean + 3 sigma at the highest point is {above * 1e3:.1f} mV under {WINDOW[1]} V; "
               f"target {TARGET_MARGIN * 1e3:.0f} mV each: "
-              + ("met" if min(below, above) >= TARGET_MARGIN else "MISSED")]
+              + ("met" if centred else "MISSED")]
     RUN.mkdir(parents=True, exist_ok=True)
     (RUN / "report.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0 if min(below, above) >= TARGET_MARGIN and not moved else 1
+    return 0 if centred and not moved else 1
 
 
 if __name__ == "__main__":

@@ -53,6 +53,15 @@ def test_report_says_when_the_design_value_was_clipped(value, note):
     assert "not measured" in lines[1]
 
 
+@pytest.mark.parametrize("value, design, held", [(0.1721, 0.172, True), (0.1719, 0.1719, False), (0.35, 0.172, True)])
+def test_design_value_is_held_under_the_ceiling(value, design, held):
+    b_window, b_design, _, note = generator.design_b(value, 0.15, 0.30, 0.172)
+    assert b_window == pytest.approx(min(value, 0.30))
+    assert b_design == pytest.approx(design)
+    assert ("ceiling" in note) == held
+    assert ("ceiling" in generator.b_report(value, 0.15, 0.30, ceiling=0.172)[0]) == held
+
+
 def test_report_quotes_the_measured_amplitude_and_the_shortfall():
     lines = generator.b_report(0.20, 0.15, 0.30, {"b_v": 0.23, "amp_df_v": 0.09, "r": 0.7})
     assert "amplitude at the spacing 0.0900 V" in lines[1]

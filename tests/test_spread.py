@@ -137,5 +137,5 @@ def test_vq_centred_at_three_sigma(tmp_path):
         low, _ = spread_study.samples(pool, spread_study.LOW_POINT, netlist, "low", tmp_path)
         high, _ = spread_study.samples(pool, spread_study.HIGH_POINT, netlist, "high", tmp_path)
     below, above = margins(low, high, spread_study.WINDOW)
-    assert below >= spread_study.TARGET_MARGIN, f"mean - 3 sigma {below * 1e3:.1f} mV above the floor"
-    assert above >= spread_study.TARGET_MARGIN, f"mean + 3 sigma {above * 1e3:.1f} mV under the ceiling"
+    assert inside(below, spread_study.TARGET_MARGIN), f"mean - 3 sigma {below * 1e3:.1f} mV above the floor"
+    assert inside(above, spread_study.TARGET_MARGIN), f"mean + 3 sigma {above * 1e3:.1f} mV under the ceiling"

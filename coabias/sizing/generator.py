@@ -353,13 +353,20 @@ def sizes_text(design):
     return "\n".join(lines)
 
 
+def design_b(b_eq6, low, high, ceiling=None):
+    """Eq. (6) value clipped to the window, the design value held under the ceiling, whether it was
+    clipped, and the note that says how it was moved."""
+    b_window, clipped = clip(float(b_eq6), low, high)
+    b_design = b_window if ceiling is None else min(b_window, ceiling)
+    note = f" (clipped to the specification's window of {low:g} V to {high:g} V)" if clipped else ""
+    if b_design < b_window:
+        note += f" (held at the ceiling of {ceiling:g} V for the top of the output)"
+    return b_window, b_design, clipped, note
+
+
 def b_report(b_eq6, low, high, measured=None, ceiling=None):
     """Eq. (6) value, design value and the measured amplitude at the spacing, case DR7."""
-    b_design, clipped = clip(float(b_eq6), low, high)
-    note = f" (clipped to the specification's window of {low:g} V to {high:g} V)" if clipped else ""
-    if ceiling is not None and b_design > ceiling:
-        b_design = ceiling
-        note += f" (held at the ceiling of {ceiling:g} V for the top of the output)"
+    _, b_design, _, note = design_b(b_eq6, low, high, ceiling)
     lines = [f"eq. (6) at tt {b_eq6:.4f} V, design b_v {b_design:.4f} V{note}"]
     if measured is None:
         lines.append("measured amplitude at the spacing: not measured")
@@ -399,8 +406,7 @@ def generate(folder, jobs, report=print):
     nominal = table["tt"]
     if nominal["b_eq6"] is None:
         raise SizingError(f"tt at {point:.3f} V: {nominal['refused']}")
-    b_window, clipped = clip(float(nominal["b_eq6"]), low, high)
-    b_design = min(b_window, B_CEILING_V)
+    b_window, b_design, clipped, _ = design_b(nominal["b_eq6"], low, high, B_CEILING_V)
     report(f"driver coefficients at {point:.3f} V (run {folder}/transfer)")
     for name, row in table.items():
         shown = f"{row['b_eq6']:.4f} V" if row["b_eq6"] is not None else f"refused: {row['refused']}"
