@@ -18,8 +18,9 @@ The schematic is written by ``make`` from ``classd_bias.spice.j2`` into
 ``build/schematic/classd_bias.spice``. The injection devices (RL, M3, M2, MBP
 and MS) take their sizes from the committed file of the sizing generator
 (``doc/sizing.rst``); the others are set in ``coabias/blocks/classd_bias.py``.
-Only kit devices are used: nfet_01v8_lvt, pfet_01v8_lvt, res_high_po and MOS
-capacitors built from them. There is no layout yet (milestone 3), so every
+Only kit devices are used: nfet_01v8_lvt, pfet_01v8_lvt, res_high_po, MOS
+capacitors built from them, and one accumulation-mode capacitor of
+pfet_01v8 on VBP (section 13). There is no layout yet (milestone 3), so every
 figure below is from the schematic.
 
 .. figure:: figures/classd_twotone.png
@@ -106,10 +107,11 @@ the nodes that the benches probe.
      - M2 at VBP sources I2 through MS while GS is low; M3, body on OUT,
        ties OUT to VQ while G3 is high
    * - VBP
-     - MBP, MSR, IBP sink, TOP branch and RLR, replica amplifier
+     - MBP, MSR, IBP sink, TOP branch and RLR, replica amplifier, XCBP
      - MBP's drain runs through a replica of MS into the IBP sink, and the
        amplifier sets VBP so that this node equals VQ plus IBP times RLR,
-       the top of OUT
+       the top of OUT; XCBP holds VBP to VDD, so M2's source-to-gate
+       voltage stays put above the loop's bandwidth (section 13)
 
 A unit of the reference is two pfet fingers of 10 x 2 um on pg and carries
 12.2 uA at tt. No bench gives ngspice a node set: the dc, release and rail
@@ -226,7 +228,7 @@ to +/- 45.4 mV, 0.4 mV past the budget line of VQ0; the block's rows hold
 at every point with the margins of section 6. The core amplifier's pair
 grew from 40 x 6 um to 80 x 12 um in the same repair, for the sigma of VQ
 at its lowest and highest points (section 6.2), and the core loop's least
-margin fell from 65.6 to 59.2 degrees. The run is of 2026-12-22, after both
+margin fell from 65.6 to 59.2 degrees. The run is of 2026-12-23, after both
 changes; the sizes of the study are those of section 5.
 
 4.3 Loop margins
@@ -240,7 +242,7 @@ after Middlebrook); the margin is read at the unity crossing. The rail loop runs
 rest, sinking 0.75 mA and with the injection on (X forced to 0.3 V), each
 with 0 pF and with 20 pF on the VQ pin, the bound of the port table;
 the bench stops when OUT is not in the state that the case names. The
-tests check the measurement on a two-pole loop of known margin (within 2
+VBP loop is cut the same way at VBP (section 13.1). The tests check the measurement on a two-pole loop of known margin (within 2
 degrees), on a loop just under 45 degrees, which fails the row, and on a
 missing and a garbled AC output, which fail.
 
@@ -358,7 +360,7 @@ that took pm_rail under 45 degrees, and degenerating it took zrail over
 The table gives the offset VQ - vq0f (the dc bench's vqbuf_offset_mv) at
 each corner and crossing over both supply ends and -40 C to 125 C in 10 C
 steps, from the run ``build/venv/bin/python -m studies.classd_vq_spread``
-on 2026-12-22 (``build/studies/classd_vq_spread/report.txt``, section
+on 2026-12-23 (``build/studies/classd_vq_spread/report.txt``, section
 6.1).
 
 .. list-table::
@@ -501,19 +503,25 @@ the kit device; every finger of a row is the same device.
    * - RL, RLR
      - res_high_po 1.41 um
      - 4 bars of 4.54 um in parallel (340 ohm, generated); RLR 3 in series
-   * - VBP capacitor
-     - nfet MOS capacitor
-     - 24 units of 10 x 10 um
+   * - VBP amplifier XBA, XBB; RVA, RVB; XBPD, XBPO; tail
+     - nfet; res_high_po 0.69 um; pfet_01v8_lvt; nfet
+     - 2 x 6 um each; 2 bars of 80 um in series each; 4 x 2 um each; 2
+       fingers of 2 x 2 um (a third of a unit)
+   * - VBP capacitor XCBP
+     - pfet_01v8 in accumulation, gate on VDD, source, drain and its own
+       n-well on VBP
+     - 48 units of 10 x 10 um (about 36 pF)
 
 6. Quiescent figures
 ====================
 
-The figures below and in sections 4, 7 and 11 are those of one ``signoff
-run signoff/classd_bias.toml`` on 2026-12-22 with every bench of
+The figures below and in sections 4, 7, 11 and 13 are those of one
+``signoff run signoff/classd_bias.toml`` on 2026-12-23 with every bench of
 milestones 2b to 2e (``build/signoff/classd_bias``, run by ``make test``),
 which ended in SIGNOFF OPEN: every binding and own row is met on the
-schematic as ``ROW/schematic``, the three faults are caught, and the rows
-themselves stay pending until the layout exists. The margin is the
+schematic as ``ROW/schematic`` but ripple_top_rlow (section 13), the
+planted faults are caught, and the rows themselves stay pending until the
+layout exists. The margin is the
 distance from the worst value to the nearer limit.
 
 .. list-table::
@@ -531,9 +539,9 @@ distance from the worst value to the nearer limit.
      - 53 mV
    * - iq
      - at most 500 uA
-     - 311 uA to 423 uA (45 points)
+     - 313 uA to 425 uA (45 points)
      - sf, 1.95 V, -40 C
-     - 77 uA
+     - 75 uA
    * - vq_mismatch
      - 0.62 V to 0.78 V
      - 0.688 V to 0.713 V (160 samples)
@@ -636,9 +644,9 @@ distance from the worst value to the nearer limit.
      - 20.2 mV
    * - iq_3sigma (own)
      - mean + 3 sigma at most 500 uA
-     - 480.5 uA (40 samples)
+     - 483.3 uA (40 samples)
      - fs, res low, 1.95 V, 125 C
-     - 19.5 uA
+     - 16.7 uA
    * - zrail_3sigma (own)
      - mean + 3 sigma at most 25 ohm
      - 24.58 ohm (40 samples, at rest)
@@ -658,27 +666,27 @@ supply and temperature points, from the same run.
      - powerup_peak, V
    * - tt
      - 0.692 to 0.703
-     - 345 to 373
+     - 348 to 375
      - 5.4 to 20.1
      - 0.697 to 0.799
    * - ss
      - 0.704 to 0.714
-     - 311 to 340
+     - 313 to 342
      - 5.9 to 21.7
      - 0.706 to 0.805
    * - ff
      - 0.682 to 0.695
-     - 399 to 420
+     - 401 to 422
      - 4.9 to 18.2
      - 0.688 to 0.789
    * - sf
      - 0.673 to 0.685
-     - 389 to 423
+     - 391 to 425
      - 5.1 to 18.5
      - 0.676 to 0.759
    * - fs
      - 0.713 to 0.725
-     - 321 to 346
+     - 323 to 349
      - 5.7 to 21.2
      - 0.717 to 0.847
 
@@ -693,7 +701,7 @@ highest, and the mismatch rows there.
 ---------------------
 
 The run ``build/venv/bin/python -m studies.classd_vq_spread`` on
-2026-12-22 (``build/studies/classd_vq_spread/report.txt``) sweeps the dc
+2026-12-23 (``build/studies/classd_vq_spread/report.txt``) sweeps the dc
 bench from -40 C to 125 C in 10 C steps at every corner and crossing and
 at both supply ends (324 points). The table gives the lowest and highest
 VQ of each corner with the temperature where it falls.
@@ -819,34 +827,34 @@ bench, and the edge rows at the ramp bench.
      - Margin
    * - b_swing
      - 0.15 V to 0.30 V
-     - 0.177 V to 0.265 V (40 points)
-     - sf, 1.35 V, -40 C, 10 MHz (low); fs, 1.35 V, 125 C, 10 MHz (high)
-     - 27 mV
+     - 0.176 V to 0.266 V (40 points)
+     - sf, 1.35 V, -40 C, 5 MHz (low); fs, 1.35 V, 125 C, 10 MHz (high)
+     - 26 mV
    * - vout_max
      - at most 1.00 V
-     - 0.856 V to 0.987 V (40 points)
+     - 0.855 V to 0.987 V (40 points)
      - fs, 1.35 V, 125 C, 10 MHz
-     - 13 mV
+     - 12.5 mV
    * - ripple
      - at most 20 mV
-     - 1.17 mV to 1.28 mV (40 points)
+     - 1.16 mV to 1.28 mV (40 points)
      - ff, 1.35 V, -40 C, 5 MHz
      - 18.7 mV
    * - fall
      - at most 15 ns
-     - 0.74 ns to 7.12 ns (20 points)
+     - 0.74 ns to 7.10 ns (20 points)
      - fs, 1.35 V, -40 C
-     - 7.88 ns
+     - 7.90 ns
    * - fall_mismatch (own)
      - at most 15 ns
-     - 5.03 ns to 7.86 ns (10 samples each at fs and ss, -40 C, 1.35 V)
+     - 5.02 ns to 7.84 ns (10 samples each at fs and ss, -40 C, 1.35 V)
      - fs, sample 5
-     - 7.14 ns
+     - 7.16 ns
    * - rail_return (own)
      - at most 5 %
-     - 0.31 % to 3.37 % (20 points)
+     - 0.32 % to 3.35 % (20 points)
      - fs, 1.95 V, 125 C
-     - 1.63 %
+     - 1.65 %
    * - edges, edges_corners (own)
      - exactly 2
      - 2 at every point (7 points)
@@ -869,7 +877,7 @@ one point. Once VQBUF lost its offset, VQ sat 14 mV to 22 mV higher at fs
 than in the former run, and with eq. (6)'s B the strongest drive took OUT
 past 1.00 V at fs, 125 C; the sizing generator now holds the design B at tt under
 0.172 V (sizing document, section 4), and vout_max reaches 0.987 V at fs,
-1.35 V, 125 C, 10 MHz, 13 mV under its limit, with b_swing 0.265 V there.
+1.35 V, 125 C, 10 MHz, 12.5 mV under its limit, with b_swing 0.266 V there.
 Setting beta from both ends of the window, with the kick of MS, is the
 repair of the top of the output (architecture section 4.3).
 
@@ -885,11 +893,11 @@ the driver.
 .. figure:: figures/classd_fall.png
 
    The fall after one 0.40 V tone stops at 130 ns, tt, 27 C, 1.5 V, from
-   the same run of ``studies.classd_waveforms`` (2026-12-22): 1.67 ns
-   from 90 % to 10 %, with the rail 2.50 % of the step away from its quiet
+   the same run of ``studies.classd_waveforms`` (2026-12-23): 1.66 ns
+   from 90 % to 10 %, with the rail 2.49 % of the step away from its quiet
    level 3 ns after the 10 % crossing.
 
-The three planted faults are caught in the same run as the table gives.
+The four planted faults are caught in the same run as the table gives.
 
 .. list-table::
    :header-rows: 1
@@ -902,17 +910,21 @@ The three planted faults are caught in the same run as the table gives.
      - vq_powerup: OUT down to 0 V, 37 of 40 values outside
    * - m3_one_finger
      - M3 drawn as one 10 um finger
-     - fall: 15.75 ns at fs, 1.35 V, -40 C, 3 of 20 values outside
+     - fall: 15.74 ns at fs, 1.35 V, -40 C, 3 of 20 values outside
    * - pullup_1to1
      - M2 at the width of M3, MBP unchanged
-     - b_swing: at most 0.078 V, 40 of 40 values outside
+     - b_swing: at most 0.079 V, 40 of 40 values outside
+   * - vbp_cap_to_vss
+     - XCBP returned to VSS as an nfet MOS capacitor
+     - ripple_top: 1.040 V at fs, 1.35 V, 125 C, 10 MHz, 180 degrees, 3
+       of 8 values outside
 
 8. Quiescent current
 ====================
 
 The table splits the supply current by branch, each at its own worst point
 of the 45, from the run ``build/venv/bin/python -m studies.classd_quiescent``
-on 2026-12-22 (``build/studies/classd_quiescent``). A branch is the sum of
+on 2026-12-23 (``build/studies/classd_quiescent``). A branch is the sum of
 the pfets that draw the supply current: source on VDD, or on a node that
 only a chain of resistors ties to VDD (the degenerated mirrors of REF).
 The total is the worst iq of the same run.
@@ -966,7 +978,7 @@ The total is the worst iq of the same run.
      - sf, 1.95 V, -40 C
    * - MBP and its drain replica
      - 70 uA
-     - 87.9 uA
+     - 90.1 uA
      - sf, 1.95 V, -40 C
    * - inverters and gates
      - 5 uA
@@ -978,7 +990,7 @@ The total is the worst iq of the same run.
      - fs, 1.95 V, 125 C (res high)
    * - total
      - 346 uA (about 400 uA at res low)
-     - 422.6 uA
+     - 424.8 uA
      - sf, 1.95 V, -40 C
 
 The new reference takes 24.7 uA in its core, amplifiers and start-up at
@@ -1047,8 +1059,18 @@ takes 6.7 ns to 12.1 ns to settle within 5 %. RQ is 14 bars in parallel,
 about 10 ohm, on 400 units of CQ, which the folded amplifier needs for
 zrail at sf, res high, 1.35 V, 125 C, where it is highest.
 The VBP loop was run the same way with 2 uA stepped into rep; VBP moved by
-3.1 mV to 5.8 mV with 2.1 % to 11.2 % of overshoot over the five locked
-corners.
+3.1 mV to 5.7 mV with 0 % to 3.5 % of overshoot over the five locked
+corners (section 13.1 gives its margin).
+
+The same study ramps VDD from 0 V in 1 us with X held at VSS, so that the
+injection is asked for from the start. VBP starts at VDD with M2 off, and
+the VBP amplifier slews it down once su lets go. OUT first stands 0.15 V
+above VQ at most 27.8 us after the ramp starts (ss, 1.35 V, -40 C, of 20
+points, where su lets go at 10.3 us), and reaches at most
+0.982 V on the way (fs, 1.95 V, 125 C). With VDD falling from 1.95 V to 0
+V in 10 ns, the capacitors returned to VDD pull their nodes under VSS:
+VBP to -0.776 V, pc to -0.699 V, pg to -0.493 V and pg_z to -0.925 V (sf,
+-40 C), where junctions clamp them (design review DR38).
 
 The detector's rectification is run by the same study with X held at
 1.0 V and one 1.85 GHz tone on RFIN. The table gives I1q and the average
@@ -1163,16 +1185,26 @@ holds OUT with 20 pF and the CS gate of the bench driver of
        later
      - settled_v (OUT from 10 us after each edge, four values), peak_v
        (highest OUT throughout)
-   * - loop_ref, loop_rail (commands)
-     - the netlist that sign-off hands the command, cut at pc and pg, or at
-       the gate of MQ; double injection, 100 Hz to 10 GHz
-     - pm_deg of each case (section 4.3); the command writes cases.txt
-       with the margin, crossover and DC loop gain of each
-   * - dc_rhigh, dc_rlow, powerup_rhigh, rail_rhigh (commands)
-     - the dc, powerup and rail decks with the crossing's res and cap
-       corner written around the netlist that sign-off hands the command,
-       mismatch samples included
-     - the figures of the deck they wrap
+   * - ripple
+     - the twotone stimulus with a sine of 20 mV peak at spacing_hz on the
+       block's VDD, at ripple_deg against the envelope, riding inside
+       1.35 V to 1.95 V; the tones start one ripple period after 10 ns
+     - b_v (largest OUT minus OUT's mean over the ripple period before the
+       tones), vmax_v; a post script checks the sine on VDD and gives
+       vdd_ripple_mv, vdd_ripple_deg, vdd_low_v and vdd_high_v
+   * - loop_ref, loop_rail, loop_vbp (commands)
+     - the netlist that sign-off hands the command, cut at pc and pg, at
+       the gate of MQ, or at VBP; double injection, 100 Hz to 10 GHz
+     - pm_deg of each case (sections 4.3 and 13.1), and for loop_vbp
+       drain_gap_mv (MBP's drain minus M2's with the injection on); the
+       command writes cases.txt with the margin, crossover and DC loop
+       gain of each
+   * - dc_rhigh, dc_rlow, powerup_rhigh, rail_rhigh, ripple_rhigh,
+       ripple_rlow (commands)
+     - the dc, powerup, rail and ripple decks with the crossing's res and
+       cap corner written around the netlist that sign-off hands the
+       command, mismatch samples included
+     - the figures of the deck they wrap, with the ripple post script's
 
 ``tests/test_classd_benches.py`` runs the benches on stand-ins of known
 behaviour: a parallel tank whose peak and band edge are known by hand, an
@@ -1203,29 +1235,29 @@ the worse sideband of each copy and improve_db, from the run of section 6.
      - Sideband difference on OUT
    * - tt
      - -20.3 dBc to -15.4 dBc
-     - -19.1 dBc to -14.4 dBc
-     - -3.75 dB to 0.28 dB
-     - up to 0.64 dB
+     - -19.1 dBc to -14.3 dBc
+     - -3.77 dB to 0.27 dB
+     - up to 0.63 dB
    * - ss
-     - -23.0 dBc to -16.7 dBc
+     - -22.8 dBc to -16.7 dBc
      - -20.1 dBc to -14.8 dBc
-     - -6.31 dB to -0.03 dB
-     - up to 0.53 dB
+     - -6.26 dB to -0.04 dB
+     - up to 0.51 dB
    * - ff
      - -18.7 dBc to -14.4 dBc
      - -18.2 dBc to -14.1 dBc
-     - -1.94 dB to 0.60 dB
-     - up to 0.85 dB
+     - -1.95 dB to 0.60 dB
+     - up to 0.84 dB
    * - sf
      - -18.9 dBc to -14.4 dBc
-     - -18.5 dBc to -14.2 dBc
-     - -1.88 dB to 0.54 dB
-     - up to 0.76 dB
+     - -18.5 dBc to -14.1 dBc
+     - -1.91 dB to 0.54 dB
+     - up to 0.75 dB
    * - fs
      - -23.2 dBc to -16.7 dBc
      - -19.8 dBc to -14.7 dBc
-     - -6.55 dB to -0.04 dB
-     - up to 0.64 dB
+     - -6.58 dB to -0.03 dB
+     - up to 0.62 dB
 
 The row asks for at least 1.0 dB and is missed at all 20 points. The
 injection helps a little only at 1.35 V and 125 C (up to 0.60 dB at ff)
@@ -1234,7 +1266,7 @@ and costs most at 1.95 V and -40 C, where the fixed copy is most linear
 repair of VQBUF's offset raised, so its
 sidebands moved against the former run as well (VQ at fs rose by 14 mV
 to 22 mV, section 6). The two sidebands of the
-fixed copy agree within 0.1 dB; on OUT they part by up to 0.85 dB, the
+fixed copy agree within 0.1 dB; on OUT they part by up to 0.84 dB, the
 lower one worse at 18 of the 20 points.
 
 The injection study of the sizing report (section 6) reads OUT of the same
@@ -1341,8 +1373,9 @@ and fs at -40 C) and the fast and hot point at low supply (ff and sf at
 125 C, 1.35 V) keep their corner's res and cap, so for the rows run at
 both supply and temperature ends they repeat points of the sign-off run;
 they are listed for the rows run at the corner's own point. The table
-gives every point from the run of 2026-12-22 with the reference of
-section 4 and the folded rail amplifier of section 4.7
+gives every point from the run of 2026-12-23 with the reference of
+section 4, the folded rail amplifier of section 4.7 and VBP held to VDD
+(section 13)
 (``build/studies/classd_crossings/report.txt``). b_v is at
 0.20 V tones, vmax at 0.40 V, ripple at 0.05 V; vq_powerup is the lower
 and peak the higher of the two ramps, zrail the higher of the two loads,
@@ -1351,28 +1384,28 @@ and supply_step the range of OUT after both edges.
 .. csv-table::
    :header: "Point", "vq, V", "iq, uA", "b_v, V", "vmax, V", "ripple, mV", "fall, ns", "rail, %", "vq_powerup, V", "peak, V", "edges", "zrail, ohm", "supply_step, V"
 
-   "ss, 1.35 V, -40 C, res high", 0.711, 334, 0.190, "0.900", 1.21, 5.69, 0.54, 0.711, 0.758, 2, 14.0, "0.704 to 0.716"
-   "ss, 1.95 V, -40 C, res high", 0.714, 340, 0.194, "0.908", 1.17, 0.89, 3.00, 0.714, 0.805, 2, 13.6, "-"
-   "fs, 1.35 V, -40 C, res high", 0.720, 330, 0.223, "0.940", 1.22, 7.12, 0.31, 0.720, 0.766, 2, 13.7, "0.715 to 0.723"
-   "fs, 1.95 V, -40 C, res high", 0.723, 337, 0.213, "0.943", 1.18, 0.85, 3.35, 0.723, 0.847, 2, 13.4, "-"
-   "ff, 1.35 V, 125 C, res low", 0.691, 400, 0.234, "0.922", 1.26, 2.72, 1.69, 0.688, 0.694, 2, 18.2, "0.684 to 0.698"
-   "sf, 1.35 V, 125 C, res low", 0.681, 389, 0.202, "0.882", 1.23, 2.63, 1.53, 0.675, 0.681, 2, 18.5, "0.673 to 0.688"
-   "ss, 1.35 V, -40 C, res low", 0.729, 449, 0.195, "0.922", 1.23, 6.16, 0.30, 0.729, 0.764, 2, 10.7, "0.723 to 0.733"
-   "ss, 1.35 V, 125 C, res low", 0.732, 422, 0.235, "0.965", 1.20, 4.30, 1.12, 0.720, 0.731, 2, 17.6, "0.723 to 0.738"
-   "ss, 1.95 V, -40 C, res low", 0.732, 456, 0.197, "0.928", 1.18, 0.83, 2.42, 0.732, 0.805, 2, 10.4, "-"
-   "ss, 1.95 V, 125 C, res low", 0.735, 428, 0.224, "0.956", 1.17, 1.28, 2.49, 0.735, 0.757, 2, 17.3, "-"
-   "fs, 1.35 V, -40 C, res low", 0.738, 444, 0.228, "0.964", 1.24, 7.49, 0.13, 0.738, 0.768, 2, 10.4, "0.734 to 0.741"
-   "fs, 1.35 V, 125 C, res low", 0.741, 442, 0.267, "1.006 (miss)", 1.23, 4.78, 0.98, 0.731, 0.746, 2, 17.2, "0.733 to 0.748"
-   "fs, 1.95 V, -40 C, res low", 0.741, 453, 0.220, "0.958", 1.19, 0.78, 2.69, 0.741, 0.834, 2, 10.1, "-"
-   "fs, 1.95 V, 125 C, res low", 0.746, 457, 0.255, "0.997", 1.19, 1.25, 2.96, 0.746, 0.775, 2, 16.8, "-"
-   "ff, 1.35 V, -40 C, res high", 0.672, 305, 0.190, "0.864", 1.25, 2.35, 1.81, 0.672, 0.724, 2, 14.7, "0.667 to 0.674"
-   "ff, 1.35 V, 125 C, res high", 0.670, 298, 0.227, "0.895", 1.25, 2.65, 2.15, 0.670, 0.675, 2, 22.6, "0.660 to 0.679"
-   "ff, 1.95 V, -40 C, res high", 0.674, 312, 0.186, "0.865", 1.22, 0.82, 3.28, 0.674, 0.802, 2, 14.4, "-"
-   "ff, 1.95 V, 125 C, res high", 0.674, 310, 0.215, "0.888", 1.23, 1.26, 2.82, 0.674, 0.734, 2, 22.1, "-"
-   "sf, 1.35 V, -40 C, res high", 0.662, 308, 0.173, "0.835", 1.23, 2.22, 1.79, 0.662, 0.709, 2, 15.0, "0.655 to 0.667"
-   "sf, 1.35 V, 125 C, res high", 0.661, 287, 0.197, "0.855", 1.22, 2.61, 1.78, 0.659, 0.660, 2, 22.9, "0.650 to 0.669"
-   "sf, 1.95 V, -40 C, res high", 0.665, 314, 0.178, "0.842", 1.20, 0.86, 3.05, 0.665, 0.759, 2, 14.5, "-"
-   "sf, 1.95 V, 125 C, res high", 0.664, 292, 0.190, "0.852", 1.19, 1.31, 2.34, 0.664, 0.711, 2, 22.4, "-"
+   "ss, 1.35 V, -40 C, res high", 0.711, 336, 0.190, "0.901", 1.21, 5.67, 0.54, 0.711, 0.758, 2, 14.0, "0.704 to 0.716"
+   "ss, 1.95 V, -40 C, res high", 0.714, 342, 0.194, "0.909", 1.17, 0.89, 3.01, 0.714, 0.805, 2, 13.6, "-"
+   "fs, 1.35 V, -40 C, res high", 0.720, 332, 0.223, "0.941", 1.22, 7.09, 0.32, 0.720, 0.766, 2, 13.7, "0.715 to 0.723"
+   "fs, 1.95 V, -40 C, res high", 0.723, 339, 0.213, "0.939", 1.18, 0.85, 3.35, 0.723, 0.847, 2, 13.4, "-"
+   "ff, 1.35 V, 125 C, res low", 0.691, 403, 0.233, "0.923", 1.26, 2.72, 1.70, 0.688, 0.694, 2, 18.2, "0.683 to 0.698"
+   "sf, 1.35 V, 125 C, res low", 0.681, 391, 0.201, "0.883", 1.23, 2.63, 1.53, 0.675, 0.681, 2, 18.5, "0.673 to 0.688"
+   "ss, 1.35 V, -40 C, res low", 0.729, 452, 0.195, "0.923", 1.23, 6.14, 0.30, 0.729, 0.764, 2, 10.7, "0.723 to 0.733"
+   "ss, 1.35 V, 125 C, res low", 0.732, 424, 0.233, "0.964", 1.20, 4.29, 1.13, 0.720, 0.731, 2, 17.6, "0.723 to 0.738"
+   "ss, 1.95 V, -40 C, res low", 0.732, 459, 0.198, "0.928", 1.18, 0.82, 2.43, 0.732, 0.805, 2, 10.4, "-"
+   "ss, 1.95 V, 125 C, res low", 0.735, 430, 0.222, "0.956", 1.17, 1.28, 2.47, 0.735, 0.757, 2, 17.3, "-"
+   "fs, 1.35 V, -40 C, res low", 0.738, 446, 0.228, "0.965", 1.24, 7.47, 0.13, 0.738, 0.768, 2, 10.4, "0.734 to 0.741"
+   "fs, 1.35 V, 125 C, res low", 0.741, 444, 0.267, "1.007 (miss)", 1.23, 4.78, 0.98, 0.731, 0.746, 2, 17.2, "0.733 to 0.748"
+   "fs, 1.95 V, -40 C, res low", 0.741, 456, 0.219, "0.959", 1.19, 0.78, 2.69, 0.741, 0.834, 2, 10.1, "-"
+   "fs, 1.95 V, 125 C, res low", 0.746, 460, 0.254, "0.996", 1.19, 1.25, 2.94, 0.746, 0.775, 2, 16.8, "-"
+   "ff, 1.35 V, -40 C, res high", 0.672, 307, 0.191, "0.863", 1.25, 2.34, 1.81, 0.672, 0.724, 2, 14.7, "0.667 to 0.674"
+   "ff, 1.35 V, 125 C, res high", 0.670, 300, 0.228, "0.896", 1.25, 2.65, 2.14, 0.670, 0.675, 2, 22.6, "0.660 to 0.679"
+   "ff, 1.95 V, -40 C, res high", 0.674, 314, 0.187, "0.863", 1.22, 0.82, 3.28, 0.674, 0.801, 2, 14.3, "-"
+   "ff, 1.95 V, 125 C, res high", 0.674, 312, 0.215, "0.888", 1.23, 1.26, 2.81, 0.674, 0.734, 2, 22.1, "-"
+   "sf, 1.35 V, -40 C, res high", 0.662, 310, 0.173, "0.835", 1.23, 2.22, 1.79, 0.662, 0.709, 2, 15.0, "0.655 to 0.667"
+   "sf, 1.35 V, 125 C, res high", 0.661, 289, 0.196, "0.856", 1.22, 2.60, 1.77, 0.659, 0.660, 2, 22.9, "0.650 to 0.669"
+   "sf, 1.95 V, -40 C, res high", 0.665, 316, 0.179, "0.841", 1.20, 0.86, 3.05, 0.665, 0.759, 2, 14.5, "-"
+   "sf, 1.95 V, 125 C, res high", 0.664, 294, 0.190, "0.853", 1.19, 1.31, 2.32, 0.664, 0.711, 2, 22.4, "-"
 
 The block keeps working at every point: it starts, injects, falls and
 holds its rail. VQ spans 0.661 V to 0.746 V over the crossings, against
@@ -1388,7 +1421,7 @@ bench at both crossings, about 40 % more points in a sign-off run that
 already takes most of CI's time on 2 cores, where the commands run only
 the three benches that the crossing stresses (case DR26).
 
-One row misses: vout_max reaches 1.006 V at fs, 1.35 V, 125 C with res
+One row misses: vout_max reaches 1.007 V at fs, 1.35 V, 125 C with res
 low, over the 1.00 V limit (1.017 V in the former run, before the ceiling
 on B of section 7). B follows the unit current into RL, so the top of OUT
 is largest where VQ is; the repair of the top of the output (architecture
@@ -1396,24 +1429,311 @@ section 4.3) sets beta from both ends of the window. The case stays in
 ``tests/test_crossings.py`` and is listed in ``tests/misses`` with its
 figure.
 
-Rows that pass at a crossing with little left: vout_max reaches 0.997 V
+Rows that pass at a crossing with little left: vout_max reaches 0.996 V
 at fs, 1.95 V, 125 C with res low, zrail 22.9 ohm at sf, 1.35 V, 125 C
 with res high (24.6 ohm at mean + 3 sigma, row zrail_3sigma), and iq
-457 uA at fs, 1.95 V, 125 C with res low (480.5 uA at mean + 3 sigma,
+460 uA at fs, 1.95 V, 125 C with res low (483.3 uA at mean + 3 sigma,
 row iq_3sigma). Extraction will spend these margins, so the same runs are repeated
 on the extracted netlist with milestone 3.
 
-13. Open items
+13. Supply ripple
+=================
+
+The block shares its supply with the PA, whose current, and with it the
+ripple on VDD, follows the RF envelope, so the ripple arrives at the tone
+spacing and in step with the injection. B is a mirror current into RL,
+and the mirror's gate VBP decides how far it follows VDD.
+
+13.1 VBP held to VDD
+--------------------
+
+XCBP holds VBP, the gate of M2 and MBP, to VDD: 48 units of pfet_01v8 in
+accumulation, gate on VDD, source, drain and its own n-well on VBP.
+Above the VBP loop's crossover the capacitor and M2's own gate
+capacitance keep M2's source-to-gate voltage where the loop left it, so
+I2 does not follow VDD. The former capacitor, 24 units of nfet to VSS,
+held VBP to ground instead, and 50 mV of ripple at 5 MHz then moved b_v
+from 0.229 V to 0.316 V at tt. The planted fault vbp_cap_to_vss returns
+XCBP to VSS on the present sizes (section 7).
+
+M2's source-to-gate voltage runs from 0.206 V (fs, 1.95 V, 125 C) to
+0.806 V (sf, 1.35 V, -40 C, injecting) over the locked corners, from the
+run ``build/venv/bin/python -m studies.classd_supply_rejection`` on
+2026-12-23 (``build/studies/classd_supply_rejection``). Over that span a
+low-Vt pfet in inversion with its well on VDD loses most of its
+capacitance near its threshold at the cold corners, while the
+accumulation capacitor of pfet_01v8 keeps the most. The table gives one
+10 x 10 um unit of each candidate at 1 MHz over the locked corners and
+0.2 V to 0.8 V of source-to-gate voltage, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Per unit
+     - Least at
+   * - pfet_01v8 in accumulation, well on VBP (XCBP)
+     - 0.358 pF to 0.800 pF
+     - fs, 1.95 V, 125 C, 0.2 V
+   * - pfet_01v8_lvt in inversion, well on VDD
+     - 0.193 pF to 0.729 pF
+     - sf, 1.35 V, -40 C, 0.55 V
+   * - pfet_01v8_lvt in accumulation, well on VBP
+     - 0.212 pF to 0.638 pF
+     - fs, 1.95 V, 125 C, 0.2 V
+   * - MIM capacitor of metal 3 and 4
+     - 0.180 pF to 0.234 pF
+     - ff, 1.95 V, -40 C
+
+A MIM capacitor keeps its value at every bias and has no well, but needs
+about four times the area of XCBP in full accumulation. XCBP is
+least at fs and ff, 125 C, where M2's source-to-gate voltage is smallest,
+and the loop's margin and the ripple rows hold there with the capacitance
+as it is (design review DR37).
+
+XCBP's n-well sits on VBP, so its junction to the substrate puts a
+capacitance from VBP to VSS that no model carries. The same run adds 2 pF
+there, a round bound until the layout gives its extracted value: at tt,
+injecting, VDD - VBP then follows 0.054 of VDD at 5 MHz instead of
+0.0018, and B 0.146 of it instead of 0.041. With 20 mV of ripple that is
+about 2 mV more on B and on OUT's top, inside the margins of the ripple
+rows below; the rows run again on the extracted netlist.
+
+The VBP loop is cut at VBP (the gates of M2 and MBP and XCBP) by the
+loop bench of section 4.3, at rest and with the injection held on, each
+with 0 pF and 20 pF on the VQ pin. The amplifier's tail is a third of a
+unit, with each input degenerated by two bars of 80 um of res_high_po
+0.69 um, so the tail slews VBP quickly after power-up while the
+degeneration keeps the loop's crossover low; its loads are 4 x 2 um. The
+loop bench also prints MBP's drain minus M2's drain while injecting,
+which the replica branch (MSR, RLR and the amplifier) exists to hold at
+zero: M2 loses 1.8 % of I2 for every 100 mV of drain voltage at tt
+(sizing document, section 4), and the budget of the drain terms is 2 %
+(architecture section 4.2), half of it given to this gap.
+
+13.2 Ripple rows
+----------------
+
+The ripple bench is the twotone bench with a sine of 20 mV peak at the
+tone spacing on the block's VDD only, the bench driver's supply clean. The
+sine rides on the corner's supply, moved inward at the ends so that VDD
+stays inside 1.35 V to 1.95 V, and at phase 0 its crest falls on the
+envelope's peaks. The tones start one ripple period after the block has
+settled, so the quiescent level of b_v is OUT's mean over a whole period.
+Its post script finds the sine on VDD by FFT over the read window and
+refuses a run whose ripple is more than 10 % off its amplitude or 10
+degrees off its phase, or whose VDD leaves the supply range
+(``coabias/post/ripple.py``).
+
+The run ``build/venv/bin/python -m studies.classd_ripple_sweep`` on
+2026-12-23 (``build/studies/classd_ripple_sweep/report.txt``) puts the
+bench at every corner and crossing at both supply and temperature ends,
+both spacings and four phases. Over the locked corners B is least at sf,
+1.35 V, -40 C (0.1759 V) and largest at fs, 1.35 V, 125 C (0.2662 V), and
+OUT's top at 0.40 V tones is highest at fs, 1.35 V, 125 C (0.9889 V).
+Over the crossings they fall at sf with res high, 1.35 V, -40 C (0.1723 V)
+and at fs with res low, 1.35 V, 125 C (0.2727 V and 1.0166 V). The rows
+run at these points, each at both spacings and four phases. The least
+top is 0.856 V (sf, 1.35 V, -40 C), far under its limit, so no row holds
+it. The table gives the rows from the sign-off run of section 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Worst at
+     - Margin
+   * - pm_vbp (own)
+     - at least 45 degrees
+     - 65.4 to 79.2 degrees (80 cases)
+     - fs, 1.95 V, 125 C
+     - 20.4 degrees
+   * - drain_match (own)
+     - -50 mV to +50 mV
+     - -21.2 mV to +3.2 mV (20 points, injecting)
+     - fs, 1.35 V, -40 C
+     - 28.8 mV
+   * - ripple_b_low (own)
+     - 0.15 V to 0.30 V
+     - 0.1759 V to 0.1790 V (8 values)
+     - sf, 1.35 V, -40 C, 5 MHz, 90 degrees
+     - 25.9 mV
+   * - ripple_b_high (own)
+     - 0.15 V to 0.30 V
+     - 0.2605 V to 0.2662 V (8 values)
+     - fs, 1.35 V, 125 C, 10 MHz, 180 degrees
+     - 33.8 mV
+   * - ripple_top (own)
+     - at most 1.00 V
+     - 0.978 V to 0.989 V (8 values)
+     - fs, 1.35 V, 125 C, 10 MHz, 180 degrees
+     - 11.1 mV
+   * - ripple_b_low_rhigh (own, crossing)
+     - 0.15 V to 0.30 V
+     - 0.1723 V to 0.1760 V (8 values)
+     - sf, res high, 1.35 V, -40 C, 5 MHz, 0 degrees
+     - 22.3 mV
+   * - ripple_b_high_rlow (own, crossing)
+     - 0.15 V to 0.30 V
+     - 0.2658 V to 0.2727 V (8 values)
+     - fs, res low, 1.35 V, 125 C, 10 MHz, 180 degrees
+     - 27.3 mV
+   * - ripple_top_rlow (own, crossing)
+     - at most 1.00 V
+     - 1.005 V to 1.017 V (8 values)
+     - fs, res low, 1.35 V, 125 C, 10 MHz, 180 degrees
+     - missed by 16.6 mV
+
+ripple_top_rlow is missed, and stays in signoff/pending with its figure:
+without ripple the same point reads 1.0149 V at 10 MHz and 1.0069 V at
+5 MHz in the sweep's run, so the miss is the top of the output at this
+crossing (section 12), which the ripple moves by 1.7 mV. The repair of the
+top of the output takes it up. At every row's point the ripple moves b_v
+and the top by at most 2 mV.
+
+13.3 Supply rejection
+---------------------
+
+The figure gives the response of VQ at rest, and of B with the injection
+held on (X forced low), to VDD from 1 kHz to 2 GHz at tt, from the AC runs
+of the same study; the bench driver's supply is clean. The dotted trace is
+M2's source-to-gate voltage at rest.
+
+.. figure:: figures/classd_supply_rejection.png
+
+   Response to VDD at tt, 1.5 V, 27 C, from the run
+   ``build/venv/bin/python -m studies.classd_supply_rejection``
+   (``build/studies/classd_supply_rejection``, generator
+   ``studies/classd_supply_rejection.py``). The grey lines mark the
+   spacings of 5 MHz and 10 MHz.
+
+The table gives the same responses at chosen frequencies, at tt and at
+the worst locked corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response to VDD
+     - 1 kHz
+     - 100 kHz
+     - 1 MHz
+     - 5 MHz
+     - 10 MHz
+     - 1.85 GHz
+   * - VQ at rest, tt
+     - 0.0066
+     - 0.090
+     - 0.0059
+     - 0.0014
+     - 0.0007
+     - 0.0070
+   * - B injecting, tt
+     - 0.0021
+     - 0.034
+     - 0.040
+     - 0.041
+     - 0.040
+     - 0.039
+   * - B injecting, worst corner
+     - 0.0081 (sf)
+     - 0.036 (sf)
+     - 0.051 (ss)
+     - 0.055 (sf)
+     - 0.055 (sf)
+     - 0.053 (ss)
+   * - M2's source-to-gate voltage at rest, tt
+     - 0.017
+     - 0.0020
+     - 0.013
+     - 0.0018
+     - 0.0008
+     - 0.0001
+
+From 1 MHz to 10 MHz B follows VDD at 0.026 to 0.055 over the corners,
+whatever VBP does: VDD moves
+M2's source-drain voltage one for one while OUT holds its drain, and at
+1.8 % of I2 per 100 mV that gives 0.2 V x 0.18 = 0.036 of VDD at tt, a
+hand figure that the AC run meets (0.040). Only a cascode on M2 would
+take this term out. VQ follows VDD most near 100 kHz (0.090 at tt, 0.099 at sf),
+where the rail's loop and the unit loop of the reference hand over; 20 mV
+of ripple there moves VQ by about 2 mV.
+
+The transient check of the same study puts the ripple bench at tt with
+0.20 V tones: the worst of four phases moves b_v by 0.041 mV per mV of
+ripple at 5 MHz and 0.047 at 10 MHz, against 0.041 and 0.040 from the AC
+response of OUT with the injection on. ``tests/test_supply_rejection.py``
+holds the two within 40 % at 10 MHz, and ``tests/test_ripple.py`` checks
+the post script on written waveforms: ripple just past each tolerance,
+VDD just outside its range, a phase either side of zero, the worst phase
+picked in both orders, and missing or garbled files, which fail.
+
+14. Fault draw
+==============
+
+A seeded draw of ten one-device faults on the schematic (seed 20261223),
+made before this version of VBP and screened by dc, twotone, fall and ramp
+at tt, ss and ff and then by the whole ``--only spec`` run, caught 4 of
+the 7 faults that change the circuit. The run ``build/venv/bin/python -m
+studies.classd_fault_draw`` on 2026-12-23
+(``build/studies/classd_fault_draw``) applies the three survivors to the
+present schematic and reads what each moves against the same schematic
+without the fault: the dc bench at the locked corners and at the lowest
+and highest points of VQ, the twotone bench at 0.20 V tones, power-up and
+the VBP loop injecting at the locked corners, and 0.40 V tones at fs. The
+table gives the moves. Each fault was also run through the whole ``signoff
+run signoff/classd_bias.toml --only spec`` on a copy of the project whose
+generated schematic carried the fault: XRLR1 and XENB survive it, and
+XR212 is caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Fault
+     - What it moves
+     - Why no row holds it
+   * - XRLR1 (one bar of the RL replica) at twice its length
+     - MBP's drain against M2's by +7.1 mV to +39.5 mV; B by +1.4 mV to
+       +2.9 mV and OUT's top at 0.40 V tones by +2.0 mV; VQ not at all
+     - RLR sets MBP's drain level, and M2 loses only 1.8 % of I2 per
+       100 mV of drain, so the doubled bar moves B by about 1 %. The own
+       row drain_match holds the figure that RLR exists to set, to the
+       50 mV that the budget allows; the fault stays inside it, and
+       survives the whole run.
+   * - XR212 (one bar of R2) at twice its width
+     - VQ by -7.8 mV to -11.9 mV, iq by -4.1 uA to -6.6 uA, b_v by
+       -1.8 mV to -6.9 mV, OUT's top by -9.8 mV to -18.6 mV
+     - caught on the present schematic by the whole run: zrail_3sigma
+       reads 25.15 ohm against 25 ohm (sf, res high, 1.35 V, 125 C),
+       because the lower VQ0 lowers every unit current and with it the
+       rail amplifier's gain. R2 sets VR, and with it VQ0 and its slope
+       in temperature; the vq rows hold VQ at every corner, crossing and
+       30 C, and the lowest VQ keeps 34 mV to the window. A row on VQ0
+       itself would be the budget line of +/- 45 mV (architecture section
+       4.1), which the reference already exceeds by 0.4 mV (section 4.2),
+       so no such row is written.
+   * - XENB (the nfet of su in the E gate) at half its width
+     - no figure by more than 0.1 mV
+     - the half-width nfet still holds E low against the series pfets
+       while su is high, and VBP now starts at VDD, so M2 is off at
+       power-up in any case; powerup_peak and vq_powerup hold the
+       function, and the fault survives the whole run
+
+15. Open items
 ==============
 
 The layout and with it drc, lvs, pex and the out_vdd_short fault come with
 milestone 3. The stretch rows are measured and missed: r_ratio at 23 of 40
 points (section 7), imd3_gain at all 20 (section 11). The crossings miss
-vout_max at one point, fs, 1.35 V, 125 C with res low (1.006 V, section
-12), and vout_max keeps 13 mV of margin at the locked corners with the
-design B held under its ceiling (section 7); no row yet holds vout_max at
-3 sigma. Both belong to the repair of the top of the output, which sets
-beta from both ends of the window (architecture section 4.3). VQ0's
+vout_max at one point, fs, 1.35 V, 125 C with res low (1.007 V, section
+12), and with 20 mV of ripple on VDD the own row ripple_top_rlow is missed
+at the same point (1.017 V, section 13.2); vout_max keeps 12.5 mV of
+margin at the locked corners with the design B held under its ceiling
+(section 7), and no row yet holds vout_max at 3 sigma. All belong to the
+repair of the top of the output, which sets beta from both ends of the
+window (architecture section 4.3). VQ0's
 supply step reaches 5.9 mV in the feasibility study, 0.9 mV over its
 budget line, and its spread over process, sheet and temperature +/- 45.4
 mV, 0.4 mV over its line (section 4.2), while the block's rows hold. The
@@ -1422,3 +1742,8 @@ reference or of VQBUF that widens the span or sigma moves one end under
 its 20 mV target. zrail_3sigma keeps 0.42 ohm and pm_rail 4.9 degrees of
 margin on the schematic, which extraction will spend. While the rail
 sinks 0.75 mA, VQ sits up to 6.1 mV above vq0f (design review DR33).
+XCBP's well junction to the substrate is not modelled; a 2 pF bound
+raises B's response to VDD from 0.041 to 0.146 at 5 MHz (section 13.1),
+so its extracted value decides how much of the ripple rows' margin is
+left. Two survivors of the fault draw, XRLR1 and XENB, move figures
+inside rows that hold them no tighter than their budgets (section 14).

@@ -179,9 +179,9 @@ sinks 509 uA instead of 583 uA and the fall search keeps its sizes. Eq. (6)
 gives the amplitude of a two-sided injection at the spacing, while b_v is the
 peak of a one-sided injection above VQ (case DR7). Once the sizes are set,
 the generator draws the block with them and runs its two-tone bench at tt
-with two 0.20 V tones 5 MHz apart. The run of ``make sizes`` on 2026-12-22
+with two 0.20 V tones 5 MHz apart. The run of ``make sizes`` on 2026-12-23
 (``build/sizing``) gave b_v = 0.202 V, an amplitude of OUT at the spacing of
-0.090 V and r = 0.58, so the amplitude falls 0.110 V short of eq. (6); the
+0.089 V and r = 0.58, so the amplitude falls 0.111 V short of eq. (6); the
 report and the sizes file quote all three. Section 6
 shows that the driver itself wants less than eq. (6) gives.
 

@@ -70,6 +70,41 @@ def vbp_step_run(corner, netlist):
     return run(deck, RUN / "vbp" / corner.name, expect=("vbp_step_mv", "vbp_overshoot_pct"))
 
 
+def b_ready_run(corner, netlist):
+    """Time after a 1 us ramp of VDD from 0 V at which OUT first stands 0.15 V above VQ, with X held
+    at VSS so that the injection is asked for from the start, and when su let go."""
+    held = netlist.replace(".ends classd_bias", "Vhold X VSS 0\n.ends classd_bias")
+    deck = standalone(classd_bias.bench("powerup"), corner, held)
+    start = deck.index(".control")
+    deck = deck[:start] + "\n".join([
+        ".control",
+        "alterparam tramp=1u",
+        "reset",
+        "tran 10n 80u uic",
+        "meas tran su_low_s when v(xdut.su)=0.6 fall=1",
+        "let lift = v(out) - v(vq)",
+        "meas tran b_ready_s when lift=0.15 rise=1",
+        "meas tran peak_v max v(out)",
+        "let su_low_us = su_low_s * 1e6",
+        "let b_ready_us = b_ready_s * 1e6",
+        "print su_low_us b_ready_us peak_v",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return run(deck, RUN / "ready" / corner.name, expect=("su_low_us", "b_ready_us", "peak_v"))
+
+
+def collapse_run(corner, netlist):
+    """Lowest VBP, pc, pg and pg_z when VDD falls from its level to 0 V in 10 ns."""
+    deck = standalone(classd_bias.bench("dc"), corner, netlist)
+    deck = deck.replace("Vsupply vdd 0 {vdd}", "Vsupply vdd 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)")
+    probes = {"vbp": "xdut.vbp", "pc": "xdut.pc", "pg": "xdut.pg", "pg_z": "xdut.pg_z"}
+    lines = [f"meas tran {name}_min min v({node}) from=19u to=25u" for name, node in probes.items()]
+    deck = deck.replace(".control\nop\n", ".control\ntran 2n 25u\n" + "\n".join(lines) + "\n")
+    deck = deck.replace("print vq_v iq_ua vqbuf_offset_mv", "print " + " ".join(f"{name}_min" for name in probes))
+    return run(deck, RUN / "collapse" / corner.name, expect=tuple(f"{name}_min" for name in probes))
+
+
 def rectification_run(corner, netlist, amplitude):
     """Average M1 current with X held at 1.0 V, for one tone on RFIN."""
     held = netlist.replace("XMC X det_c det_d", "XMC xhold det_c det_d")
@@ -122,6 +157,28 @@ def main():
     for corner, figures in vbp:
         print(f"  {corner.name:<26} VBP step {figures['vbp_step_mv']:6.2f} mV, overshoot "
               f"{figures['vbp_overshoot_pct']:5.1f} %")
+
+    ready_points = [Corner(base.process, vdd, temp, base.res, base.cap)
+                    for base in corners.values() for vdd in (1.35, 1.95) for temp in (-40, 125)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ready = list(pool.map(lambda corner: (corner, b_ready_run(corner, netlist)), ready_points))
+    print(f"run {RUN}/ready, VDD from 0 V in 1 us with X held at VSS")
+    for corner, figures in sorted(ready, key=lambda item: -item[1]["b_ready_us"])[:5]:
+        print(f"  {corner.name:<26} su low at {figures['su_low_us']:5.2f} us, OUT 0.15 V above VQ at "
+              f"{figures['b_ready_us']:5.2f} us, highest OUT {figures['peak_v']:.3f} V")
+    latest = max(ready, key=lambda item: item[1]["b_ready_us"])
+    highest = max(ready, key=lambda item: item[1]["peak_v"])
+    print(f"  latest of {len(ready)} points {latest[1]['b_ready_us']:.2f} us at {latest[0].name}; highest OUT "
+          f"{highest[1]['peak_v']:.3f} V at {highest[0].name}")
+
+    collapse_points = [Corner(base.process, 1.95, temp, base.res, base.cap)
+                       for base in corners.values() for temp in (-40, 125)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        collapsed = list(pool.map(lambda corner: (corner, collapse_run(corner, netlist)), collapse_points))
+    print(f"run {RUN}/collapse, VDD from 1.95 V to 0 V in 10 ns, lowest voltage of each capacitor's node")
+    for node in ("vbp", "pc", "pg", "pg_z"):
+        corner, figures = min(collapsed, key=lambda item: item[1][f"{node}_min"])
+        print(f"  {node:<5} {figures[f'{node}_min']:+.3f} V at {corner.name}")
 
     amplitudes = (0.0, 0.05, 0.1, 0.2, 0.4)
     tasks = [(corner, amplitude) for corner in corners.values() for amplitude in amplitudes]

@@ -125,7 +125,7 @@ def test_schematic_holds_only_kit_devices():
     for line in devices:
         assert line[0] == "X", line
         model = next(word for word in line.split() if word.startswith("sky130_fd_pr__"))
-        assert re.fullmatch(r"sky130_fd_pr__(nfet_01v8_lvt|pfet_01v8_lvt|res_high_po_\dp\d\d)", model), line
+        assert re.fullmatch(r"sky130_fd_pr__(nfet_01v8_lvt|pfet_01v8_lvt|pfet_01v8|res_high_po_\dp\d\d)", model), line
     assert netlist.count(".subckt") == 1
 
 

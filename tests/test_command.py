@@ -8,7 +8,7 @@ import pytest
 
 from coabias.sim import crossing, loop
 from coabias.sim.command import BenchError, crossed_header
-from coabias.sim.netlist import NetlistError, break_gates
+from coabias.sim.netlist import NetlistError, add_ports, break_gates
 from coabias.sim.ngspice import Corner, figure_lists, model_header, run
 
 CASES = Path(__file__).parent / "cases"
@@ -184,3 +184,17 @@ def test_loop_command_without_the_cut_net_fails(monkeypatch, tmp_path):
     netlist = (CASES / "standin_loops.sp").read_text().replace(" pg ", " pq ")
     signoff_folder(monkeypatch, tmp_path, Corner(), netlist)
     assert loop.main(["ref"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# probe ports
+# ----------------------------------------------------------------------------
+
+def test_ports_are_brought_out_in_order():
+    text = add_ports(CELL, "cell", ("pc", "OUT"))
+    assert text.splitlines()[0] == ".subckt cell VDD VSS OUT pc OUT"
+
+
+def test_a_port_on_no_net_of_the_cell_is_refused():
+    with pytest.raises(NetlistError, match="net X is not in cell"):
+        add_ports(CELL, "cell", ("X",))

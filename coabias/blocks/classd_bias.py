@@ -41,8 +41,8 @@ SIZES = {
     "buf3_wn": 1, "buf3_wp": 2, "drv3_wn": 5, "drv3_wp": 10, "drv3_m": 1,
     "bufs_wn": 2, "bufs_wp": 4, "drvs_wn": 10, "drvs_wp": 20, "drvs_m": 2,
     # VBP
-    "ibp_units": 3, "bota_in_w": 2, "bota_load_w": 4, "bota_tail_units": 1, "bota_tail_w": 0.5,
-    "vbp_cap_units": 24,
+    "ibp_units": 3, "bota_in_w": 2, "bota_in_l": 6, "bota_load_w": 4, "bota_load_l": 2, "bota_tail_units": 1, "bota_tail_w": 2, "bota_deg_bars": 2, "bota_deg_l": 80,
+    "vbp_cap_units": 48,
 }
 
 
@@ -98,6 +98,8 @@ BENCHES = {
                                         "step": "10n"}),
     "release": ("bench_release.sp.j2", {"levels": [1.0, 0.0], "hold": 5e-6, "step": "5n"}),
     "twotone": ("bench_twotone.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p"}),
+    "ripple": ("bench_ripple.sp.j2", {"quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p",
+                                      "ripple_v": 0.02, "supply_low": 1.35, "supply_high": 1.95}),
     "fall": ("bench_fall.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "drive": f"{round(100e-9 * 1.85e9)}/1.85e9",
                                   "fall": "500n", "carrier": 1.85e9, "step": "40p", "high_window": 20e-9}),
     "ramp": ("bench_ramp.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "ramp": "500n", "amax": 0.3, "tail": "100n",

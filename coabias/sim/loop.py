@@ -30,6 +30,11 @@ LOOPS = {
         for state, values in (("rest", {}), ("sink", {"sink": SINK_A}), ("inject", {"force": FORCE_V}))
         for cap in (0, VQ_PIN_MAX)
     },
+    "vbp": {
+        f"{state}_{round(cap * 1e12)}p": ("VBP", dict(values, pin_cap=cap), state)
+        for state, values in (("rest", {}), ("inject", {"force": FORCE_V, "gap": True}))
+        for cap in (0, VQ_PIN_MAX)
+    },
 }
 
 # OUT above VQ by more than this means the injection is on
@@ -50,10 +55,13 @@ def run_case(name, net, values, state, header, netlist, folder):
     (folder / "cells.spice").write_text(broken)
     deck = render("bench_loop.sp.j2", header=header.resolve(), netlist="cells.spice", cell=CELL, probe="probe",
                   driver=driver_values(), pin_cap=values.get("pin_cap", 0), sink=values.get("sink", 0),
-                  force=values.get("force", 0), **SWEEP)
-    figures = run(deck, folder, expect=("out_v", "vq_v"))
-    check_state(figures, state)
-    return loopgain.figures(folder)
+                  force=values.get("force", 0), gap=values.get("gap", False), **SWEEP)
+    printed = run(deck, folder, expect=("out_v", "vq_v", *(("drain_gap_mv",) if values.get("gap") else ())))
+    check_state(printed, state)
+    figures = loopgain.figures(folder)
+    if values.get("gap"):
+        figures["drain_gap_mv"] = printed["drain_gap_mv"]
+    return figures
 
 
 def main(argv=None):
@@ -78,6 +86,8 @@ def main(argv=None):
                         f"{figures['dc_gain_db']:10.2f}\n")
     for name, figures in rows:
         print(f"pm_deg = {figures['pm_deg']:.4f}")
+        if "drain_gap_mv" in figures:
+            print(f"drain_gap_mv = {figures['drain_gap_mv']:.4f}")
     return 0
 
 

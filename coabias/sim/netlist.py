@@ -42,12 +42,20 @@ def break_gates(netlist, cell, net, load, ports=()):
             moved += 1
     if moved == 0:
         raise NetlistError(f"no MOS gate on net {net} in {cell}")
-    known = {word.lower() for line in lines[start:end] for word in line.split()[1:]}
+    return add_ports("\n".join(lines) + "\n", cell, (load, net, *ports), known=(load,)), moved
+
+
+def add_ports(netlist, cell, ports, known=()):
+    """Bring inner nets of cell out as ports, in that order after its own. Every net must be
+    in the cell already, but for those named in known."""
+    lines = netlist.splitlines()
+    start, end = _subckt_span(lines, cell)
+    inside = {word.lower() for line in lines[start:end] for word in line.split()[1:]}
     for port in ports:
-        if port.lower() not in known:
+        if port.lower() not in inside and port not in known:
             raise NetlistError(f"net {port} is not in {cell}")
     header = start
     while header + 1 < end and lines[header + 1].startswith("+"):
         header += 1
-    lines[header] = " ".join([lines[header], load, net, *ports])
-    return "\n".join(lines) + "\n", moved
+    lines[header] = " ".join([lines[header], *ports])
+    return "\n".join(lines) + "\n"

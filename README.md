@@ -68,7 +68,7 @@ none is replaced.
 | coabias/layout/    | rule table, rectangles, Magic Tcl writer, primitives    |
 | coabias/templates/ | Jinja2 templates of schematics and benches              |
 | coabias/sim/       | batch ngspice runner, corner headers, and the loop-gain and crossing benches that sign-off runs as commands |
-| coabias/post/      | bench post scripts: r_ratio and IMD3 by FFT, edge count, loop gain and phase margin, supply step; extremes and three-sigma spread of VQ |
+| coabias/post/      | bench post scripts: r_ratio and IMD3 by FFT, edge count, loop gain and phase margin, supply step, the ripple on VDD and its worst phase; extremes and three-sigma spread of VQ |
 | coabias/sizing/    | transfer-curve coefficients, eq. (6), device sizing of classd_bias |
 | coabias/blocks/    | generated sizes of classd_bias                          |
 | coabias/checks/    | structural layout check (guard rings, dummies, deep n-well, LVTN over low-Vt gates) |
