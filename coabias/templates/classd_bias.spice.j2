@@ -106,17 +106,20 @@ XMSR rep VSS bp_d VDD {{ p }} w={{ z.MS.finger_w }} l={{ z.MS.l }} m={{ s.msr_m 
 XIBP rep ng VSS VSS {{ n }} w={{ s.nunit_w }} l={{ s.unit_l }} m={{ 2 * s.ibp_units }}
 XPTOP top pg VDD VDD {{ p }} w={{ s.unit_w }} l={{ s.unit_l }} m={{ 2 * s.ibp_units }}
 {{- chain("RLR", "top", "VQ", s.rlr_bars, "1p41", rl_model_l) }}
-{%- if s.bota_deg_bars %}
+
+* the inputs are degenerated, so that a tail large enough to slew VBP
+* after power-up keeps the loop's crossover low
 XBA b_oad rep b_sa VSS {{ n }} w={{ s.bota_in_w }} l={{ s.bota_in_l }}
 XBB VBP top b_sb VSS {{ n }} w={{ s.bota_in_w }} l={{ s.bota_in_l }}
 {{- chain("RVA", "b_sa", "b_ot", s.bota_deg_bars, "0p69", s.bota_deg_l) }}
 {{- chain("RVB", "b_sb", "b_ot", s.bota_deg_bars, "0p69", s.bota_deg_l) }}
-{%- else %}
-XBA b_oad rep b_ot VSS {{ n }} w={{ s.bota_in_w }} l={{ s.bota_in_l }}
-XBB VBP top b_ot VSS {{ n }} w={{ s.bota_in_w }} l={{ s.bota_in_l }}
-{%- endif %}
 XBPD b_oad b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.bota_load_l }}
 XBPO VBP b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.bota_load_l }}
 XBT b_ot ng VSS VSS {{ n }} w={{ s.bota_tail_w }} l={{ s.unit_l }} m={{ 2 * s.bota_tail_units }}
+
+* VBP held to VDD, so M2's source-to-gate voltage ignores supply ripple
+* above the loop's bandwidth; a standard-Vt pfet in accumulation, gate on
+* VDD and its own well on VBP, keeps its capacitance at the small VSG of
+* the fast hot corners
 XCBP VBP VDD VBP VBP sky130_fd_pr__pfet_01v8 w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vbp_cap_units }}
 .ends {{ cell }}
