@@ -10,12 +10,11 @@ from coabias.blocks import classd_bias
 from coabias.sim.deck import standalone
 from coabias.sim.ngspice import Corner, run
 from coabias.sizing.generator import load_limits, locked_corners
+from studies.classd_supply_rejection import PHASES, SPACINGS
 
 RUN = Path("build/studies/classd_ripple_sweep")
 SUPPLIES = (1.35, 1.95)
 TEMPERATURES = (-40, 125)
-SPACINGS = (5e6, 10e6)
-PHASES = (0, 90, 180, 270)
 CROSSED = {"ss": "low", "ff": "high", "sf": "high", "fs": "low"}
 
 # tone amplitude and the figure read at it
@@ -33,9 +32,8 @@ def points():
 CLEAN = (Corner("fs", 1.35, 125, "high", "high"), Corner("fs", 1.35, 125, "low", "low"))
 
 
-def one(task):
+def one(netlist, task):
     corner, tone_v, spacing, phase = task
-    netlist = classd_bias.schematic()
     parameters = f"tone_v={tone_v} cload=20p spacing_hz={spacing:g}"
     if phase is None:
         deck = standalone(classd_bias.bench("twotone"), corner, netlist, parameters)
@@ -49,10 +47,11 @@ def main():
     tasks = [(corner, tone_v, spacing, phase) for corner in points() for tone_v in READINGS
              for spacing in SPACINGS for phase in PHASES]
     clean = [(corner, 0.40, spacing, None) for corner in CLEAN for spacing in SPACINGS]
+    netlist = classd_bias.schematic()
     jobs = int(os.environ.get("COABIAS_JOBS", "2"))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(one, tasks))
-        unrippled = list(pool.map(one, clean))
+        results = list(pool.map(lambda task: one(netlist, task), tasks))
+        unrippled = list(pool.map(lambda task: one(netlist, task), clean))
 
     print(f"run {RUN}, schematic, 20 mV of ripple on VDD at the spacing, 4 phases, 20 pF, "
           f"{len(points())} points of the corners and crossings at both supply and temperature ends")
@@ -61,11 +60,11 @@ def main():
             report.write(f"{corner.name:<28} {tone_v:4.2f} V {spacing / 1e6:4g} MHz {phase:3d} deg "
                          f"b_v {figures['b_v']:.4f} vmax_v {figures['vmax_v']:.4f}\n")
 
+    locked_res = {corner.process: corner.res for corner in locked_corners(load_limits()).values()}
     for tone_v, figure in READINGS.items():
         for locked in (True, False):
             chosen = [(figures[figure], task) for task, figures in results
-                      if task[1] == tone_v and (task[0].res == {"tt": "nom", "ss": "high", "fs": "high",
-                                                                "ff": "low", "sf": "low"}[task[0].process]) == locked]
+                      if task[1] == tone_v and (task[0].res == locked_res[task[0].process]) == locked]
             low, high = min(chosen, key=lambda item: item[0]), max(chosen, key=lambda item: item[0])
             where = "locked corners" if locked else "crossings"
             for name, (value, (corner, _, spacing, phase)) in (("least", low), ("most", high)):

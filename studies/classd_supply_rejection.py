@@ -85,14 +85,9 @@ def ripple_runs(corner, netlist, spacing, folder, tone_v=0.20, jobs=2):
 
 def capacitor_unit(corner, vsg, folder):
     """Capacitance of one 10 x 10 um unit of each VBP capacitor candidate at VDD - VBP = vsg."""
-    deck = render("study_vbp_cap.sp.j2", header=model_header(corner), w=10, l=10)
-    return run(standalone_values(deck, {"vsg": vsg}), folder,
+    deck = render("study_vbp_cap.sp.j2", header="", w=10, l=10)
+    return run(standalone(deck, corner, "", f"vsg={vsg}"), folder,
                expect=("inversion_lvt_pf", "accumulation_pf", "accumulation_lvt_pf", "mim_pf"))
-
-
-def standalone_values(deck, values):
-    title, _, body = deck.partition("\n")
-    return "\n".join([title, "".join(f".param {name}={value}\n" for name, value in values.items()), body])
 
 
 def with_well(netlist, capacitance):

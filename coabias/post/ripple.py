@@ -29,7 +29,7 @@ def supply_sine(time, vdd, start, stop, spacing):
     spectrum = np.fft.rfft(samples - samples.mean())
     component = spectrum[whole]
     amplitude = 2 * abs(component) / len(samples)
-    phase = (np.degrees(np.angle(component)) - 180.0 + 180.0) % 360.0 - 180.0
+    phase = np.degrees(np.angle(component)) % 360.0 - 180.0
     return amplitude, phase
 
 
