@@ -15,13 +15,13 @@ switched pull-down to a regulated rail, so no level of the block rests on a
 device threshold.
 
 The schematic is written by ``make`` from ``classd_bias.spice.j2`` into
-``build/schematic/classd_bias.spice``. The injection devices (RL, M3, M2, MBP
-and MS) take their sizes from the committed file of the sizing generator
+``build/schematic/classd_bias.spice``. The injection devices (RL, M3, M2, MBP,
+MS and MSR) take their sizes from the committed file of the sizing generator
 (``doc/sizing.rst``); the others are set in ``coabias/blocks/classd_bias.py``.
 Only kit devices are used: nfet_01v8_lvt, pfet_01v8_lvt, res_high_po, MOS
-capacitors built from them, and one accumulation-mode capacitor of
-pfet_01v8 on VBP (section 13). There is no layout yet (milestone 3), so every
-figure below is from the schematic.
+capacitors built from them, one accumulation-mode capacitor of pfet_01v8 on
+VBP (section 13) and the MIM capacitor CC (section 15.4). There is no layout
+yet (milestone 3), so every figure below is from the schematic.
 
 .. figure:: figures/classd_twotone.png
 
@@ -93,25 +93,31 @@ the nodes that the benches probe.
    * - DET
      - M1, M1R, cascodes MC and MCR, CC, RG, CG
      - M1 (five fingers of M1R) is biased from M1R through RG and takes
-       RFIN through CC; its rectified current I1 leaves through MC
+       RFIN through CC, a MIM capacitor; its rectified current I1 leaves
+       through MC
    * - CMP
      - ITH, Ih, C1, the E gate, NOR and NAND, drivers
      - ITH = 1.5 I1q meets I1 at X; E = NOR(X, su) goes high above the
-       threshold; G3 falls at once and rises late, GS falls late and rises
-       at once; Ih = 0.1 I1q leaves ITH while E is high. The plan's C1 is
+       threshold and is buffered to EB; G3 = NOR(EB, g3_s) falls at once
+       and rises once GS has risen, GS = NAND(EB, gs_s) rises at once and
+       falls once G3 has fallen, g3_s and gs_s being GS and G3 each
+       inverted through three inverters (section 15.3); Ih = 0.1 I1q
+       leaves ITH while E is high. The plan's C1 is
        left out: X's own capacitance already keeps the carrier off the
        comparison, and with C1 X could not recover within the envelope
        nulls at 10 MHz spacing
    * - DRV
-     - M2, MS, M3, RL
-     - M2 at VBP sources I2 through MS while GS is low; M3, body on OUT,
-       ties OUT to VQ while G3 is high
+     - M2, MS, M3, M3D, RL
+     - MS ties M2's source to VDD while GS is low, and M2 at VBP drives I2
+       into OUT; M3, body on VQ, ties OUT to VQ while G3 is high; M3D
+       takes back the charge of G3's edge (section 15.2)
    * - VBP
      - MBP, MSR, IBP sink, TOP branch and RLR, replica amplifier, XCBP
-     - MBP's drain runs through a replica of MS into the IBP sink, and the
-       amplifier sets VBP so that this node equals VQ plus IBP times RLR,
-       the top of OUT; XCBP holds VBP to VDD, so M2's source-to-gate
-       voltage stays put above the loop's bandwidth (section 13)
+     - MBP's source sits on MSR, MS scaled by MBP to M2, and its drain on
+       the IBP sink; the amplifier sets VBP so that this drain equals VQ
+       plus IBP times RLR, the top of OUT; XCBP holds VBP to VDD, so M2's
+       source-to-gate voltage stays put above the loop's bandwidth
+       (section 13)
 
 A unit of the reference is two pfet fingers of 10 x 2 um on pg and carries
 12.2 uA at tt. No bench gives ngspice a node set: the dc, release and rail
@@ -331,7 +337,12 @@ amplifier except its tail. The m groups left on the path of VQ are the
 core amplifier's tail (m = 4), the VQBUF tail (m = 12), the unit into RS
 and the rail's source units, whose mismatch the loops hold off VQ to first
 order. Section 6.2 gives the share of sigma that the groups carry. The
-schematic for LVS keeps the m groups.
+devices that set B, whose fingers are too narrow for a summed instance
+inside the kit's bins (M2, MBP, MS, MSR, the IBP sink, the TOP branch and
+the nfet bias XPNG and XNG), carry their finger count in mult as well as
+in m, which scales the kit's mismatch to the group, so the three-sigma
+rows of B and OUT's top (section 15.5) are not pessimistic by sqrt(m).
+The schematic for LVS keeps the m groups.
 
 4.7 Rail amplifier
 ------------------
@@ -486,20 +497,26 @@ the kit device; every finger of a row is the same device.
      - nfet_01v8_lvt
      - 5 x 0.35 um per finger; MCB 1 x 2 um
    * - CC
-     - pfet MOS capacitor, gate on M1
-     - 4 fingers of 10 x 6 um (about 2 pF)
+     - MIM capacitor cap_mim_m3_1, bottom plate on RFIN
+     - 32 x 32 um (2.0 pF at tt, 1.8 pF to 2.3 pF over the cap corners)
    * - ITH, Ih
      - pfet_01v8_lvt
      - 14 and 1 fingers of 5 x 2 um
-   * - M2, MBP, MS
+   * - M2, MBP
      - pfet_01v8_lvt
-     - 320, 24 and 90 fingers of 5 x 1 um (generated)
-   * - MSR
+     - 320 and 23 fingers of 5 x 1 um (generated)
+   * - MS, MSR
      - pfet_01v8_lvt
-     - 7 fingers of 5 x 1 um
-   * - M3
+     - 32 fingers of 2.5 x 0.5 um; 2 fingers of 2.88 x 0.5 um (generated)
+   * - M3, M3D
      - nfet_01v8_lvt
-     - 20 fingers of 10 x 0.35 um (generated)
+     - 20 fingers of 10 x 0.35 um (generated); M3D 16 fingers of the same
+   * - logic
+     - nfet_01v8_lvt, pfet_01v8_lvt at L = 0.35 um
+     - EB buffer and the two sense chains of 3 inverters, nfet 1 um and
+       pfet 2 um and 1 um; G3's input inverter 2 and 2 um and driver 15
+       and 10 um; M3D's inverter 4 and 1 um; GS's driver 2 fingers of 10
+       and 20 um
    * - RL, RLR
      - res_high_po 1.41 um
      - 4 bars of 4.54 um in parallel (340 ohm, generated); RLR 3 in series
@@ -519,9 +536,8 @@ The figures below and in sections 4, 7, 11 and 13 are those of one
 ``signoff run signoff/classd_bias.toml`` on 2026-12-23 with every bench of
 milestones 2b to 2e (``build/signoff/classd_bias``, run by ``make test``),
 which ended in SIGNOFF OPEN: every binding and own row is met on the
-schematic as ``ROW/schematic`` but ripple_top_rlow (section 13), the
-planted faults are caught, and the rows themselves stay pending until the
-layout exists. The margin is the
+schematic as ``ROW/schematic``, the planted faults are caught, and the
+rows themselves stay pending until the layout exists. The margin is the
 distance from the worst value to the nearer limit.
 
 .. list-table::
@@ -644,14 +660,14 @@ distance from the worst value to the nearer limit.
      - 20.2 mV
    * - iq_3sigma (own)
      - mean + 3 sigma at most 500 uA
-     - 483.3 uA (40 samples)
+     - 490.0 uA (40 samples)
      - fs, res low, 1.95 V, 125 C
-     - 16.7 uA
+     - 10.0 uA
    * - zrail_3sigma (own)
      - mean + 3 sigma at most 25 ohm
-     - 24.58 ohm (40 samples, at rest)
+     - 24.45 ohm (40 samples, at rest)
      - sf, res high, 1.35 V, 125 C
-     - 0.42 ohm
+     - 0.55 ohm
 
 The table gives vq, iq, zrail and powerup_peak at each corner over its
 supply and temperature points, from the same run.
@@ -827,34 +843,44 @@ bench, and the edge rows at the ramp bench.
      - Margin
    * - b_swing
      - 0.15 V to 0.30 V
-     - 0.176 V to 0.266 V (40 points)
-     - sf, 1.35 V, -40 C, 5 MHz (low); fs, 1.35 V, 125 C, 10 MHz (high)
-     - 26 mV
+     - 0.175 V to 0.190 V (40 points)
+     - ff, 1.95 V, 125 C, 10 MHz (low); ss, 1.95 V, -40 C, 5 MHz (high)
+     - 25 mV
    * - vout_max
      - at most 1.00 V
-     - 0.855 V to 0.987 V (40 points)
-     - fs, 1.35 V, 125 C, 10 MHz
-     - 12.5 mV
+     - 0.858 V to 0.915 V (40 points)
+     - fs, 1.95 V, 125 C, 5 MHz
+     - 84.5 mV
    * - ripple
      - at most 20 mV
-     - 1.16 mV to 1.28 mV (40 points)
+     - 1.15 mV to 1.25 mV (40 points)
      - ff, 1.35 V, -40 C, 5 MHz
      - 18.7 mV
    * - fall
      - at most 15 ns
-     - 0.74 ns to 7.10 ns (20 points)
+     - 0.81 ns to 7.54 ns (20 points)
      - fs, 1.35 V, -40 C
-     - 7.90 ns
+     - 7.46 ns
    * - fall_mismatch (own)
      - at most 15 ns
-     - 5.02 ns to 7.84 ns (10 samples each at fs and ss, -40 C, 1.35 V)
-     - fs, sample 5
-     - 7.16 ns
+     - 5.75 ns to 8.08 ns (10 samples each at fs and ss, -40 C, 1.35 V)
+     - fs, sample 1
+     - 6.92 ns
    * - rail_return (own)
      - at most 5 %
-     - 0.32 % to 3.35 % (20 points)
-     - fs, 1.95 V, 125 C
-     - 1.65 %
+     - 0.24 % to 2.93 % (20 points)
+     - fs, 1.95 V, -40 C
+     - 2.07 %
+   * - kick (own)
+     - at most 10 mV
+     - 1.04 mV to 4.11 mV (80 points)
+     - ss, 1.95 V, -40 C, 0.20 V, 5 MHz
+     - 5.89 mV
+   * - edge_gap, edge_gap_on (own)
+     - at least 150 ps
+     - 504 ps to 1294 ps; 481 ps to 1233 ps (80 points each)
+     - ff, 1.95 V, -40 C, 0.20 V
+     - 354 ps; 331 ps
    * - edges, edges_corners (own)
      - exactly 2
      - 2 at every point (7 points)
@@ -862,39 +888,76 @@ bench, and the edge rows at the ramp bench.
      - none
    * - r_ratio (stretch)
      - 0.2 to 0.5
-     - 0.34 to 0.70 (40 points, 23 outside)
+     - 0.40 to 0.74 (40 points, 30 outside)
      - fs, 1.35 V, -40 C, 5 MHz
-     - missed by up to 0.20
+     - missed by up to 0.24
 
-b_v holds a short spike: when MS opens at the end of each injection, the
-coupling of its 450 um gate lifts OUT for about 1 ns before M3 takes it
-down, so the spike sets the upper half of the b_swing column and the top
-of vout_max. The low end of b_swing is sf, where res low lowers RL more
-than the mirror raises I2.
+The crossing rows of the same injection, and its three-sigma rows, are
+given below from the same run (section 15.5).
 
-With the unit current VQ0 / RS, B follows VQ0, so B and VQ are largest at
-one point. Once VQBUF lost its offset, VQ sat 14 mV to 22 mV higher at fs
-than in the former run, and with eq. (6)'s B the strongest drive took OUT
-past 1.00 V at fs, 125 C; the sizing generator now holds the design B at tt under
-0.172 V (sizing document, section 4), and vout_max reaches 0.987 V at fs,
-1.35 V, 125 C, 10 MHz, 12.5 mV under its limit, with b_swing 0.266 V there.
-Setting beta from both ends of the window, with the kick of MS, is the
-repair of the top of the output (architecture section 4.3).
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Worst at
+   * - vout_max_rlow (own)
+     - at most 1.00 V
+     - 0.920 V to 0.941 V (16 points)
+     - fs, res low, 1.95 V, 125 C, 5 MHz
+   * - b_swing_rlow (own)
+     - 0.15 V to 0.30 V
+     - 0.185 V to 0.194 V (16 points)
+     - fs, res low, 1.95 V, 125 C, 10 MHz
+   * - b_swing_rhigh (own)
+     - 0.15 V to 0.30 V
+     - 0.169 V to 0.177 V (24 points at ff and sf)
+     - ff, res high, 1.95 V, 125 C, 10 MHz
+   * - kick_rlow, kick_rhigh (own)
+     - at most 10 mV
+     - 0.79 mV to 4.18 mV; 1.09 mV to 3.72 mV (32 points each)
+     - ss, res low, 1.95 V, 125 C, 0.40 V, 5 MHz
+   * - edge gaps at the crossings (own)
+     - at least 150 ps
+     - 484.9 ps at least (128 points)
+     - ff, res high, 1.95 V, -40 C, 0.40 V, 5 MHz, at the start
+   * - vout_max_3sigma (own)
+     - at most 1.00 V
+     - mean 0.920 V, mean + 3 sigma 0.963 V (40 samples)
+     - fs, res low, 1.95 V, 125 C, 5 MHz
+   * - b_swing_3sigma (own)
+     - at least 0.15 V
+     - mean 0.169 V, mean - 3 sigma 0.153 V (40 samples)
+     - sf, res high, 1.35 V, 30 C, 10 MHz
+
+The lowest B of the run is 0.1692 V at ff with res high, 1.95 V, 125 C,
+10 MHz, 0.1 mV under the 0.1693 V of sf with res high, 1.35 V, 30 C, where
+VQ is lowest and where b_swing_3sigma was read. The configuration now
+reads b_swing_3sigma at the ff point; this document gives no figure of
+that row yet.
+
+With the unit current VQ0 / RS, B is a share beta of VQ0, so B and VQ are
+largest at one point. The sizing generator sets beta from both ends of the
+window (section 15.1), MS sits in M2's source and M3D takes back the
+charge of G3's edge (section 15.2), so the kick is under 4.2 mV and
+b_v and vout_max read the flat top. The low end of b_swing is ff and sf
+with res high, where VQ0 is lowest.
 
 The output is a one-sided train of pulses at the spacing, high for about
 70 % of each envelope period, so its second harmonic is strong and of the
-opposite sign to the reference paper's: r_ratio lies between 0.34 and 0.70,
-and 17 of the 40 points (7 of 20 at 5 MHz, 10 of 20 at 10 MHz) fall inside
+opposite sign to the reference paper's: r_ratio lies between 0.40 and 0.74,
+and 10 of the 40 points (2 of 20 at 5 MHz, 8 of 20 at 10 MHz) fall inside
 the stretch window. At tt with 0.20 V tones 5 MHz apart, the amplitude of
-OUT at the spacing is 0.090 V against the 0.200 V of eq. (6) (case DR7,
+OUT at the spacing is 0.085 V against the 0.200 V of eq. (6) (case DR7,
 reported by the sizing generator). Section 11 gives what this shape does to
 the driver.
 
 .. figure:: figures/classd_fall.png
 
    The fall after one 0.40 V tone stops at 130 ns, tt, 27 C, 1.5 V, from
-   the same run of ``studies.classd_waveforms`` (2026-12-23): 1.66 ns
-   from 90 % to 10 %, with the rail 2.49 % of the step away from its quiet
+   the same run of ``studies.classd_waveforms`` (2026-12-23): 1.84 ns
+   from 90 % to 10 %, with the rail 2.12 % of the step away from its quiet
    level 3 ns after the 10 % crossing.
 
 The four planted faults are caught in the same run as the table gives.
@@ -910,14 +973,19 @@ The four planted faults are caught in the same run as the table gives.
      - vq_powerup: OUT down to 0 V, 37 of 40 values outside
    * - m3_one_finger
      - M3 drawn as one 10 um finger
-     - fall: 15.74 ns at fs, 1.35 V, -40 C, 3 of 20 values outside
+     - fall: 16.57 ns at fs, 1.35 V, -40 C, 4 of 20 values outside, 1.57 ns
+       past the limit
    * - pullup_1to1
      - M2 at the width of M3, MBP unchanged
-     - b_swing: at most 0.079 V, 40 of 40 values outside
+     - b_swing: at most 0.058 V, 40 of 40 values outside
    * - vbp_cap_to_vss
      - XCBP returned to VSS as an nfet MOS capacitor
-     - ripple_top: 1.040 V at fs, 1.35 V, 125 C, 10 MHz, 180 degrees, 3
-       of 8 values outside
+     - ripple_b_move_high: B moved by +27.9 mV at fs, 1.35 V, 125 C,
+       5 MHz, 180 degrees, 4 of 8 values outside. The top of the output
+       sits 85 mV under its limit since the repair of section 15, so
+       ripple_top, which caught this fault before, no longer does, and
+       the own row ripple_b_move_high holds what XCBP is there for
+       (section 13.2)
 
 8. Quiescent current
 ====================
@@ -976,18 +1044,18 @@ The total is the worst iq of the same run.
      - 100 uA
      - 42.1 uA
      - sf, 1.95 V, -40 C
-   * - MBP and its drain replica
+   * - MBP on MSR and its drain replica
      - 70 uA
      - 90.1 uA
      - sf, 1.95 V, -40 C
    * - inverters and gates
      - 5 uA
-     - 22.6 uA
+     - 30.5 uA
      - fs, 1.95 V, 125 C (res high)
-   * - M2 with MS open
+   * - MS open, leaking through M2
      - 10 uA
-     - 7.9 uA
-     - fs, 1.95 V, 125 C (res high)
+     - 8.3 uA
+     - fs, 1.35 V, 125 C (res high)
    * - total
      - 346 uA (about 400 uA at res low)
      - 424.8 uA
@@ -1003,11 +1071,16 @@ the plan: an amplifier fast enough for the zrail row and an idle sink
 current that keeps MQ's transconductance.
 The detector runs at half the plan's current, which the iq row needed.
 The mirror currents rise with res low (ff and sf), which sets the worst
-total. The unit test ``test_iq_is_the_sum_of_the_supply_branches`` checks
+total. The logic leaks through its pfets at the fast hot corners, where
+pfet_01v8_lvt at L = 0.35 um has a threshold near 0 V (case DR1): every
+inverter whose output rests low draws about 1.3 uA per um of pfet there,
+so the gates of section 15.3 have narrow pfets on their resting-low
+outputs, and the logic takes 30.5 uA at fs, 1.95 V, 125 C against
+22.6 uA before that repair. The unit test ``test_iq_is_the_sum_of_the_supply_branches`` checks
 at tt that these branches add up to iq within 0.5 %.
 
 The crossing runs of section 12 give iq at every crossing point, up to
-460 uA (fs, 1.95 V, 125 C, res low).
+468 uA (fs, 1.95 V, 125 C, res low).
 
 9. Loops
 ========
@@ -1028,27 +1101,27 @@ to stay within 5 % of the peak deviation.
      - Within 5 %
    * - tt, 1.5 V, 27 C
      - 4.23 mV
-     - 4.41 mV
-     - 3.08 mV
+     - 4.39 mV
+     - 3.06 mV
      - 8.8 ns
    * - ss, 1.35 V, 125 C
      - 5.94 mV
-     - 5.06 mV
-     - 3.40 mV
+     - 5.05 mV
+     - 3.39 mV
      - 12.1 ns
    * - ff, 1.95 V, -40 C
      - 3.34 mV
      - 3.56 mV
-     - 2.61 mV
+     - 2.60 mV
      - 6.7 ns
    * - sf, 1.35 V, -40 C
      - 3.65 mV
-     - 3.25 mV
-     - 2.22 mV
+     - 3.24 mV
+     - 2.20 mV
      - 7.3 ns
    * - fs, 1.95 V, 125 C
      - 5.08 mV
-     - 5.68 mV
+     - 5.67 mV
      - 4.03 mV
      - 10.8 ns
 
@@ -1059,17 +1132,17 @@ takes 6.7 ns to 12.1 ns to settle within 5 %. RQ is 14 bars in parallel,
 about 10 ohm, on 400 units of CQ, which the folded amplifier needs for
 zrail at sf, res high, 1.35 V, 125 C, where it is highest.
 The VBP loop was run the same way with 2 uA stepped into rep; VBP moved by
-3.1 mV to 5.7 mV with 0 % to 3.5 % of overshoot over the five locked
-corners (section 13.1 gives its margin).
+5.2 mV to 10.6 mV without overshoot over the five locked corners (section
+13.1 gives its margin).
 
 The same study ramps VDD from 0 V in 1 us with X held at VSS, so that the
 injection is asked for from the start. VBP starts at VDD with M2 off, and
 the VBP amplifier slews it down once su lets go. OUT first stands 0.15 V
-above VQ at most 27.8 us after the ramp starts (ss, 1.35 V, -40 C, of 20
+above VQ at most 29.3 us after the ramp starts (ss, 1.35 V, -40 C, of 20
 points, where su lets go at 10.3 us), and reaches at most
-0.982 V on the way (fs, 1.95 V, 125 C). With VDD falling from 1.95 V to 0
+0.984 V on the way (fs, 1.95 V, 125 C). With VDD falling from 1.95 V to 0
 V in 10 ns, the capacitors returned to VDD pull their nodes under VSS:
-VBP to -0.776 V, pc to -0.699 V, pg to -0.493 V and pg_z to -0.925 V (sf,
+VBP to -0.737 V, pc to -0.698 V, pg to -0.493 V and pg_z to -0.925 V (sf,
 -40 C), where junctions clamp them (design review DR38).
 
 The detector's rectification is run by the same study with X held at
@@ -1156,10 +1229,13 @@ holds OUT with 20 pF and the CS gate of the bench driver of
        the same at rest, once
    * - twotone
      - two tones of tone_v around 1.85 GHz, spacing_hz apart, from 30 ns;
-       read over one envelope period from half a period later, 30 ps steps
+       read over one envelope period from 0.75 of a period later, so that
+       one end and one start of an injection lie inside it, 30 ps steps
      - b_v (largest OUT minus OUT before the tones), vmax_v, ripple_mv
        (peak to peak); a post script gives r_ratio, amp_df_v and amp_2df_v
-       by FFT of the same period
+       by FFT of the same period, and from GS and G3 kick_mv, edge_gap_ps
+       and edge_gap_on_ps where an injection ends and starts in the window
+       (section 15)
    * - fall
      - one tone of twice tone_v from 30 ns for 185 carrier periods, then
        500 ns without drive, 40 ps steps
@@ -1190,21 +1266,28 @@ holds OUT with 20 pF and the CS gate of the bench driver of
        block's VDD, at ripple_deg against the envelope, riding inside
        1.35 V to 1.95 V; the tones start one ripple period after 10 ns
      - b_v (largest OUT minus OUT's mean over the ripple period before the
-       tones), vmax_v; a post script checks the sine on VDD and gives
-       vdd_ripple_mv, vdd_ripple_deg, vdd_low_v and vdd_high_v
+       tones), vmax_v, over the window of the twotone bench; a post script
+       checks the sine on VDD and gives vdd_ripple_mv, vdd_ripple_deg,
+       vdd_low_v and vdd_high_v
+   * - ripple_move
+     - the ripple deck, then the same drive on the same supply centre
+       without the ripple
+     - the ripple deck's figures and b_move_mv (b_v with the ripple minus
+       b_v without it)
    * - loop_ref, loop_rail, loop_vbp (commands)
      - the netlist that sign-off hands the command, cut at pc and pg, at
        the gate of MQ, or at VBP; double injection, 100 Hz to 10 GHz
      - pm_deg of each case (sections 4.3 and 13.1), and for loop_vbp
-       drain_gap_mv (MBP's drain minus M2's with the injection on); the
+       drain_gap_mv (MBP's drain minus M2's, OUT, with the injection on); the
        command writes cases.txt with the margin, crossover and DC loop
        gain of each
    * - dc_rhigh, dc_rlow, powerup_rhigh, rail_rhigh, ripple_rhigh,
-       ripple_rlow (commands)
-     - the dc, powerup, rail and ripple decks with the crossing's res and
+       ripple_rlow, twotone_rhigh, twotone_rlow (commands)
+     - the dc, powerup, rail, ripple and twotone decks with the crossing's res and
        cap corner written around the netlist that sign-off hands the
        command, mismatch samples included
-     - the figures of the deck they wrap, with the ripple post script's
+     - the figures of the deck they wrap, with the post script's of the
+       ripple or twotone deck
 
 ``tests/test_classd_benches.py`` runs the benches on stand-ins of known
 behaviour: a parallel tank whose peak and band edge are known by hand, an
@@ -1212,7 +1295,9 @@ RC that settles to 0.45 VDD, an RC step whose fall is 2.2 RC (also ten times
 the limit, case DR8), and a sum of two cosines whose peaks and ratio are
 known, and for imd3 a stand-in whose OUT is 0.70 V or 0.70 V plus eq. (1),
 whose IMD3 must equal that of the driver alone under the same bias within
-0.2 dB. ``tests/test_post.py`` checks the three post scripts on synthetic
+0.2 dB. ``tests/test_switching.py`` checks the kick and the two edge gaps
+on synthetic gate edges and kicks of known size, and against a second
+simulation (section 15.2). ``tests/test_post.py`` checks the three post scripts on synthetic
 waveforms, including chatter, ripple inside the dead band, windows that are
 not whole envelope periods and, for imd3, a memoryless cubic whose IM3 is
 known by hand (within 0.5 dB) and sidebands made unequal in both orders.
@@ -1374,8 +1459,8 @@ and fs at -40 C) and the fast and hot point at low supply (ff and sf at
 both supply and temperature ends they repeat points of the sign-off run;
 they are listed for the rows run at the corner's own point. The table
 gives every point from the run of 2026-12-23 with the reference of
-section 4, the folded rail amplifier of section 4.7 and VBP held to VDD
-(section 13)
+section 4, the folded rail amplifier of section 4.7, VBP held to VDD
+(section 13) and the repair of the top of the output (section 15)
 (``build/studies/classd_crossings/report.txt``). b_v is at
 0.20 V tones, vmax at 0.40 V, ripple at 0.05 V; vq_powerup is the lower
 and peak the higher of the two ramps, zrail the higher of the two loads,
@@ -1384,31 +1469,31 @@ and supply_step the range of OUT after both edges.
 .. csv-table::
    :header: "Point", "vq, V", "iq, uA", "b_v, V", "vmax, V", "ripple, mV", "fall, ns", "rail, %", "vq_powerup, V", "peak, V", "edges", "zrail, ohm", "supply_step, V"
 
-   "ss, 1.35 V, -40 C, res high", 0.711, 336, 0.190, "0.901", 1.21, 5.67, 0.54, 0.711, 0.758, 2, 14.0, "0.704 to 0.716"
-   "ss, 1.95 V, -40 C, res high", 0.714, 342, 0.194, "0.909", 1.17, 0.89, 3.01, 0.714, 0.805, 2, 13.6, "-"
-   "fs, 1.35 V, -40 C, res high", 0.720, 332, 0.223, "0.941", 1.22, 7.09, 0.32, 0.720, 0.766, 2, 13.7, "0.715 to 0.723"
-   "fs, 1.95 V, -40 C, res high", 0.723, 339, 0.213, "0.939", 1.18, 0.85, 3.35, 0.723, 0.847, 2, 13.4, "-"
-   "ff, 1.35 V, 125 C, res low", 0.691, 403, 0.233, "0.923", 1.26, 2.72, 1.70, 0.688, 0.694, 2, 18.2, "0.683 to 0.698"
-   "sf, 1.35 V, 125 C, res low", 0.681, 391, 0.201, "0.883", 1.23, 2.63, 1.53, 0.675, 0.681, 2, 18.5, "0.673 to 0.688"
-   "ss, 1.35 V, -40 C, res low", 0.729, 452, 0.195, "0.923", 1.23, 6.14, 0.30, 0.729, 0.764, 2, 10.7, "0.723 to 0.733"
-   "ss, 1.35 V, 125 C, res low", 0.732, 424, 0.233, "0.964", 1.20, 4.29, 1.13, 0.720, 0.731, 2, 17.6, "0.723 to 0.738"
-   "ss, 1.95 V, -40 C, res low", 0.732, 459, 0.198, "0.928", 1.18, 0.82, 2.43, 0.732, 0.805, 2, 10.4, "-"
-   "ss, 1.95 V, 125 C, res low", 0.735, 430, 0.222, "0.956", 1.17, 1.28, 2.47, 0.735, 0.757, 2, 17.3, "-"
-   "fs, 1.35 V, -40 C, res low", 0.738, 446, 0.228, "0.965", 1.24, 7.47, 0.13, 0.738, 0.768, 2, 10.4, "0.734 to 0.741"
-   "fs, 1.35 V, 125 C, res low", 0.741, 444, 0.267, "1.007 (miss)", 1.23, 4.78, 0.98, 0.731, 0.746, 2, 17.2, "0.733 to 0.748"
-   "fs, 1.95 V, -40 C, res low", 0.741, 456, 0.219, "0.959", 1.19, 0.78, 2.69, 0.741, 0.834, 2, 10.1, "-"
-   "fs, 1.95 V, 125 C, res low", 0.746, 460, 0.254, "0.996", 1.19, 1.25, 2.94, 0.746, 0.775, 2, 16.8, "-"
-   "ff, 1.35 V, -40 C, res high", 0.672, 307, 0.191, "0.863", 1.25, 2.34, 1.81, 0.672, 0.724, 2, 14.7, "0.667 to 0.674"
-   "ff, 1.35 V, 125 C, res high", 0.670, 300, 0.228, "0.896", 1.25, 2.65, 2.14, 0.670, 0.675, 2, 22.6, "0.660 to 0.679"
-   "ff, 1.95 V, -40 C, res high", 0.674, 314, 0.187, "0.863", 1.22, 0.82, 3.28, 0.674, 0.801, 2, 14.3, "-"
-   "ff, 1.95 V, 125 C, res high", 0.674, 312, 0.215, "0.888", 1.23, 1.26, 2.81, 0.674, 0.734, 2, 22.1, "-"
-   "sf, 1.35 V, -40 C, res high", 0.662, 310, 0.173, "0.835", 1.23, 2.22, 1.79, 0.662, 0.709, 2, 15.0, "0.655 to 0.667"
-   "sf, 1.35 V, 125 C, res high", 0.661, 289, 0.196, "0.856", 1.22, 2.60, 1.77, 0.659, 0.660, 2, 22.9, "0.650 to 0.669"
-   "sf, 1.95 V, -40 C, res high", 0.665, 316, 0.179, "0.841", 1.20, 0.86, 3.05, 0.665, 0.759, 2, 14.5, "-"
-   "sf, 1.95 V, 125 C, res high", 0.664, 294, 0.190, "0.853", 1.19, 1.31, 2.32, 0.664, 0.711, 2, 22.4, "-"
+   "ss, 1.35 V, -40 C, res high", 0.711, 336, 0.186, "0.899", 1.19, 6.29, 0.45, 0.711, 0.758, 2, 14.0, "0.704 to 0.716"
+   "ss, 1.95 V, -40 C, res high", 0.714, 342, 0.190, "0.904", 1.15, 0.98, 2.73, 0.714, 0.805, 2, 13.6, "-"
+   "fs, 1.35 V, -40 C, res high", 0.720, 332, 0.187, "0.908", 1.20, 7.54, 0.24, 0.720, 0.766, 2, 13.7, "0.715 to 0.723"
+   "fs, 1.95 V, -40 C, res high", 0.723, 339, 0.190, "0.913", 1.16, 0.93, 2.93, 0.723, 0.847, 2, 13.4, "-"
+   "ff, 1.35 V, 125 C, res low", 0.691, 408, 0.179, "0.871", 1.25, 3.03, 1.18, 0.688, 0.694, 2, 18.1, "0.684 to 0.698"
+   "sf, 1.35 V, 125 C, res low", 0.681, 391, 0.179, "0.862", 1.21, 3.15, 1.16, 0.675, 0.681, 2, 18.5, "0.673 to 0.688"
+   "ss, 1.35 V, -40 C, res low", 0.729, 452, 0.190, "0.921", 1.21, 7.10, 0.23, 0.729, 0.764, 2, 10.7, "0.723 to 0.733"
+   "ss, 1.35 V, 125 C, res low", 0.732, 424, 0.192, "0.925", 1.19, 4.97, 0.85, 0.720, 0.731, 2, 17.6, "0.723 to 0.738"
+   "ss, 1.95 V, -40 C, res low", 0.732, 459, 0.194, "0.926", 1.16, 0.92, 2.19, 0.732, 0.805, 2, 10.4, "-"
+   "ss, 1.95 V, 125 C, res low", 0.735, 431, 0.193, "0.931", 1.16, 1.44, 1.97, 0.735, 0.757, 2, 17.3, "-"
+   "fs, 1.35 V, -40 C, res low", 0.738, 446, 0.191, "0.930", 1.22, 7.97, 0.08, 0.738, 0.768, 2, 10.4, "0.734 to 0.741"
+   "fs, 1.35 V, 125 C, res low", 0.741, 453, 0.190, "0.934", 1.21, 5.18, 0.72, 0.731, 0.746, 2, 17.1, "0.733 to 0.748"
+   "fs, 1.95 V, -40 C, res low", 0.741, 456, 0.194, "0.936", 1.18, 0.86, 2.33, 0.741, 0.834, 2, 10.1, "-"
+   "fs, 1.95 V, 125 C, res low", 0.746, 468, 0.192, "0.941", 1.18, 1.40, 2.08, 0.746, 0.775, 2, 16.8, "-"
+   "ff, 1.35 V, -40 C, res high", 0.672, 307, 0.174, "0.847", 1.23, 2.55, 1.60, 0.672, 0.724, 2, 14.7, "0.667 to 0.674"
+   "ff, 1.35 V, 125 C, res high", 0.670, 305, 0.174, "0.845", 1.24, 2.94, 1.43, 0.670, 0.675, 2, 22.5, "0.660 to 0.679"
+   "ff, 1.95 V, -40 C, res high", 0.674, 314, 0.177, "0.851", 1.20, 0.90, 2.95, 0.674, 0.801, 2, 14.3, "-"
+   "ff, 1.95 V, 125 C, res high", 0.674, 317, 0.175, "0.851", 1.21, 1.42, 2.05, 0.674, 0.734, 2, 22.0, "-"
+   "sf, 1.35 V, -40 C, res high", 0.662, 310, 0.174, "0.838", 1.21, 2.75, 1.61, 0.662, 0.709, 2, 15.0, "0.655 to 0.667"
+   "sf, 1.35 V, 125 C, res high", 0.661, 289, 0.173, "0.836", 1.20, 2.93, 1.34, 0.659, 0.660, 2, 22.9, "0.650 to 0.669"
+   "sf, 1.95 V, -40 C, res high", 0.665, 316, 0.176, "0.842", 1.18, 0.97, 2.73, 0.665, 0.759, 2, 14.5, "-"
+   "sf, 1.95 V, 125 C, res high", 0.664, 294, 0.175, "0.840", 1.18, 1.47, 1.88, 0.664, 0.711, 2, 22.3, "-"
 
 The block keeps working at every point: it starts, injects, falls and
-holds its rail. VQ spans 0.661 V to 0.746 V over the crossings, against
+holds its rail, and no binding row misses. VQ spans 0.661 V to 0.746 V over the crossings, against
 0.638 V to 0.730 V with the former rail amplifier and 0.607 V to 0.763 V
 with the former reference. The crossings with res high at ff and sf are
 own rows of the sign-off run at -40 C, 30 C and 125 C (vq_rhigh,
@@ -1421,19 +1506,16 @@ bench at both crossings, about 40 % more points in a sign-off run that
 already takes most of CI's time on 2 cores, where the commands run only
 the three benches that the crossing stresses (case DR26).
 
-One row misses: vout_max reaches 1.007 V at fs, 1.35 V, 125 C with res
-low, over the 1.00 V limit (1.017 V in the former run, before the ceiling
-on B of section 7). B follows the unit current into RL, so the top of OUT
-is largest where VQ is; the repair of the top of the output (architecture
-section 4.3) sets beta from both ends of the window. The case stays in
-``tests/test_crossings.py`` and is listed in ``tests/misses`` with its
-figure.
+The top of the output, which missed at fs, 1.35 V, 125 C with res low
+before the repair of section 15 (1.007 V), reaches 0.941 V at fs, 1.95 V,
+125 C with res low, and the seven vout_max cases of
+``tests/test_crossings.py`` pass. The two-tone rows at these crossings
+are own rows of the sign-off run since that repair (section 15.5).
 
-Rows that pass at a crossing with little left: vout_max reaches 0.996 V
-at fs, 1.95 V, 125 C with res low, zrail 22.9 ohm at sf, 1.35 V, 125 C
-with res high (24.6 ohm at mean + 3 sigma, row zrail_3sigma), and iq
-460 uA at fs, 1.95 V, 125 C with res low (483.3 uA at mean + 3 sigma,
-row iq_3sigma). Extraction will spend these margins, so the same runs are repeated
+Rows that pass at a crossing with little left: zrail 22.9 ohm at sf,
+1.35 V, 125 C with res high (24.45 ohm at mean + 3 sigma, row
+zrail_3sigma), and iq 468 uA at fs, 1.95 V, 125 C with res low (490.0 uA
+at mean + 3 sigma, row iq_3sigma). Extraction will spend these margins, so the same runs are repeated
 on the extracted netlist with milestone 3.
 
 13. Supply ripple
@@ -1456,8 +1538,8 @@ held VBP to ground instead, and 50 mV of ripple at 5 MHz then moved b_v
 from 0.229 V to 0.316 V at tt. The planted fault vbp_cap_to_vss returns
 XCBP to VSS on the present sizes (section 7).
 
-M2's source-to-gate voltage runs from 0.206 V (fs, 1.95 V, 125 C) to
-0.806 V (sf, 1.35 V, -40 C, injecting) over the locked corners, from the
+M2's source-to-gate voltage, VDD - VBP, runs from 0.253 V (fs, 1.95 V,
+125 C) to 0.900 V (sf, 1.35 V, -40 C, injecting) over the locked corners, from the
 run ``build/venv/bin/python -m studies.classd_supply_rejection`` on
 2026-12-23 (``build/studies/classd_supply_rejection``). Over that span a
 low-Vt pfet in inversion with its well on VDD loses most of its
@@ -1494,9 +1576,9 @@ as it is (design review DR37).
 XCBP's n-well sits on VBP, so its junction to the substrate puts a
 capacitance from VBP to VSS that no model carries. The same run adds 2 pF
 there, a round bound until the layout gives its extracted value: at tt,
-injecting, VDD - VBP then follows 0.054 of VDD at 5 MHz instead of
-0.0018, and B 0.146 of it instead of 0.041. With 20 mV of ripple that is
-about 2 mV more on B and on OUT's top, inside the margins of the ripple
+injecting, VDD - VBP then follows 0.053 of VDD at 5 MHz instead of
+0.0088, and B 0.161 of it instead of 0.101. With 20 mV of ripple that is
+about 1.2 mV more on B and on OUT's top, inside the margins of the ripple
 rows below; the rows run again on the extracted netlist.
 
 The VBP loop is cut at VBP (the gates of M2 and MBP and XCBP) by the
@@ -1507,7 +1589,7 @@ unit, with each input degenerated by two bars of 80 um of res_high_po
 degeneration keeps the loop's crossover low; its loads are 4 x 2 um. The
 loop bench also prints MBP's drain minus M2's drain while injecting,
 which the replica branch (MSR, RLR and the amplifier) exists to hold at
-zero: M2 loses 1.8 % of I2 for every 100 mV of drain voltage at tt
+zero: M2 loses 1.2 % of I2 for every 100 mV of drain voltage at tt
 (sizing document, section 4), and the budget of the drain terms is 2 %
 (architecture section 4.2), half of it given to this gap.
 
@@ -1528,14 +1610,23 @@ degrees off its phase, or whose VDD leaves the supply range
 The run ``build/venv/bin/python -m studies.classd_ripple_sweep`` on
 2026-12-23 (``build/studies/classd_ripple_sweep/report.txt``) puts the
 bench at every corner and crossing at both supply and temperature ends,
-both spacings and four phases. Over the locked corners B is least at sf,
-1.35 V, -40 C (0.1759 V) and largest at fs, 1.35 V, 125 C (0.2662 V), and
-OUT's top at 0.40 V tones is highest at fs, 1.35 V, 125 C (0.9889 V).
-Over the crossings they fall at sf with res high, 1.35 V, -40 C (0.1723 V)
-and at fs with res low, 1.35 V, 125 C (0.2727 V and 1.0166 V). The rows
-run at these points, each at both spacings and four phases. The least
-top is 0.856 V (sf, 1.35 V, -40 C), far under its limit, so no row holds
-it. The table gives the rows from the sign-off run of section 6.
+both spacings and four phases. Over the locked corners B is least at ff,
+1.35 V, 125 C (0.1734 V) and largest at ss, 1.95 V, -40 C (0.1909 V), and
+OUT's top at 0.40 V tones is highest at fs, 1.95 V, 125 C (0.9163 V).
+Over the crossings B is least at ff with res high, 1.35 V, 125 C
+(0.1672 V) and largest at ss with res low, 1.35 V, 125 C (0.1949 V), and
+the top is highest at fs with res low, 1.95 V, 125 C (0.9424 V). The rows
+run at these points, each at both spacings and four phases; they moved
+there from the points of the former sweep with the repair of section 15,
+so the table gives their figures from this sweep, whose ripple deck is
+the sign-off deck, and not from the sign-off run of section 6, which
+read them at the former points. The least top is 0.8583 V (sf, 1.35 V,
+-40 C), far under its limit, so no row holds it. The two ripple_b_move
+rows read how far the ripple moves B against the same run without it,
+at sf, 1.35 V, -40 C, where B follows VDD most (section 13.3), and at fs,
+1.35 V, 125 C, where XCBP is least in accumulation (design review DR37);
+their figures, with pm_vbp and drain_match, are from the sign-off run of
+section 6.
 
 .. list-table::
    :header-rows: 1
@@ -1547,51 +1638,58 @@ it. The table gives the rows from the sign-off run of section 6.
      - Margin
    * - pm_vbp (own)
      - at least 45 degrees
-     - 65.4 to 79.2 degrees (80 cases)
+     - 80.2 to 86.4 degrees (42 values)
      - fs, 1.95 V, 125 C
-     - 20.4 degrees
+     - 35.2 degrees
    * - drain_match (own)
      - -50 mV to +50 mV
-     - -21.2 mV to +3.2 mV (20 points, injecting)
-     - fs, 1.35 V, -40 C
-     - 28.8 mV
+     - -32.9 mV to -19.6 mV (20 points, injecting)
+     - ss, 1.35 V, -40 C
+     - 17.1 mV
+   * - ripple_b_move_low (own)
+     - -10 mV to +10 mV
+     - -1.2 mV to +4.1 mV (8 values)
+     - sf, 1.35 V, -40 C, 5 MHz, 180 degrees
+     - 5.9 mV
+   * - ripple_b_move_high (own)
+     - -10 mV to +10 mV
+     - -2.4 mV to +2.6 mV (8 values)
+     - fs, 1.35 V, 125 C, 5 MHz, 180 degrees
+     - 7.4 mV
    * - ripple_b_low (own)
      - 0.15 V to 0.30 V
-     - 0.1759 V to 0.1790 V (8 values)
-     - sf, 1.35 V, -40 C, 5 MHz, 90 degrees
-     - 25.9 mV
+     - 0.1734 V to 0.1809 V (8 values)
+     - ff, 1.35 V, 125 C, 10 MHz
+     - 23.4 mV
    * - ripple_b_high (own)
      - 0.15 V to 0.30 V
-     - 0.2605 V to 0.2662 V (8 values)
-     - fs, 1.35 V, 125 C, 10 MHz, 180 degrees
-     - 33.8 mV
+     - 0.1866 V to 0.1909 V (8 values)
+     - ss, 1.95 V, -40 C, 5 MHz, 180 degrees
+     - 109.1 mV
    * - ripple_top (own)
      - at most 1.00 V
-     - 0.978 V to 0.989 V (8 values)
-     - fs, 1.35 V, 125 C, 10 MHz, 180 degrees
-     - 11.1 mV
+     - 0.9064 V to 0.9163 V (8 values)
+     - fs, 1.95 V, 125 C, 5 MHz, 180 degrees
+     - 83.7 mV
    * - ripple_b_low_rhigh (own, crossing)
      - 0.15 V to 0.30 V
-     - 0.1723 V to 0.1760 V (8 values)
-     - sf, res high, 1.35 V, -40 C, 5 MHz, 0 degrees
-     - 22.3 mV
+     - 0.1672 V to 0.1758 V (8 values)
+     - ff, res high, 1.35 V, 125 C, 10 MHz
+     - 17.2 mV
    * - ripple_b_high_rlow (own, crossing)
      - 0.15 V to 0.30 V
-     - 0.2658 V to 0.2727 V (8 values)
-     - fs, res low, 1.35 V, 125 C, 10 MHz, 180 degrees
-     - 27.3 mV
+     - 0.1861 V to 0.1949 V (8 values)
+     - ss, res low, 1.35 V, 125 C, 5 MHz, 180 degrees
+     - 105.1 mV
    * - ripple_top_rlow (own, crossing)
      - at most 1.00 V
-     - 1.005 V to 1.017 V (8 values)
-     - fs, res low, 1.35 V, 125 C, 10 MHz, 180 degrees
-     - missed by 16.6 mV
+     - 0.9323 V to 0.9424 V (8 values)
+     - fs, res low, 1.95 V, 125 C, 5 MHz, 180 degrees
+     - 57.6 mV
 
-ripple_top_rlow is missed, and stays in signoff/pending with its figure:
-without ripple the same point reads 1.0149 V at 10 MHz and 1.0069 V at
-5 MHz in the sweep's run, so the miss is the top of the output at this
-crossing (section 12), which the ripple moves by 1.7 mV. The repair of the
-top of the output takes it up. At every row's point the ripple moves b_v
-and the top by at most 2 mV.
+Without ripple, the top at fs with res low, 1.35 V, 125 C reads 0.9337 V
+at 5 MHz and 0.9285 V at 10 MHz in the sweep's run, against 1.0069 V and
+1.0149 V before the repair of section 15.
 
 13.3 Supply rejection
 ---------------------
@@ -1626,48 +1724,58 @@ the worst locked corner.
      - 0.0066
      - 0.090
      - 0.0059
-     - 0.0014
-     - 0.0007
-     - 0.0070
+     - 0.0011
+     - 0.0004
+     - 0.0096
    * - B injecting, tt
-     - 0.0021
-     - 0.034
-     - 0.040
-     - 0.041
-     - 0.040
-     - 0.039
-   * - B injecting, worst corner
-     - 0.0081 (sf)
-     - 0.036 (sf)
-     - 0.051 (ss)
-     - 0.055 (sf)
-     - 0.055 (sf)
-     - 0.053 (ss)
-   * - M2's source-to-gate voltage at rest, tt
-     - 0.017
      - 0.0020
-     - 0.013
-     - 0.0018
-     - 0.0008
-     - 0.0001
+     - 0.039
+     - 0.093
+     - 0.101
+     - 0.095
+     - 0.023
+   * - B injecting, worst corner
+     - 0.0068 (sf)
+     - 0.047 (sf)
+     - 0.168 (sf)
+     - 0.197 (sf)
+     - 0.186 (sf)
+     - 0.026 (ss)
+   * - M2's source-to-gate voltage at rest, tt
+     - 0.080
+     - 0.051
+     - 0.050
+     - 0.010
+     - 0.0046
+     - 0.0011
 
-From 1 MHz to 10 MHz B follows VDD at 0.026 to 0.055 over the corners,
-whatever VBP does: VDD moves
-M2's source-drain voltage one for one while OUT holds its drain, and at
-1.8 % of I2 per 100 mV that gives 0.2 V x 0.18 = 0.036 of VDD at tt, a
-hand figure that the AC run meets (0.040). Only a cascode on M2 would
-take this term out. VQ follows VDD most near 100 kHz (0.090 at tt, 0.099 at sf),
-where the rail's loop and the unit loop of the reference hand over; 20 mV
-of ripple there moves VQ by about 2 mV.
+From 1 MHz to 10 MHz B follows VDD at 0.036 (ff) to 0.197 (sf) over the
+corners, against 0.026 to 0.055 with MS in M2's drain. MS now sits in
+M2's source with its gate at VSS, so its drop, I2 times an on-resistance
+that falls as VDD rises, is a share of M2's source-to-gate voltage:
+VDD moves M2's source by 1 + drop / (VDD - |VTP|), about 1.05 at tt
+(57 mV of drop), while XCBP holds VBP to VDD alone above the VBP loop's
+bandwidth. With M2's gm / I of about 10 per volt in moderate inversion
+that is 0.18 V x 10 x 0.05 = 0.09 of VDD on B at tt, against 0.10 from the
+AC run; sf, with the largest drop (90 mV) and the weakest switch, is
+worst. The term is the price of keeping MS's gate charge off OUT
+(section 15.2). With 20 mV of ripple it moves B by up to 4.1 mV
+(ripple_b_move_low, section 13.2). VQ follows VDD most near 100 kHz
+(0.090 at tt, 0.099 at sf), where the rail's loop and the unit loop of
+the reference hand over; 20 mV of ripple there moves VQ by about 2 mV.
 
 The transient check of the same study puts the ripple bench at tt with
-0.20 V tones: the worst of four phases moves b_v by 0.041 mV per mV of
-ripple at 5 MHz and 0.047 at 10 MHz, against 0.041 and 0.040 from the AC
+0.20 V tones: the worst of four phases moves b_v by 0.129 mV per mV of
+ripple at 5 MHz and 0.125 at 10 MHz, against 0.103 and 0.096 from the AC
 response of OUT with the injection on. ``tests/test_supply_rejection.py``
 holds the two within 40 % at 10 MHz, and ``tests/test_ripple.py`` checks
 the post script on written waveforms: ripple just past each tolerance,
-VDD just outside its range, a phase either side of zero, the worst phase
-picked in both orders, and missing or garbled files, which fail.
+VDD just outside its range, a phase either side of zero, the phase read
+from windows that start at other offsets, the worst phase picked in both
+orders, and missing or garbled files, which fail.
+``tests/test_classd_benches.py`` checks the reference deck of ripple_move
+on a stand-in whose OUT follows half of VDD: 20 mV of ripple moves b_v by
+10 mV.
 
 14. Fault draw
 ==============
@@ -1682,10 +1790,12 @@ present schematic and reads what each moves against the same schematic
 without the fault: the dc bench at the locked corners and at the lowest
 and highest points of VQ, the twotone bench at 0.20 V tones, power-up and
 the VBP loop injecting at the locked corners, and 0.40 V tones at fs. The
-table gives the moves. Each fault was also run through the whole ``signoff
-run signoff/classd_bias.toml --only spec`` on a copy of the project whose
-generated schematic carried the fault: XRLR1 and XENB survive it, and
-XR212 is caught.
+table gives the moves, on the schematic of section 15. Each fault was
+also run through the whole ``signoff run signoff/classd_bias.toml --only
+spec`` on a copy of the project whose generated schematic carried the
+fault, on the schematic before the repair of section 15: XRLR1 and XENB
+survived it, and XR212 was caught. The whole runs were not repeated on
+the present schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1695,20 +1805,22 @@ XR212 is caught.
      - What it moves
      - Why no row holds it
    * - XRLR1 (one bar of the RL replica) at twice its length
-     - MBP's drain against M2's by +7.1 mV to +39.5 mV; B by +1.4 mV to
-       +2.9 mV and OUT's top at 0.40 V tones by +2.0 mV; VQ not at all
-     - RLR sets MBP's drain level, and M2 loses only 1.8 % of I2 per
+     - MBP's drain against M2's by +35.7 mV to +41.8 mV; B by +1.6 mV to
+       +2.1 mV and OUT's top at 0.40 V tones by +2.4 mV; VQ not at all
+     - RLR sets MBP's drain level, and M2 loses only 1.2 % of I2 per
        100 mV of drain, so the doubled bar moves B by about 1 %. The own
        row drain_match holds the figure that RLR exists to set, to the
-       50 mV that the budget allows; the fault stays inside it, and
-       survives the whole run.
+       50 mV that the budget allows; drain_match reads -32.9 mV to
+       -19.6 mV without the fault, so the fault stays inside it.
    * - XR212 (one bar of R2) at twice its width
      - VQ by -7.8 mV to -11.9 mV, iq by -4.1 uA to -6.6 uA, b_v by
-       -1.8 mV to -6.9 mV, OUT's top by -9.8 mV to -18.6 mV
-     - caught on the present schematic by the whole run: zrail_3sigma
-       reads 25.15 ohm against 25 ohm (sf, res high, 1.35 V, 125 C),
-       because the lower VQ0 lowers every unit current and with it the
-       rail amplifier's gain. R2 sets VR, and with it VQ0 and its slope
+       -2.0 mV to -3.9 mV, OUT's top by -10.0 mV to -15.7 mV
+     - caught by the whole run before the repair of section 15:
+       zrail_3sigma read 25.15 ohm against 25 ohm (sf, res high, 1.35 V,
+       125 C), because the lower VQ0 lowers every unit current and with
+       it the rail amplifier's gain. zrail_3sigma now reads 24.45 ohm
+       without the fault, 0.13 ohm less than then, so the catch is not
+       certain on the present schematic. R2 sets VR, and with it VQ0 and its slope
        in temperature; the vq rows hold VQ at every corner, crossing and
        30 C, and the lowest VQ keeps 34 mV to the window. A row on VQ0
        itself would be the budget line of +/- 45 mV (architecture section
@@ -1721,29 +1833,262 @@ XR212 is caught.
        power-up in any case; powerup_peak and vq_powerup hold the
        function, and the fault survives the whole run
 
-15. Open items
+15. Top of the output
+=====================
+
+At the strongest drive OUT reaches VQ + B and whatever the switches put
+on it at the end of each injection. Three changes hold that top under
+1.00 V at every corner and crossing (architecture section 4.3, cases DR25
+and DR26). B is a share beta of VQ0 set from both ends of the window, MS
+sits in M2's source so that its gate charge stays off OUT, and M3D takes
+back the charge of G3's edge. The two gate drives sense each other, and
+CC is a MIM capacitor.
+
+15.1 beta
+---------
+
+The sizing generator sets beta = B / VQ0 = 0.2641, the greatest that
+holds OUT's top at 0.98 V with VQ at the top of its budget, so the design
+B is 0.1849 V at VQ0 = 0.70 V, 0.0152 V short of eq. (6) at tt (sizing
+document, section 4). MBP is trimmed to the finger count whose B is
+nearest that value without passing it. The table gives, at each locked
+corner's own point, eq. (6), VQ0, B with X held low, the beta that
+results, and b_v at 0.20 V tones 5 MHz apart, from the run
+``build/venv/bin/python -m studies.classd_top`` on 2026-12-23
+(``build/studies/classd_top``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - eq. (6), V
+     - VQ0, V
+     - B held, V
+     - beta
+     - b_v, V
+   * - tt, 1.5 V, 27 C
+     - 0.2001
+     - 0.6931
+     - 0.1782
+     - 0.2571
+     - 0.1802
+   * - ss, 1.35 V, 125 C
+     - 0.2009
+     - 0.7108
+     - 0.1855
+     - 0.2609
+     - 0.1863
+   * - ff, 1.95 V, -40 C
+     - 0.1873
+     - 0.6925
+     - 0.1761
+     - 0.2542
+     - 0.1799
+   * - sf, 1.35 V, -40 C
+     - 0.2172
+     - 0.6797
+     - 0.1740
+     - 0.2561
+     - 0.1774
+   * - fs, 1.95 V, 125 C
+     - 0.1522
+     - 0.7249
+     - 0.1884
+     - 0.2598
+     - 0.1874
+
+Eq. (6) moves from 0.152 V to 0.217 V over the corners with the driver's
+curvature, while B follows VQ0, so B falls 43 mV short of eq. (6) at sf
+and passes it by 36 mV at fs. Over every corner and crossing at both
+supply and temperature ends, beta runs from 0.2540 (ff, res low, 1.35 V,
+-40 C) to 0.2611 (ss, res high, 1.95 V, 125 C), under the 0.2641 of the
+design because the trim keeps B under its design value, and MS drops
+24.4 mV to 91.3 mV with the injection held on (most at ss, res low,
+1.35 V, 125 C), from the same run.
+
+15.2 Kick of the switches
+-------------------------
+
+At the end of an injection MS opens and M3 turns on. The twotone bench
+reads the kick as OUT's peak from 1 ns before to 5 ns after GS rises
+through half its swing, less OUT's mean from 4 ns to 1 ns before it.
+With MS in M2's drain, as before this repair, GS's edge reached OUT
+through MS's 450 um gate: MS's source, M2's drain, followed GS up, so MS
+stayed on and passed its gate charge into OUT. With MS in M2's source,
+its source sits on VDD and the charge reaches OUT only through M2's
+source node. G3's edge couples into OUT through M3's gate-to-body and
+gate-to-drain capacitance until M3 conducts, because M3's body is on OUT
+for the start of the fall. M3D, 16 fingers of M3 with drain, source and
+body on OUT, is gated by g3_d, which falls as G3 rises, and takes that
+charge back; it has its own inverter, so that it does not slow G3's
+fall. The table compares three switches at 0.40 V tones 10 MHz apart,
+from the same run: the present one, the present one without M3D, and
+the former MS of 90 fingers of 5 x 1 um in M2's drain without M3D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - present, kick
+     - without M3D
+     - former switch
+   * - fs, res low, 1.35 V, 125 C
+     - 2.97 mV
+     - 4.13 mV
+     - 58.93 mV
+   * - fs, res low, 1.95 V, 125 C
+     - 3.46 mV
+     - 18.08 mV
+     - 46.49 mV
+   * - ff, res low, 1.95 V, -40 C
+     - 3.27 mV
+     - 16.66 mV
+     - 5.70 mV
+   * - ss, res high, 1.35 V, -40 C
+     - 1.59 mV
+     - 1.59 mV
+     - 3.17 mV
+   * - tt, 1.5 V, 27 C
+     - 2.43 mV
+     - 7.02 mV
+     - 13.61 mV
+
+Over every corner and crossing at both supply and temperature ends, at
+0.20 V and 0.40 V tones and both spacings, the kick runs from 0.79 mV to
+4.18 mV (most at ss, res low, 1.95 V, 125 C), from the same run. The own
+rows kick, kick_rlow and kick_rhigh hold it at 10 mV, the share of
+vout_max that architecture section 4.3 gives it, in the sign-off run
+(section 7). The measure is checked against a second simulation in
+``tests/test_switching.py``: a pfet switch of 28 fingers of 2.5 x 0.5 um
+opens onto 20 pF, and the kick read from OUT equals the charge that
+passed through the switch, integrated by ngspice, over 20 pF within
+10 %.
+
+15.3 Order of the gate edges
+----------------------------
+
+A review of the former schematic found G3 and GS crossing VDD / 2 within
+6 ps of each other at ss, 1.35 V, 125 C, and G3 rising 84 ps before GS at
+ff, 1.35 V, 125 C, so M3 turned on before MS was off: the delay ED of two
+inverters after E was used up by GS driving MS's 3.4 pF gate (design
+review DR39). A longer chain after E did not hold either, because X
+crosses the threshold slowly under the carrier's ripple and E chatters
+at the start of an injection; the chain then switched before the NOR and
+the NAND (DR42). The drives now sense each other. GS, inverted through
+three inverters into g3_s, enters G3's NOR, so G3 rises only after GS
+has risen; G3, through three more into gs_s, enters GS's NAND, so GS
+falls only after G3 has fallen. E is buffered to EB first. Section 3
+gives the gates.
+
+Each gap is read between the two gates passing half their swings. At
+half its swing GS still gives MS VDD / 2 of source-to-gate voltage, so
+each row asks for more than the part of GS's edge beyond it: GS reaches
+VDD - 0.3 V at most 90 ps after half its swing when it rises, and leaves
+it at most 103 ps before when it falls. The own rows edge_gap and
+edge_gap_on, with their crossing rows, hold 150 ps. Over every corner and
+crossing, the gap is 504 ps to 1301 ps at the end of an injection (least
+at ff, res low, 1.95 V, -40 C) and 481 ps to 1234 ps at its start, from
+the same run. M3 therefore turns on about 0.5 ns to 1.3 ns after MS
+opens; the fall's 90 % to 10 % time does not count that delay.
+
+With MS in M2's source, M2's source node still carries charge when MS
+opens and discharges it through M2 for about a nanosecond: 972 fC after
+GS's mid-swing at fs, res low, 1.95 V, 125 C in the review's run, 512 fC
+of it while M3 already conducted (DR43). The part that reaches OUT is
+inside the kick, and the part that passes M3 into the rail is about
+1.5 mV on CQ, inside rail_return.
+
+15.4 CC
+-------
+
+CC was a pfet MOS capacitor with its n-well on RFIN. RFIN swings to
+-0.8 V at the strongest drive, so the well's junction to the substrate,
+which no MOS model carries, conducted (DR40). CC is now a MIM capacitor
+(cap_mim_m3_1, 32 x 32 um, 2.0 pF at tt) with its bottom plate on RFIN:
+it has no junction at all, its value does not move with det_g's bias,
+and it can sit over other circuits in the layout. An nfet MOS capacitor
+in its own p-well inside deep n-well was the other candidate, but with
+det_g 0.4 V to 0.6 V above RFIN it sits in depletion: 4 units of
+10 x 6 um gave 0.63 pF to 1.10 pF with the gate on RFIN and 0.81 pF to
+1.61 pF with the gate on det_g at 1.85 GHz, over every process with its
+res and cap corner at -40 C and 125 C, against 1.83 pF to 2.32 pF for the
+MIM capacitor, from the run named below.
+
+The table gives two 0.40 V tones from a 50 ohm source at the five
+process corners with nominal res and cap, at both supply ends and, for
+the present CC, both temperature ends, from the run
+``build/venv/bin/python -m studies.classd_cc_well`` on 2026-12-23
+(``build/studies/classd_cc_well``). The former CC carries the kit's
+substrate-to-deep-n-well diode at the 300 um2 and 70 um of well estimated
+for it, behind an estimated 100 ohm of well and contacts; the MIM
+capacitor carries an estimated 35 fF from its bottom plate to the
+substrate. The former CC was run at 125 C only, where its junction
+conducts most; at -40 C ngspice's time step stalled on the diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CC
+     - RFIN's least voltage
+     - Average current from the source
+     - Junction, average and peak
+     - vmax_v
+   * - present, 20 points
+     - -0.785 V to -0.797 V
+     - 0.02 uA to 0.21 uA
+     - none
+     - 0.8471 V to 0.9271 V
+   * - former, 10 points at 125 C
+     - -0.688 V to -0.694 V
+     - -158.8 uA to -166.9 uA
+     - 158.9 uA to 167.0 uA; 2.00 mA to 2.07 mA
+     - 0.8469 V to 0.9269 V
+
+The study keeps the case as a listed run. No row holds it, because the
+present CC has no junction for a row to watch; the extracted netlist of
+milestone 3 carries the plate's own capacitance.
+
+15.5 Crossing rows and three sigma
+----------------------------------
+
+The rows vout_max, b_swing, kick and the two edge gaps run at the
+crossings through the command benches twotone_rlow and twotone_rhigh,
+which write the twotone deck with the crossing's res and cap corner
+around the netlist that sign-off hands them: vout_max and b_swing with
+res low at ss and fs, b_swing with res high at sf (also at 30 C, where
+VQ is lowest there), and the kick and the gaps with res low at ss and fs
+and res high at ff and sf, each at both supply and temperature ends and
+both spacings. vout_max_3sigma and b_swing_3sigma read 40 mismatch
+samples at the highest top and the lowest B of those points. The
+devices that set B (M2, MBP, MS, MSR, the IBP sink, the TOP branch and
+the nfet bias) carry their finger count in the kit's mult as well as in
+m, so the kit scales their mismatch to the whole group (section 4.6).
+Section 7 gives the figures of the sign-off run.
+
+16. Open items
 ==============
 
 The layout and with it drc, lvs, pex and the out_vdd_short fault come with
-milestone 3. The stretch rows are measured and missed: r_ratio at 23 of 40
-points (section 7), imd3_gain at all 20 (section 11). The crossings miss
-vout_max at one point, fs, 1.35 V, 125 C with res low (1.007 V, section
-12), and with 20 mV of ripple on VDD the own row ripple_top_rlow is missed
-at the same point (1.017 V, section 13.2); vout_max keeps 12.5 mV of
-margin at the locked corners with the design B held under its ceiling
-(section 7), and no row yet holds vout_max at 3 sigma. All belong to the
-repair of the top of the output, which sets beta from both ends of the
-window (architecture section 4.3). VQ0's
-supply step reaches 5.9 mV in the feasibility study, 0.9 mV over its
-budget line, and its spread over process, sheet and temperature +/- 45.4
-mV, 0.4 mV over its line (section 4.2), while the block's rows hold. The
-centre of VQ has 1.4 mV of slack (section 6.2), so a later change of the
-reference or of VQBUF that widens the span or sigma moves one end under
-its 20 mV target. zrail_3sigma keeps 0.42 ohm and pm_rail 4.9 degrees of
-margin on the schematic, which extraction will spend. While the rail
-sinks 0.75 mA, VQ sits up to 6.1 mV above vq0f (design review DR33).
+milestone 3. The stretch rows are measured and missed: r_ratio at 30 of 40
+points (section 7), imd3_gain at all 20 (section 11). VQ0's supply step
+reaches 5.9 mV in the feasibility study, 0.9 mV over its budget line, and
+its spread over process, sheet and temperature +/- 45.4 mV, 0.4 mV over
+its line (section 4.2), while the block's rows hold. The centre of VQ has
+1.4 mV of slack (section 6.2), so a later change of the reference or of
+VQBUF that widens the span or sigma moves one end under its 20 mV target.
+zrail_3sigma keeps 0.55 ohm, iq_3sigma 10.0 uA, b_swing_3sigma
+2.5 mV and pm_rail 4.9 degrees of margin on the schematic, which
+extraction will spend; the logic added by the repair of the top of the
+output leaks about 8 uA more at fs, 1.95 V, 125 C (section 8). While the
+rail sinks 0.75 mA, VQ sits up to 6.1 mV above vq0f (design review
+DR33). B follows VDD at up to 0.197 of it from 1 MHz to 10 MHz since
+MS moved into M2's source, against 0.055 before (section 13.3), and
 XCBP's well junction to the substrate is not modelled; a 2 pF bound
-raises B's response to VDD from 0.041 to 0.146 at 5 MHz (section 13.1),
+raises B's response at tt from 0.101 to 0.161 at 5 MHz (section 13.1),
 so its extracted value decides how much of the ripple rows' margin is
-left. Two survivors of the fault draw, XRLR1 and XENB, move figures
-inside rows that hold them no tighter than their budgets (section 14).
+left. Two survivors of the fault draw, XRLR1 and XENB, move
+figures inside rows that hold them no tighter than their budgets
+(section 14). After MS opens, M2's source node discharges through M2,
+partly while M3 already conducts (section 15.3); no row holds that
+charge itself. The power-up with RF drive present was not run (design
+review section 10).

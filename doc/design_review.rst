@@ -20,8 +20,9 @@ row stands in signoff/pending under ``classd_bias:spec`` until it passes
 after extraction. Section 5 holds the review of the schematic itself,
 section 6 the review of plan version 4 and its new reference, section 7
 the review of that reference as built, section 8 the review of the
-folded rail amplifier that replaced VQBUF's OTA (both milestone 2e), and
-section 9 the review of VBP's capacitor moved to VDD.
+folded rail amplifier that replaced VQBUF's OTA (both milestone 2e),
+section 9 the review of VBP's capacitor moved to VDD, and section 10 the
+repair of the top of the output.
 
 2. Findings
 ===========
@@ -441,9 +442,11 @@ as built.
      - high
      - beta from both ends of the window and the kick of MS under 10 mV
        (architecture section 4.3).
-     - not built in this milestone: the next repair of the top of the
-       output; vout_max holds on the schematic at the locked corners
-       (0.992 V at worst) and one crossing case stays listed
+     - beta from both ends of the window in the sizing generator (sizing
+       document, section 4); own rows kick, edge_gap and edge_gap_on at
+       the locked corners and vout_max_rlow, kick_rlow and kick_rhigh at
+       the crossings (section 10); the seven vout_max cases of
+       ``tests/test_crossings.py`` pass
    * - DR26
      - Four more corners would take the transient rows past the 60 minutes
        of CI once extracted.
@@ -451,7 +454,10 @@ as built.
      - each crossing case that stresses a row is an own row at its point.
      - the crossing rows run through command benches that write the
        crossing's res and cap corner around the netlist sign-off hands
-       them, and only at their points (datasheet section 12)
+       them, and only at their points (datasheet section 12); the
+       two-tone rows at the crossings (vout_max_rlow, b_swing_rlow,
+       b_swing_rhigh, kick and the edge gaps) run through the command
+       benches twotone_rlow and twotone_rhigh (section 10)
    * - DR27
      - No fixed threshold puts r in 0.2 to 0.5 at every corner.
      - medium (stretch rows)
@@ -713,3 +719,118 @@ amplifier's offset sigma 4.0 mV, against 2.8 mV before; B's sigma
 14.3 mV in both). The reviewer did not run the fall, ramp and rail
 benches, the 100 us power-up ramp, ripple at interior temperatures, or an
 extracted netlist.
+
+10. Repair of the top of the output (milestone 2e)
+=================================================
+
+The repair set B as beta = B / VQ0 from both ends of the window, moved MS
+from M2's drain to its source, added M3D, buffered E and lengthened ED,
+and redrew CC as a MIM capacitor (classd_bias datasheet, section 15). Two
+cases came with the repair from a review of the schematic before it
+(DR39, DR40). The change then had one review. The reviewer had only the
+requirements of the repair, the plan and the schematic, ran the fall and
+two-tone benches at the corners and crossings at both supply and
+temperature ends with their own decks on the kit models, with a 60 mV
+offset on the rail and current senses in series with M2 and M3, and
+reported the four findings DR41 to DR44. The reviewed netlist had M3's
+body on VQ, six fingers of M3D gated by g3_b and MS at 70 um; the fix
+column gives what followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR39
+     - Off-edge order on the former schematic: G3 and GS crossed VDD / 2
+       within 6 ps of each other at ss, 1.35 V, 125 C, and G3 rose 84 ps
+       before GS at ff, 1.35 V, 125 C (160 ps at fs, 1.95 V, 125 C), so
+       M3 turned on before MS was off. The delay ED was used up by GS
+       driving MS's 3.4 pF gate.
+     - high
+     - MS moved to M2's source at 80 um and L = 0.5 um, a tenth of the
+       former gate; the drives sense each other (DR42).
+     - own rows edge_gap at the locked corners and edge_gap_rlow and
+       edge_gap_rhigh at the crossings, at least 150 ps, from the
+       twotone bench
+   * - DR40
+     - CC was a pfet MOS capacitor with its n-well on RFIN. RFIN swings to
+       -0.8 V at the strongest drive, so the well's junction to the
+       substrate, which no MOS model carries, conducted: 178 uA on average
+       and 3.5 mA at the peak at 125 C from a 50 ohm source with the kit's
+       n-well diode at an estimated 300 um2.
+     - high
+     - CC is a MIM capacitor of 32 x 32 um, bottom plate on RFIN: no
+       junction at all, and its value does not move with det_g's bias.
+     - ``studies.classd_cc_well``, two 0.40 V tones from 50 ohm at every
+       corner, both supply and temperature ends, with the former CC and
+       its well diode beside the present one (datasheet section 15.4)
+   * - DR41
+     - M3's body on VQ took away the forward body bias that starts the
+       fall: fs, res high, -40 C, 1.35 V, rail at 0.78 V and 1 pF on OUT,
+       t90_10 14.71 ns against 13.75 ns with the body on OUT, 0.29 ns
+       under the limit.
+     - medium
+     - M3's body back on OUT as the plan has it; M3D has its body on OUT
+       as well and 16 fingers, so that it also takes back the charge of
+       G3's edge through M3's gate-to-body capacitance.
+     - rows fall and fall_mismatch; the generator's fall search, which
+       holds M3 with its body on OUT at the same point
+   * - DR42
+     - At the start of an injection GS fell through VDD / 2 before G3 at
+       12 of 36 points, by up to 182 ps at fs, res low, 1.95 V, 125 C,
+       because M3D loaded g3_b; M3 still carried 95 uA when M2 reached
+       100 uA.
+     - low
+     - M3D on its own inverter from g3_n; E buffered to EB; G3's
+       pull-down 15 um. A longer delay chain after EB still failed at ff,
+       1.35 V, -40 C, where E chattered as X crossed the threshold under
+       the carrier (70.9 ps in a sign-off run of that netlist on
+       2026-12-23, which was not committed), so the
+       drives now sense each other: G3's NOR takes GS through three
+       inverters and GS's NAND takes G3 through three (datasheet section
+       15.3). This change of the logic's topology was not reviewed again.
+     - new figure edge_gap_on of the twotone bench and own rows
+       edge_gap_on, edge_gap_on_rlow and edge_gap_on_rhigh, at least
+       150 ps (481 ps at worst in the sign-off run)
+   * - DR43
+     - edge_gap passes while M2 still drives OUT: with MS in M2's source,
+       m2s discharges through M2 after MS opens, 972 fC after GS's
+       mid-swing at fs, res low, 1.95 V, 125 C, 512 fC of it while M3
+       conducts.
+     - medium
+     - none in the circuit: the row holds the order of the gate drives,
+       as the repair asks, and the datasheet (section 15.3) states the
+       charge; the part that reaches OUT is inside the kick, and the
+       part through M3 is 1.5 mV on CQ.
+     - rows kick, kick_rlow, kick_rhigh and rail_return
+   * - DR44
+     - MS's drop over the flat top reached 103.2 mV at ss, res low,
+       1.35 V, 125 C, 0.40 V tones, over the 100 mV of the plan; the
+       generator held it only at sf, -40 C.
+     - low
+     - the generator holds the drop over every process with res low and
+       high at -40 C and 125 C, 1.35 V: MS grew from 70 um to 80 um
+       (89.6 mV at most in its bench, at sf, res low, 125 C).
+     - the held-injection runs of ``studies.classd_top``, which give
+       MS's drop in the block at every corner and crossing
+
+The attacks that did not break the change were: vout_max at 0.40 V tones
+over the 16 crossing points with res low at ss and fs and the 20 points of
+the locked corners (0.940 V at most), the kick (2.4 mV at most), the gap
+at the end of an injection (310 ps at least), b_swing over 72 points with
+the crossings (0.168 V to 0.194 V), ripple (1.26 mV at most), the fall at
+the 20 locked points (8.46 ns at most), MS's leakage into OUT (7.2 uA to
+7.5 uA at fs, 1.95 V, 125 C), and the MIM CC from a 50 ohm source at
+0.40 V tones. The reviewer did not run mismatch samples, because the
+netlist sets finger counts with m and the kit's mismatch would then not
+scale with the device. A power-up with 0.40 V tones present, run for
+3 us after a 1 us ramp of VDD, ended before the reference had started
+(0.06 V on VQ at fs, 1.95 V, 125 C); the reviewer did not count it, and
+it was not run again here with a longer window, because the reference
+takes longer than 3 us to start in the powerup bench as well (row
+vq_powerup reads OUT 20 us after the ramp).

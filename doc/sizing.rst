@@ -9,8 +9,9 @@ The sizes of ``classd_bias`` are computed by the sizing generator, not
 written by hand. It reads the transfer curve of the bench cascode driver,
 takes G1 to G3 of eq. (4) of "Integrated Bias Circuits of RF CMOS Cascode
 Power Amplifier for Linearity Enhancement" (Koo, Na and Hong, section II.C)
-by numerical differentiation, sets the design amplitude from eq. (6), and
-then sizes RL, M3, M2, MBP and MS with ngspice runs on the kit models. The
+by numerical differentiation, sets the design amplitude from eq. (6) held
+inside the window that both ends of the output allow, and then sizes RL,
+M3, M2, MBP, MS and MSR with ngspice runs on the kit models. The
 command is given below.
 
 .. code-block:: text
@@ -27,8 +28,9 @@ does not rewrite the sizes file; the unit test
 compares every value. Every figure below is from the run ``build/sizing`` of
 that command, whose report is quoted.
 
-The corners are read from the locked limits of ``classd_bias``, and the
-window of b_v and the fall limit from its rows b_swing and fall.
+The corners are read from the locked limits of ``classd_bias``, the window
+of b_v and the fall limit from its rows b_swing and fall, and the top of
+the output from its row vout_max.
 
 2. Bench cascode driver
 =======================
@@ -169,21 +171,46 @@ table gives the run's coefficients at 1.10 V.
 
 The tt value, 0.2001 V, lies inside the specification's window of 0.15 V
 to 0.30 V, so it was not clipped. A value outside the window is clipped to
-its edge and reported as clipped. The design value b_v is then held under a
-ceiling of 0.172 V for the top of the output: B in the block runs about
-1.3 times its tt value at fs, 125 C, and once the rail amplifier lost its
-offset (classd_bias datasheet, section 4.7) VQ sat 14 mV to 22 mV higher
-at fs, so eq. (6)'s value took OUT past 1.00 V at the strongest drive. RL
-still follows eq. (6)'s value and the sink budget, 340 ohm, so the lower B
-sinks 509 uA instead of 583 uA and the fall search keeps its sizes. Eq. (6)
-gives the amplitude of a two-sided injection at the spacing, while b_v is the
-peak of a one-sided injection above VQ (case DR7). Once the sizes are set,
-the generator draws the block with them and runs its two-tone bench at tt
-with two 0.20 V tones 5 MHz apart. The run of ``make sizes`` on 2026-12-23
-(``build/sizing``) gave b_v = 0.202 V, an amplitude of OUT at the spacing of
-0.089 V and r = 0.58, so the amplitude falls 0.111 V short of eq. (6); the
-report and the sizes file quote all three. Section 6
-shows that the driver itself wants less than eq. (6) gives.
+its edge and reported as clipped.
+
+With the unit current VQ0 / RS, B is a fixed share beta of VQ0, so B is
+largest where VQ is (architecture, section 4.3). The generator sets beta
+from both ends of the window. OUT's top, (1 + beta x 1.02) VQ with the 2 %
+of the mirror's drain terms, must stay at or under 0.98 V (vout_max less
+10 mV for extraction and 10 mV for the kick of the switch) with VQ at the
+top of its budget, 0.70 V + 72 mV. B, beta x 0.98 x VQ, must stay at or
+over the 0.15 V of b_swing with VQ at the bottom, 0.70 V - 72 mV. The table
+gives the run's window and design value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - greatest beta, from the top of the output
+     - (0.98 / 0.772 - 1) / 1.02 = 0.2641
+   * - least beta, from the floor of B
+     - 0.15 / (0.628 x 0.98) = 0.2437
+   * - eq. (6) at tt
+     - 0.2001 V, beta 0.2859
+   * - design beta and b_v
+     - 0.2641, held at the greatest; b_v = 0.1849 V at VQ0 = 0.70 V
+   * - shortfall against eq. (6)
+     - 0.0152 V
+
+A VQ budget that leaves no beta for both ends (82.3 mV or more around
+0.70 V) stops the generator with a message that names both bounds. Every
+millivolt taken off the VQ budget is worth about 1.3 mV of B at the top
+end. RL still follows eq. (6)'s value and the sink budget, 340 ohm, so the
+lower B sinks 531 uA instead of 589 uA and the fall search keeps its
+sizes. Eq. (6) gives the amplitude of a two-sided injection at the spacing,
+while b_v is the peak of a one-sided injection above VQ (case DR7). Once
+the sizes are set, the generator draws the block with them and runs its
+two-tone bench at tt with two 0.20 V tones 5 MHz apart. The run of ``make
+sizes`` on 2026-12-23 (``build/sizing``) gave b_v = 0.180 V, an amplitude
+of OUT at the spacing of 0.085 V and r = 0.63, so the amplitude falls
+0.115 V short of eq. (6); the report and the sizes file quote all three.
+Section 6 shows that the driver itself wants less than eq. (6) gives.
 
 5. Injection devices
 ====================
@@ -208,14 +235,20 @@ The sizes file holds the values below.
      - pfet_01v8_lvt, 1600 um in 320 fingers of 5 um, L = 1 um
      - 8 W3
    * - MBP
-     - pfet_01v8_lvt, 120 um in 24 fingers of 5 um, L = 1 um
+     - pfet_01v8_lvt, 115 um in 23 fingers of 5 um, L = 1 um
      - IBP = 38.2 uA at the density of M2, then trimmed to whole fingers so
-       that the settled B at tt is b_v; 38.2 uA is three units of the
-       block's reference as its nfet sink carries them at tt (dc bench of
+       that the settled B at tt is nearest b_v without passing it, because
+       the top end of beta binds; 38.2 uA is three units of the block's
+       reference as its nfet sink carries them at tt (dc bench of
        ``doc/classd_bias.rst``)
    * - MS
-     - pfet_01v8_lvt, 450 um in 90 fingers of 5 um, L = 1 um
-     - drop under 0.1 V, then leakage under its 10 uA budget (case DR15)
+     - pfet_01v8_lvt, 80 um in 32 fingers of 2.5 um, L = 0.5 um
+     - drop under 0.1 V at every process with res low and high, -40 C
+       and 125 C, 1.35 V, then leakage into OUT under its 10 uA budget
+       (cases DR15 and DR44)
+   * - MSR
+     - pfet_01v8_lvt, 5.76 um in 2 fingers of 2.88 um, L = 0.5 um
+     - MS scaled by MBP to M2 within 0.5 %
 
 The fall bench (``sizing_fall.sp.j2``) holds OUT above the rail with an ideal
 injection current until 60 ns, then stops it while the gate of M3 steps to
@@ -262,17 +295,23 @@ there. The last row shows the same M3 at 0.70 V: the gate drive of M3 is
 so the fall halves over those 80 mV. The margin of the design at the SR2
 point is 0.48 ns; at the rail's own level it is 8.0 ns.
 
-MS is sized with the current that flows at sf, -40 C, 1.35 V, res low, where
-I2 follows the reference resistor, and with OUT at its top of 0.937 V (VQ0
-at 0.748 V and B at +10 %). 450 um drops 93.8 mV at 605 uA there; its
-leakage when open is 8.24 uA at fs, 125 C, 1.95 V.
+MS switches M2's source to VDD, with its gate at VSS when closed, so its
+gate charge, which reaches OUT through M2 when it opens, falls with the
+square of L at a given drop. Below L = 0.5 um the leakage of pfet_01v8_lvt
+rises steeply (case DR1), so L = 0.5 um is the shortest kept. MS
+is sized at 1.35 V over every process with res low and high at -40 C and
+125 C, with the current of one RL bar at each, as I2 follows the
+reference resistor; the mobility of the hot corners matters as much as
+the current of sf at -40 C (case DR44). 80 um drops at most 89.6 mV, at
+604 uA at sf, res low, 125 C. Open, with M2 at its VBP from MBP on MSR
+and OUT held at 0.70 V, M2 passes 8.46 uA into OUT at fs, 125 C, 1.95 V.
 
-The injection branch bench (``sizing_branch.sp.j2``) runs M2, MS and RL
-into an ideal rail at 0.70 V, with MBP's drain held at the top of OUT plus
-the drop of a replica of MS, and IBP taken in proportion to the current of
-one RL bar at a fixed voltage, as IREF follows RS. VBP is swept and the
-point where MBP carries IBP is read from the data. The table gives the
-settled B and the current of M2.
+The injection branch bench (``sizing_branch.sp.j2``) runs MS, M2 and RL
+into an ideal rail at 0.70 V, with MBP on MSR and its drain held at the
+top of OUT, and IBP taken in proportion to the current of one RL bar at a
+fixed voltage, as IREF follows RS. VBP is swept and the point where MBP
+carries IBP is read from the data. The table gives the settled B, the
+current of M2 and the drop of MS.
 
 .. list-table::
    :header-rows: 1
@@ -282,29 +321,29 @@ settled B and the current of M2.
      - I2, uA
      - MS drop, mV
    * - tt, 27 C, 1.5 V
-     - 0.1731
-     - 508.9
-     - 58.5
+     - 0.1806
+     - 531.1
+     - 57.0
    * - ss, 125 C, 1.35 V
-     - 0.1731
-     - 429.2
-     - 48.7
+     - 0.1806
+     - 447.9
+     - 74.1
    * - ff, -40 C, 1.95 V
-     - 0.1731
-     - 604.3
-     - 74.7
+     - 0.1807
+     - 630.9
+     - 38.9
    * - sf, -40 C, 1.35 V
-     - 0.1730
-     - 608.7
-     - 134.5
+     - 0.1806
+     - 635.5
+     - 89.8
    * - fs, 125 C, 1.95 V
-     - 0.1731
-     - 426.0
-     - 37.8
+     - 0.1807
+     - 444.6
+     - 37.9
 
-B holds because the replica gives M2 and MBP the same source-drain voltage
-at the top of OUT. Where OUT sits above the replica level, M2 loses 1.80 %
-of its current for every 100 mV (tt, rail raised by 50 mV against the
+B holds because MSR gives MBP the source voltage of M2 and the replica
+gives it M2's drain voltage at the top of OUT. Where OUT sits above the
+replica level, M2 loses 1.20 % of its current for every 100 mV (tt, rail raised by 50 mV against the
 replica), which is the slope term of the B budget (architecture, section
 4.2). The detector threshold check of the architecture's section 6 (the
 nominal drive crossing ITH at the weakest corner) is not part of this
@@ -426,12 +465,14 @@ the architecture's section 3.5, for the reasons given.
      - 8 W3
    * - MBP
      - about 230 um
-     - 105 um
+     - 115 um
      - follows W2 at IBP = 38.2 uA
    * - MS
-     - about 450 um
-     - 400 um
-     - sized at the current of res low (704 uA), not at 590 uA
+     - about 450 um at L = 1 um, in M2's drain
+     - 70 um at L = 0.5 um, in M2's source
+     - the kick of its gate charge into OUT (classd_bias datasheet,
+       section 15.2); with its source on VDD its gate drive is the whole
+       supply
 
 8. Tests
 ========
@@ -454,6 +495,16 @@ the architecture's section 3.5, for the reasons given.
        15 mV tone at 100 kHz, each within 10 %, with their signs
    * - window of b_v
      - 0.149 V and 0.301 V are clipped and reported as clipped
+   * - beta
+     - the window of the architecture's budget (0.2437 to 0.2641) by
+       hand; a budget of 82.2 mV leaves a beta and 82.4 mV fails with a
+       message; eq. (6) above, below and inside the window gives the
+       greatest, the least and its own beta; the report gives the
+       shortfall or the excess
+   * - MBP trim and MSR
+     - the trim keeps B on the asked side of b_v and picks the nearest of
+       two counts in both orders; MSR follows MBP / M2 within 0.5 % and
+       fails under the kit's least width
    * - measured amplitude
      - the report quotes the measured amplitude at the spacing and its
        shortfall against eq. (6)

@@ -28,9 +28,9 @@ BRANCHES = {
     "VQBUF source into the rail":         ("XPSRC",),
     "detector replica and cascode bias":  ("XPM1R", "XPCB"),
     "detector M1 through ITH":            ("XITH", "XIH"),
-    "MBP and its drain replica":          ("XMBP", "XPTOP", "XBPD", "XBPO"),
+    "MBP on MSR and its drain replica":   ("XMSR", "XPTOP", "XBPD", "XBPO"),
     "inverters and gates":                ("XINV", "XNOR", "XNAND", "XEN"),
-    "M2 with MS open":                    ("XM2",),
+    "MS open, leaking through M2":        ("XMS",),
 }
 
 

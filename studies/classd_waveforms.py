@@ -58,7 +58,7 @@ def main():
     figures, time, signals = traces("twotone", "tone_v=0.2 spacing_hz=5e6 cload=20p", corner)
     print(f"run {RUN}/twotone, tt, 0.20 V tones 5 MHz apart: " +
           ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
-    plot(time, signals, "two tones of 0.20 V, 5 MHz apart, tt, 27 C, 1.5 V", FIGURES / "classd_twotone.png", (0, 330))
+    plot(time, signals, "two tones of 0.20 V, 5 MHz apart, tt, 27 C, 1.5 V", FIGURES / "classd_twotone.png", (0, 380))
     figures, time, signals = traces("fall", "tone_v=0.2 cload=20p", corner)
     print(f"run {RUN}/fall, tt, one 0.40 V tone stopped at 130 ns: " +
           ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))

@@ -125,8 +125,20 @@ def test_schematic_holds_only_kit_devices():
     for line in devices:
         assert line[0] == "X", line
         model = next(word for word in line.split() if word.startswith("sky130_fd_pr__"))
-        assert re.fullmatch(r"sky130_fd_pr__(nfet_01v8_lvt|pfet_01v8_lvt|pfet_01v8|res_high_po_\dp\d\d)", model), line
+        assert re.fullmatch(r"sky130_fd_pr__(nfet_01v8_lvt|pfet_01v8_lvt|pfet_01v8|res_high_po_\dp\d\d|cap_mim_m3_1)", model), line
     assert netlist.count(".subckt") == 1
+
+
+# move of B by the ripple against a stand-in that follows VDD by half
+
+@pytest.mark.parametrize("phase", [0, 90])
+def test_ripple_move_of_a_half_supply_follower(tmp_path, phase):
+    netlist = (CASES / "standin_supply_follower.sp").read_text()
+    deck = standalone(classd_bias.bench("ripple_move"), Corner("tt", 1.35, 27), netlist,
+                      f"tone_v=0.2 spacing_hz=5e6 cload=20p ripple_deg={phase}")
+    figures = run(deck, tmp_path, expect=("b_v", "b_move_mv"))
+    assert figures["b_v"] == pytest.approx(0.010, abs=2e-4)
+    assert figures["b_move_mv"] == pytest.approx(10.0, abs=0.2)
 
 
 # fall against 2.2 RC, two-tone figures against known cosines

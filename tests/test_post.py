@@ -20,6 +20,8 @@ def cosines(first, second, periods=1.0, start=100e-9, phase=0.0):
 
 def write(folder, time, value, window=None, quiet=None):
     np.savetxt(folder / "out.txt", np.column_stack([time, value]))
+    # gates that never switch: no injection ends in the window
+    np.savetxt(folder / "gates.txt", np.column_stack([time, np.zeros_like(time), time, np.zeros_like(time)]))
     if window is not None:
         (folder / "window.txt").write_text(" ".join(f"{number:.9g}" for number in window) + "\n")
     if quiet is not None:

@@ -46,26 +46,83 @@ def test_design_value_is_clipped_to_the_window(value, expected, clipped):
     assert clip(value, 0.15, 0.30) == (pytest.approx(expected), clipped)
 
 
-@pytest.mark.parametrize("value, note", [(0.149, "clipped"), (0.301, "clipped"), (0.2, None)])
-def test_report_says_when_the_design_value_was_clipped(value, note):
-    lines = generator.b_report(value, 0.15, 0.30)
-    assert ("clipped" in lines[0]) == (note is not None)
-    assert "not measured" in lines[1]
+# beta from both ends of the window, architecture section 4.3
+
+def test_beta_window_of_the_architecture():
+    # VQ 0.70 V +/- 72 mV, 2 % drain terms, top 0.98 V, floor 0.15 V: 0.2437 to 0.2641
+    least, greatest = generator.beta_window(0.70, 0.072, 0.02, 0.98, 0.15)
+    assert least == pytest.approx(0.15 / (0.628 * 0.98), rel=1e-6)
+    assert greatest == pytest.approx((0.98 / 0.772 - 1) / 1.02, rel=1e-6)
+    assert least == pytest.approx(0.2437, abs=1e-4) and greatest == pytest.approx(0.2641, abs=1e-4)
 
 
-@pytest.mark.parametrize("value, design, held", [(0.1721, 0.172, True), (0.1719, 0.1719, False), (0.35, 0.172, True)])
-def test_design_value_is_held_under_the_ceiling(value, design, held):
-    b_window, b_design, _, note = generator.design_b(value, 0.15, 0.30, 0.172)
-    assert b_window == pytest.approx(min(value, 0.30))
-    assert b_design == pytest.approx(design)
-    assert ("ceiling" in note) == held
-    assert ("ceiling" in generator.b_report(value, 0.15, 0.30, ceiling=0.172)[0]) == held
+@pytest.mark.parametrize("budget, leaves", [(0.0822, True), (0.0824, False)])
+def test_budget_just_past_the_last_beta_fails_clearly(budget, leaves):
+    # both ends meet at a budget of 82.3 mV
+    if leaves:
+        least, greatest = generator.beta_window(0.70, budget, 0.02, 0.98, 0.15)
+        assert least <= greatest
+    else:
+        with pytest.raises(SizingError, match="no beta holds both ends of the window"):
+            generator.beta_window(0.70, budget, 0.02, 0.98, 0.15)
+
+
+@pytest.mark.parametrize("budget, drain", [(0.70, 0.02), (0.072, 1.0)])
+def test_budget_that_leaves_no_b_fails(budget, drain):
+    with pytest.raises(SizingError, match="leaves no positive B"):
+        generator.beta_window(0.70, budget, drain, 0.98, 0.15)
+
+
+@pytest.mark.parametrize("b_eq6, beta, moved", [(0.2001, 0.2641, "greatest"), (0.160, 0.2437, "least"),
+                                                (0.180, 0.180 / 0.70, None)])
+def test_design_beta_is_eq6_held_inside_the_window(b_eq6, beta, moved):
+    chosen, b_design, note = generator.design_b(b_eq6, 0.70, 0.2437, 0.2641)
+    assert chosen == pytest.approx(beta, rel=1e-6)
+    assert b_design == pytest.approx(beta * 0.70, rel=1e-6)
+    assert (moved or "") in note and bool(note) == (moved is not None)
+
+
+@pytest.mark.parametrize("b_eq6, words", [(0.2001, "0.0152 V short of eq. (6)"), (0.160, "over eq. (6)")])
+def test_report_gives_beta_and_the_shortfall(b_eq6, words):
+    lines = generator.b_report(b_eq6, 0.70, 0.2437, 0.2641)
+    assert "0.2437 to 0.2641" in lines[0]
+    assert words in lines[1]
+    assert "not measured" in lines[2]
 
 
 def test_report_quotes_the_measured_amplitude_and_the_shortfall():
-    lines = generator.b_report(0.20, 0.15, 0.30, {"b_v": 0.23, "amp_df_v": 0.09, "r": 0.7})
-    assert "amplitude at the spacing 0.0900 V" in lines[1]
-    assert "falls 0.1100 V short" in lines[1]
+    lines = generator.b_report(0.20, 0.70, 0.2437, 0.2641, {"b_v": 0.23, "amp_df_v": 0.09, "r": 0.7})
+    assert "amplitude at the spacing 0.0900 V" in lines[2]
+    assert "falls 0.1100 V short" in lines[2]
+
+
+@pytest.mark.parametrize("side, chosen", [(None, 22), ("under", 23), ("over", 22)])
+def test_trim_keeps_b_on_the_asked_side(side, chosen):
+    tried = {22: {"b_v": 0.1887}, 23: {"b_v": 0.1806}}
+    assert generator.pick_trim(tried, 0.1849, side) == chosen
+
+
+@pytest.mark.parametrize("order", [(21, 22), (22, 21)])
+def test_trim_picks_the_nearest_in_both_orders(order):
+    values = {21: {"b_v": 0.195}, 22: {"b_v": 0.186}}
+    tried = {count: values[count] for count in order}
+    assert generator.pick_trim(tried, 0.1849) == 22
+
+
+def test_trim_of_nothing_fails():
+    with pytest.raises(SizingError, match="no MBP finger count"):
+        generator.pick_trim({}, 0.1849)
+
+
+@pytest.mark.parametrize("ms, bp, m2", [(70, 23, 320), (100, 24, 320), (60, 5, 320)])
+def test_replica_follows_the_ratio_of_mbp_to_m2(ms, bp, m2):
+    finger, count = generator.replica_fingers(ms, bp, m2)
+    assert finger * count == pytest.approx(ms * bp / m2, rel=0.005)
+
+
+def test_replica_under_the_least_width_fails():
+    with pytest.raises(SizingError, match="least width"):
+        generator.replica_fingers(40, 1, 320)
 
 
 def test_evaluation_point_is_the_top_of_the_nominal_swing():
@@ -198,14 +255,24 @@ def test_rl_bar_length_gives_the_value():
 
 
 def test_branch_sweep_without_a_crossing_fails():
-    text = "".join(f"{v} 1e-6 {v} 5e-5 {v} 0.9 {v} 5e-4 {v} 1.0\n" for v in (1.35, 1.3, 1.25))
+    text = "".join(f"{v} 1e-6 {v} 5e-5 {v} 0.9 {v} 5e-4 {v} 1.3\n" for v in (1.35, 1.3, 1.25))
     with pytest.raises(SizingError, match="never carries IBP"):
-        generator.branch_point(text, "branch.txt")
+        generator.branch_point(text, "branch.txt", 1.35)
 
 
 def test_garbled_branch_sweep_fails():
     with pytest.raises(SizingError, match="does not hold the five swept columns"):
-        generator.branch_point("1.35 1e-6 1.35\n", "branch.txt")
+        generator.branch_point("1.35 1e-6 1.35\n", "branch.txt", 1.35)
+
+
+def test_branch_point_reads_the_drop_of_ms_from_the_supply():
+    # MBP crosses IBP half-way between the rows; M2's source is 60 mV under VDD there
+    text = ("1.0 3e-5 1.0 4e-5 1.0 0.88 1.0 5e-4 1.0 1.30\n"
+            "0.9 5e-5 0.9 4e-5 0.9 0.90 0.9 6e-4 0.9 1.28\n")
+    point = generator.branch_point(text, "branch.txt", 1.35)
+    assert point["ms_drop_v"] == pytest.approx(0.06, abs=1e-9)
+    assert point["b_v"] == pytest.approx(0.89 - generator.BRANCH_VQ, abs=1e-9)
+    assert point["i2_ua"] == pytest.approx(550, rel=1e-6)
 
 
 # second simulation at one bias point

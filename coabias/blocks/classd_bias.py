@@ -33,12 +33,11 @@ SIZES = {
     "mq_w": 20, "mq_l": 0.35, "qn_l": 1, "source_units": 9,
     "rq_bars": 14, "rq_l": 1.0, "cq_w": 10, "cq_l": 10, "cq_units": 400, "cq_direct_units": 0,
     # DET
-    "m1r_w": 2.86, "m1r_m": 1, "m1_w": 2.86, "m1_l": 1, "m1_m": 5, "mc_w": 5, "mc_l": 0.35, "mcb_w": 1, "mcb_l": 2, "cg_units": 4, "rg_bars": 2, "rg_l": 20, "cc_w": 10, "cc_l": 6,
-    "cc_m": 4,
+    "m1r_w": 2.86, "m1r_m": 1, "m1_w": 2.86, "m1_l": 1, "m1_m": 5, "mc_w": 5, "mc_l": 0.35, "mcb_w": 1, "mcb_l": 2, "cg_units": 4, "rg_bars": 2, "rg_l": 20, "cc_w": 32, "cc_l": 32,
     # CMP
     "ith_fingers": 14, "ih_fingers": 1, "switch_w": 2, "c1_units": 0, "logic_l": 0.35,
-    "inv_wn": 1, "inv_wp": 2, "gate_wn": 1, "gate_wp": 2,
-    "buf3_wn": 1, "buf3_wp": 2, "drv3_wn": 5, "drv3_wp": 10, "drv3_m": 1,
+    "inv_wn": 1, "inv_wp": 2, "buf_e_wn": 1, "buf_e_wp": 2, "sense_stages": 3, "delay_wp": 1, "m3d_fingers": 16, "gate_wn": 1, "gate_wp": 2,
+    "buf3_wn": 2, "buf3_wp": 2, "m3d_wn": 4, "m3d_wp": 1, "drv3_wn": 15, "drv3_wp": 10, "drv3_m": 1,
     "bufs_wn": 2, "bufs_wp": 4, "drvs_wn": 10, "drvs_wp": 20, "drvs_m": 2,
     # VBP
     "ibp_units": 3, "bota_in_w": 2, "bota_in_l": 6, "bota_load_w": 4, "bota_load_l": 2, "bota_tail_units": 1, "bota_tail_w": 2, "bota_deg_bars": 2, "bota_deg_l": 80,
@@ -55,7 +54,6 @@ def sizes(overrides=None, path=GENERATED):
     """Hand sizes with the replica counts that follow the generated ones."""
     made = generated(path)
     values = dict(SIZES)
-    values["msr_m"] = max(1, round(made.MS.nf * made.MBP.nf / made.M2.nf))
     values["rlr_bars"] = max(1, round(made.M2.nf / made.MBP.nf / made.RL.bars))
     values.update(overrides or {})
 
@@ -99,7 +97,10 @@ BENCHES = {
     "release": ("bench_release.sp.j2", {"levels": [1.0, 0.0], "hold": 5e-6, "step": "5n"}),
     "twotone": ("bench_twotone.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p"}),
     "ripple": ("bench_ripple.sp.j2", {"quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p",
-                                      "ripple_v": 0.02, "supply_low": 1.35, "supply_high": 1.95}),
+                                      "ripple_v": 0.02, "supply_low": 1.35, "supply_high": 1.95, "reference": False}),
+    "ripple_move": ("bench_ripple.sp.j2", {"quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p",
+                                           "ripple_v": 0.02, "supply_low": 1.35, "supply_high": 1.95,
+                                           "reference": True}),
     "fall": ("bench_fall.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "drive": f"{round(100e-9 * 1.85e9)}/1.85e9",
                                   "fall": "500n", "carrier": 1.85e9, "step": "40p", "high_window": 20e-9}),
     "ramp": ("bench_ramp.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "ramp": "500n", "amax": 0.3, "tail": "100n",

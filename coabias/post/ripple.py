@@ -17,19 +17,19 @@ PHASE_TOLERANCE_DEG = 10.0
 RANGE_TOLERANCE_V = 1e-4        # V, beyond the supply range
 
 
-def supply_sine(time, vdd, start, stop, spacing):
+def supply_sine(time, vdd, start, stop, spacing, quiet):
     """Peak amplitude of VDD's component at the spacing over [start, stop), and its phase in
     degrees against the peaks of the envelope: 0 when the crest of the ripple falls on them.
 
-    The window starts half an envelope period after the tones do, at a trough of the
-    envelope, so a ripple whose crest falls on the peaks reads 180 degrees from the window's
-    start."""
+    The envelope peaks when the tones start, at quiet, and every period after, so the phase
+    read from the window's start is moved back by the window's offset from quiet."""
     whole = whole_periods(stop - start, spacing, "ripple")
     samples = window_samples(time, vdd, start, stop, 8 * whole)
     spectrum = np.fft.rfft(samples - samples.mean())
     component = spectrum[whole]
     amplitude = 2 * abs(component) / len(samples)
-    phase = np.degrees(np.angle(component)) % 360.0 - 180.0
+    offset_deg = 360.0 * (start - quiet) * spacing
+    phase = (np.degrees(np.angle(component)) - offset_deg + 180.0) % 360.0 - 180.0
     return amplitude, phase
 
 
@@ -38,11 +38,13 @@ def phase_gap(first, second):
     return abs((first - second + 180.0) % 360.0 - 180.0)
 
 
-def check_supply(time, vdd, start, stop, spacing, asked_v, asked_deg):
+def check_supply(time, vdd, start, stop, spacing, asked_v, asked_deg, quiet):
     """The measured ripple, refused unless it is the asked one and VDD stays in its range."""
     if asked_v <= 0:
         raise WaveformError(f"the asked ripple is {asked_v:g} V, not a ripple")
-    amplitude, phase = supply_sine(time, vdd, start, stop, spacing)
+    if not quiet < start:
+        raise WaveformError(f"the window starts at {start:g} s, not after the tones start at {quiet:g} s")
+    amplitude, phase = supply_sine(time, vdd, start, stop, spacing, quiet)
     if abs(amplitude / asked_v - 1) > AMPLITUDE_TOLERANCE:
         raise WaveformError(f"VDD carries {amplitude * 1e3:.2f} mV at the spacing, not the "
                             f"{asked_v * 1e3:.2f} mV asked")
@@ -57,9 +59,9 @@ def check_supply(time, vdd, start, stop, spacing, asked_v, asked_deg):
 
 
 def figures(folder):
-    start, stop, spacing, asked_v, asked_deg = read_numbers(folder / "window.txt", 5)
+    start, stop, spacing, asked_v, asked_deg, quiet = read_numbers(folder / "window.txt", 6)
     time, (_, vdd) = read_traces(folder / "out.txt", 2)
-    return check_supply(time, vdd, start, stop, spacing, asked_v, asked_deg)
+    return check_supply(time, vdd, start, stop, spacing, asked_v, asked_deg, quiet)
 
 
 def worst_phase(rippled, clean, ripple_v):

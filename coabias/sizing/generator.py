@@ -31,11 +31,14 @@ COMMAND = "build/venv/bin/python -m coabias.sizing.generator"
 # ----------------------------------------------------------------------------
 # Design constants
 # ----------------------------------------------------------------------------
-BIAS_V          = 0.70       # quiescent CS gate
-# B at fs, 125 C runs about 1.3 times tt's; once VQBUF lost its offset, VQ
-# sat higher there and eq. (6)'s B took the strongest drive past 1.00 V, so
-# the design value at tt is held under this ceiling
-B_CEILING_V     = 0.172
+BIAS_V          = 0.70       # quiescent CS gate, the nominal VQ0
+
+# beta = B / VQ0 from both ends of the window, architecture section 4.3: the
+# top of OUT with VQ at the top of its budget, and B with VQ at the bottom
+VQ_BUDGET_V     = 0.072      # section 4.1, worst case with mismatch
+DRAIN_TERMS     = 0.02       # the mirror's drain terms, either way
+EXTRACTION_V    = 0.010      # kept under vout_max for extraction
+KICK_V          = 0.010      # kept under vout_max for the kick of the switch
 NOMINAL_TONE_V  = 0.20
 SWEEP           = (0.30, 1.30)
 
@@ -52,9 +55,14 @@ FAULT_MARGIN_NS = 0.5        # one finger must fall this much slower than the li
 M2_RATIO        = 8          # W2 = 8 W3
 
 PFET_L          = 1.0
-PFET_FINGER     = 5          # um, M2, MBP and MS
+PFET_FINGER     = 5          # um, M2 and MBP
 IBP             = 38.2e-6    # three units of the block's reference, as its nfet sink carries them at tt
-MS_WIDTHS       = tuple(range(100, 1001, 50))
+
+# MS switches M2's source; its gate charge scales with L squared at a given
+# drop, its leakage rises steeply below L = 0.5 um
+MS_L            = 0.5
+MS_FINGER       = 2.5
+MS_WIDTHS       = tuple(range(40, 401, 10))
 MS_DROP_MAX     = 0.100
 MS_LEAK_MAX_UA  = 10.0       # current budget, section 4.5
 
@@ -67,9 +75,11 @@ FALL_CORNERS    = {"fs_-40c_1.35v": Corner("fs", 1.35, -40, "high", "high"),
                    "ss_-40c_1.35v": Corner("ss", 1.35, -40, "high", "high")}
 FAULT_VQ        = 0.70       # the block's own level, where one finger is strongest
 
-# top of OUT for the switch: VQ0 top, buffer offset, B at +10 %, section 4.3
-TOP_VQ          = 0.748
-SWITCH_CORNER   = Corner("sf", 1.35, -40, "low", "low")
+# MS's drop is held at the low supply over every process with res low and
+# high, at both temperature ends: sf, -40 C carries the most current, the
+# hot corners the least mobility
+SWITCH_CORNERS  = {f"{process}_{res}_{temp}c": Corner(process, 1.35, temp, res, res)
+                   for process in ("tt", "ss", "ff", "sf", "fs") for res in ("low", "high") for temp in (-40, 125)}
 LEAK_CORNER     = Corner("fs", 1.95, 125, "high", "high")
 BRANCH_VQ       = 0.70
 MEASURE_SPACING = 5e6        # two-tone run of the sized block, case DR7
@@ -160,26 +170,41 @@ def fall_task(corner, tag, width, finger, rl, vq, wire, inject):
     return (f"fall/{tag}_w{width:g}_f{finger:g}_rl{rl:g}_vq{round(vq * 1000)}", deck, ("t90_10_ns",))
 
 
-def switch_task(corner, tag, width, current, v_top, vq, rl):
+def replica_fingers(ms_width, bp_fingers, m2_fingers):
+    """MSR: MS scaled by MBP to M2, in fingers near MS's own, so that its drop at IBP is MS's at I2."""
+    width = ms_width * bp_fingers / m2_fingers
+    count = max(1, round(width / MS_FINGER))
+    finger = round(width / count, 2)
+    if finger < 0.42:
+        raise SizingError(f"MSR of {width:.3f} um is under the kit's least width")
+    return finger, count
+
+
+def switch_task(corner, tag, width, current, vq, rl, bp_fingers, m2_fingers):
+    msr_finger, msr_count = replica_fingers(width, bp_fingers, m2_fingers)
     deck = render("sizing_switch.sp.j2", header=model_header(corner), vdd=corner.vdd,
-                  current=f"{current:.6g}", v_top=v_top, vq=vq, finger_w=PFET_FINGER, l=PFET_L,
-                  fingers=round(width / PFET_FINGER), rl_model="1p41", rl_l=rl_model_l(rl_bar_length(rl)),
+                  current=f"{current:.6g}", vq=vq, ms_finger=MS_FINGER, ms_l=MS_L,
+                  ms_fingers=round(width / MS_FINGER), msr_finger=msr_finger, msr_fingers=msr_count,
+                  finger_w=PFET_FINGER, l=PFET_L, bp_fingers=bp_fingers, m2_fingers=m2_fingers,
+                  ibp=f"{IBP:.6g}", rl_model="1p41", rl_l=rl_model_l(rl_bar_length(rl)),
                   rs_nominal_ohm=f"{rl * RL_BARS:.6g}")
     return (f"switch/{tag}_w{width:g}", deck, ("drop_v", "leak_ua", "closed_ua"))
 
 
 def branch_task(corner, tag, sizes, b_design, rail_shift=0.0):
+    msr_finger, msr_count = replica_fingers(sizes["ms_width"], sizes["bp_fingers"], sizes["m2_fingers"])
     deck = render("sizing_branch.sp.j2", header=model_header(corner), vdd=corner.vdd, vq=BRANCH_VQ, data="branch.txt",
                   rail_shift=rail_shift,
                   b_design=b_design, ibp=f"{IBP:.6g}", finger_w=PFET_FINGER, l=PFET_L,
                   bp_fingers=sizes["bp_fingers"], m2_fingers=sizes["m2_fingers"],
-                  ms_fingers=sizes["ms_fingers"], ms_replica=sizes["ms_replica"],
+                  ms_finger=MS_FINGER, ms_l=MS_L, ms_fingers=round(sizes["ms_width"] / MS_FINGER),
+                  msr_finger=msr_finger, msr_fingers=msr_count,
                   rl_model="1p41", rl_l=rl_model_l(sizes["rl_body"]), rl_bars=RL_BARS,
                   rs_nominal_ohm=f"{sizes['rl_ohm'] * RL_BARS:.6g}")
     return (f"branch/{tag}_bp{sizes['bp_fingers']}_shift{round(rail_shift * 1000)}", deck, ())
 
 
-def branch_point(text, source):
+def branch_point(text, source, vdd):
     """Figures of the branch where MBP carries its share of the reference, read from the VBP sweep."""
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
@@ -192,7 +217,7 @@ def branch_point(text, source):
         rows.append(values[1::2])
     if not rows:
         raise SizingError(f"{source} is empty")
-    mbp, target, out, i2, m2d = np.array(rows).T
+    mbp, target, out, i2, m2s = np.array(rows).T
     error = mbp - target
     crossing = np.nonzero((error[:-1] < 0) & (error[1:] >= 0))[0]
     if len(crossing) == 0:
@@ -204,7 +229,7 @@ def branch_point(text, source):
         return float(column[k] + share * (column[k + 1] - column[k]))
     vq = BRANCH_VQ
     return {"b_v": at(out) - vq, "i2_ua": at(i2) * 1e6, "ibp_ua": at(target) * 1e6,
-            "ms_drop_v": at(m2d) - at(out)}
+            "ms_drop_v": vdd - at(m2s)}
 
 
 # ----------------------------------------------------------------------------
@@ -265,62 +290,90 @@ def size_fall(runs, limit, rl, b_design):
     return w3, unit, figures, fault, log
 
 
-def size_switch(runs, i2max, b_design, rl):
-    v_top = TOP_VQ + 1.1 * b_design
+def size_switch(runs, i2max, rl, bp_fingers, m2_fingers):
+    """Smallest MS whose drop at I2MAX holds at every switch corner; its leakage into OUT through
+    M2 when open, at fs, 125 C, 1.95 V, must stay in its budget."""
     log = {}
 
     def drop(width):
-        figures = runs.many({"closed": switch_task(SWITCH_CORNER, "sf_-40c_1.35v", width, i2max, v_top,
-                                                   BRANCH_VQ, rl)})["closed"]
-        log[width] = figures
-        return {"sf_-40c_1.35v": figures["drop_v"]}
+        tasks = {name: switch_task(corner, name, width, i2max, BRANCH_VQ, rl, bp_fingers, m2_fingers)
+                 for name, corner in SWITCH_CORNERS.items()}
+        log[width] = runs.many(tasks)
+        return {name: figures["drop_v"] for name, figures in log[width].items()}
 
-    width, _, _ = smallest_passing(MS_WIDTHS, drop, MS_DROP_MAX)
-    leak = runs.many({"open": switch_task(LEAK_CORNER, "fs_125c_1.95v", width, i2max, v_top,
-                                          BRANCH_VQ, rl)})["open"]["leak_ua"]
+    width, drops, _ = smallest_passing(MS_WIDTHS, drop, MS_DROP_MAX)
+    corner, value = worst(drops)
+    leak = runs.many({"open": switch_task(LEAK_CORNER, "fs_125c_1.95v", width, i2max, BRANCH_VQ, rl,
+                                          bp_fingers, m2_fingers)})["open"]["leak_ua"]
     if leak > MS_LEAK_MAX_UA:
-        raise SizingError(f"MS of {width} um leaks {leak:.2f} uA open at fs, 125 C, over the "
+        raise SizingError(f"MS of {width} um leaks {leak:.2f} uA into OUT open at fs, 125 C, over the "
                           f"{MS_LEAK_MAX_UA:g} uA of its budget")
-    return width, log[width]["drop_v"], log[width]["closed_ua"], v_top, leak
+    return width, value, log[width][corner]["closed_ua"], corner, leak
 
 
 def pfet_fingers(width):
     return max(1, round(width / PFET_FINGER))
 
 
-def size_injection(runs, corners, b_design, rl, w3, ms_width):
-    """MBP from IBP at M2's density, trimmed so that the settled B at tt is the design value."""
+def injection_start(b_design, rl, w3):
+    """M2's fingers, and MBP's from IBP at M2's density."""
     m2_fingers = pfet_fingers(M2_RATIO * w3)
-    i2max = b_design / rl
-    bp_fingers = pfet_fingers(M2_RATIO * w3 * IBP / i2max)
-    ms_fingers = pfet_fingers(ms_width)
-    sizes = {"m2_fingers": m2_fingers, "ms_fingers": ms_fingers, "rl_body": rl_bar_length(rl), "rl_ohm": rl}
+    return m2_fingers, pfet_fingers(M2_RATIO * w3 * IBP / (b_design / rl))
+
+
+def pick_trim(tried, b_design, side=None):
+    """MBP's finger count whose B is nearest the design value; side "under" keeps B at or under it
+    and "over" at or over it, where one of the tried counts does."""
+    if not tried:
+        raise SizingError("no MBP finger count was tried")
+    allowed = {count: figures for count, figures in tried.items()
+               if side is None or (side == "under" and figures["b_v"] <= b_design)
+               or (side == "over" and figures["b_v"] >= b_design)}
+    pool = allowed or tried
+    return min(pool, key=lambda count: abs(pool[count]["b_v"] - b_design))
+
+
+def size_injection(runs, corners, b_design, rl, w3, ms_width, side=None):
+    """MBP trimmed from its start so that the settled B at tt is the design value, on the side of
+    it that the binding end of beta asks for; MSR follows."""
+    m2_fingers, bp_fingers = injection_start(b_design, rl, w3)
+    sizes = {"m2_fingers": m2_fingers, "ms_width": ms_width, "rl_body": rl_bar_length(rl), "rl_ohm": rl}
     tried = {}
+
+    def branch(count):
+        sizes["bp_fingers"] = count
+        tried[count] = branch_runs(runs, {"tt": branch_task(corners["tt"], "tt", sizes, b_design)},
+                                   corners["tt"].vdd)["tt"]
     for _ in range(4):
-        sizes["bp_fingers"] = bp_fingers
-        sizes["ms_replica"] = max(1, round(ms_fingers * bp_fingers / m2_fingers))
-        figures = branch_runs(runs, {"tt": branch_task(corners["tt"], "tt", sizes, b_design)})["tt"]
-        tried[bp_fingers] = figures
-        better = max(1, round(bp_fingers * figures["b_v"] / b_design))
+        branch(bp_fingers)
+        better = max(1, round(bp_fingers * tried[bp_fingers]["b_v"] / b_design))
         if better in tried:
             break
         bp_fingers = better
-    bp_fingers = min(tried, key=lambda count: abs(tried[count]["b_v"] - b_design))
+    # more fingers of MBP lower B; the neighbour on the asked side is tried as well
+    nearest = pick_trim(tried, b_design)
+    neighbour = nearest + (1 if side == "under" else -1 if side == "over" else 0)
+    if side and neighbour >= 1 and neighbour not in tried:
+        branch(neighbour)
+    bp_fingers = pick_trim(tried, b_design, side)
     sizes["bp_fingers"] = bp_fingers
-    sizes["ms_replica"] = max(1, round(ms_fingers * bp_fingers / m2_fingers))
     spread = {name: branch_task(corner, name, sizes, b_design) for name, corner in corners.items()}
     spread["tt_rail_up"] = branch_task(corners["tt"], "tt", sizes, b_design, SLOPE_SHIFT)
-    figures = branch_runs(runs, spread)
+    supplies = {name: corner.vdd for name, corner in corners.items()}
+    supplies["tt_rail_up"] = corners["tt"].vdd
+    figures = branch_runs(runs, spread, supplies)
     figures["tt_rail_up"]["b_v"] -= SLOPE_SHIFT
     return sizes, figures
 
 
-def branch_runs(runs, tasks):
+def branch_runs(runs, tasks, supplies):
+    """supplies: one VDD for every task, or {key: VDD}."""
     runs.many(tasks)
     figures = {}
     for key, (sub, _, _) in tasks.items():
         path = runs.folder / sub / "branch.txt"
-        figures[key] = branch_point(path.read_text() if path.is_file() else "", str(path))
+        vdd = supplies[key] if isinstance(supplies, dict) else supplies
+        figures[key] = branch_point(path.read_text() if path.is_file() else "", str(path), vdd)
     return figures
 
 
@@ -353,21 +406,45 @@ def sizes_text(design):
     return "\n".join(lines)
 
 
-def design_b(b_eq6, low, high, ceiling=None):
-    """Eq. (6) value clipped to the window, the design value held under the ceiling, whether it was
-    clipped, and the note that says how it was moved."""
-    b_window, clipped = clip(float(b_eq6), low, high)
-    b_design = b_window if ceiling is None else min(b_window, ceiling)
-    note = f" (clipped to the specification's window of {low:g} V to {high:g} V)" if clipped else ""
-    if b_design < b_window:
-        note += f" (held at the ceiling of {ceiling:g} V for the top of the output)"
-    return b_window, b_design, clipped, note
+def beta_window(vq0, budget, drain, top, floor):
+    """Least and greatest beta = B / VQ0: B at or over floor with VQ at the bottom of its budget
+    and the drain terms against it, and OUT's top at or under top with VQ at the top of its budget
+    and the terms for it, architecture section 4.3."""
+    low_vq, high_vq = vq0 - budget, vq0 + budget
+    if low_vq <= 0 or drain >= 1:
+        raise SizingError(f"a VQ budget of {budget:g} V around {vq0:g} V with drain terms of {drain:g} leaves "
+                          f"no positive B")
+    least = floor / (low_vq * (1 - drain))
+    greatest = (top / high_vq - 1) / (1 + drain)
+    if least > greatest:
+        raise SizingError(f"no beta holds both ends of the window: B of at least {floor:g} V with VQ at "
+                          f"{low_vq:.3f} V needs beta of at least {least:.4f}, and a top of at most {top:.3f} V "
+                          f"with VQ at {high_vq:.3f} V allows at most {greatest:.4f}")
+    return least, greatest
 
 
-def b_report(b_eq6, low, high, measured=None, ceiling=None):
-    """Eq. (6) value, design value and the measured amplitude at the spacing, case DR7."""
-    _, b_design, _, note = design_b(b_eq6, low, high, ceiling)
-    lines = [f"eq. (6) at tt {b_eq6:.4f} V, design b_v {b_design:.4f} V{note}"]
+def design_b(b_eq6, vq0, least, greatest):
+    """Eq. (6)'s beta held inside the window: the design beta, the design B at VQ0, and the note
+    that says how it was moved."""
+    wanted = b_eq6 / vq0
+    beta = min(max(wanted, least), greatest)
+    note = ""
+    if beta < wanted:
+        note = f" (held at the greatest beta {greatest:.4f}, set by the top of the output)"
+    elif beta > wanted:
+        note = f" (raised to the least beta {least:.4f}, set by the floor of B)"
+    return beta, beta * vq0, note
+
+
+def b_report(b_eq6, vq0, least, greatest, measured=None):
+    """beta from both ends, the design B beside eq. (6) with the shortfall, and the measured
+    amplitude at the spacing, case DR7."""
+    beta, b_design, note = design_b(b_eq6, vq0, least, greatest)
+    short = b_eq6 - b_design
+    lines = [f"beta from both ends of the window {least:.4f} to {greatest:.4f}; design beta {beta:.4f}{note}",
+             f"design b_v {b_design:.4f} V at VQ0 {vq0:g} V against eq. (6) at tt {b_eq6:.4f} V (beta "
+             f"{b_eq6 / vq0:.4f}): " + (f"{short:.4f} V short of eq. (6)" if short > 0
+                                       else f"{-short:.4f} V over eq. (6)" if short < 0 else "as eq. (6)")]
     if measured is None:
         lines.append("measured amplitude at the spacing: not measured")
     else:
@@ -399,6 +476,8 @@ def generate(folder, jobs, report=print):
     corners = locked_corners(limits)
     low, high = spec_row(limits, "b_swing")["min"], spec_row(limits, "b_swing")["max"]
     fall_limit = spec_row(limits, "fall")["max"]
+    top = spec_row(limits, "vout_max")["max"] - EXTRACTION_V - KICK_V
+    least, greatest = beta_window(BIAS_V, VQ_BUDGET_V, DRAIN_TERMS, top, low)
     runs = Runs(folder, jobs)
 
     # driver and eq. (6)
@@ -406,14 +485,17 @@ def generate(folder, jobs, report=print):
     nominal = table["tt"]
     if nominal["b_eq6"] is None:
         raise SizingError(f"tt at {point:.3f} V: {nominal['refused']}")
-    b_window, b_design, clipped, _ = design_b(nominal["b_eq6"], low, high, B_CEILING_V)
+    b_window, clipped = clip(float(nominal["b_eq6"]), low, high)
+    beta, b_design, _ = design_b(nominal["b_eq6"], BIAS_V, least, greatest)
+    if not low <= b_design <= high:
+        raise SizingError(f"the design B of {b_design:.4f} V is outside the specification's {low:g} V to {high:g} V")
     report(f"driver coefficients at {point:.3f} V (run {folder}/transfer)")
     for name, row in table.items():
         shown = f"{row['b_eq6']:.4f} V" if row["b_eq6"] is not None else f"refused: {row['refused']}"
         report(f"  {name:<4} G1 {row['g1']:+.4e}  G2 {row['g2']:+.4e}  G3 {row['g3']:+.4e}  eq.6 {shown}")
 
     # RL from the rail's sink budget at eq. (6)'s B, M3 and its unit finger
-    # from the fall; a B held under its ceiling sinks less through the same RL
+    # from the fall; a B held by beta sinks less through the same RL
     rl = grid_up(b_window / I2MAX_CEILING, RL_GRID)
     w3, unit, fall, fault, fall_log = size_fall(runs, fall_limit, rl, b_design)
     worst_corner, worst_fall = worst(fall)
@@ -426,10 +508,13 @@ def generate(folder, jobs, report=print):
 
     # switch and injection mirror
     i2max = b_design / rl
-    ms_width, ms_drop, ms_current, v_top, ms_leak = size_switch(runs, i2max, b_design, rl)
-    report(f"MS {ms_width} um: drop {ms_drop * 1000:.1f} mV at {ms_current:.0f} uA, OUT at {v_top:.3f} V, "
-           f"sf, -40 C, 1.35 V; open leakage {ms_leak:.2f} uA at fs, 125 C, 1.95 V (run {folder}/switch)")
-    sizes, spread = size_injection(runs, corners, b_design, rl, w3, ms_width)
+    m2_start, bp_start = injection_start(b_design, rl, w3)
+    ms_width, ms_drop, ms_current, ms_corner, ms_leak = size_switch(runs, i2max, rl, bp_start, m2_start)
+    report(f"MS {ms_width} um at L = {MS_L:g} um: drop at most {ms_drop * 1000:.1f} mV at {ms_current:.0f} uA "
+           f"({ms_corner}, 1.35 V) over {len(SWITCH_CORNERS)} corners with res low and high at -40 C and 125 C; open, "
+           f"M2 passes {ms_leak:.2f} uA into OUT at fs, 125 C, 1.95 V (run {folder}/switch)")
+    side = "under" if beta == greatest else "over" if beta == least else None
+    sizes, spread = size_injection(runs, corners, b_design, rl, w3, ms_width, side)
     report(f"M2 {sizes['m2_fingers']} fingers, MBP {sizes['bp_fingers']} fingers of {PFET_FINGER} um at "
            f"L = {PFET_L:g} um (run {folder}/branch)")
     for name, figures in spread.items():
@@ -440,14 +525,22 @@ def generate(folder, jobs, report=print):
 
     w2 = sizes["m2_fingers"] * PFET_FINGER
     wbp = sizes["bp_fingers"] * PFET_FINGER
+    msr_finger, msr_count = replica_fingers(ms_width, sizes["bp_fingers"], sizes["m2_fingers"])
     design = {
         "design": {
             "bias_v": BIAS_V,
             "evaluation_v": round(point, 4),
             "r": SECOND_TONE,
             "b_eq6_v": round(nominal["b_eq6"], 4),
+            "b_eq6_clipped": clipped,
+            "vq_budget_v": VQ_BUDGET_V,
+            "drain_terms": DRAIN_TERMS,
+            "top_v": round(top, 4),
+            "beta_least": round(least, 4),
+            "beta_greatest": round(greatest, 4),
+            "beta": round(beta, 4),
             "b_v": round(b_design, 4),
-            "b_clipped": clipped,
+            "b_shortfall_v": round(nominal["b_eq6"] - b_design, 4),
             "b_branch_tt_v": round(spread["tt"]["b_v"], 4),
             "i2max_ua": round(spread["tt"]["i2_ua"], 1),
             "ibp_ua": IBP * 1e6,
@@ -455,6 +548,7 @@ def generate(folder, jobs, report=print):
             "fall_worst_corner": worst_corner,
             "one_finger_fall_ns": round(min(fault.values()), 2),
             "ms_drop_mv": round(ms_drop * 1000, 1),
+            "ms_drop_corner": ms_corner,
             "ms_leak_ua": round(ms_leak, 2),
             "m2_slope_pct_per_100mv": round(slope * 100, 2),
         },
@@ -465,11 +559,13 @@ def generate(folder, jobs, report=print):
                "nf": sizes["m2_fingers"]},
         "MBP": {"model": "pfet_01v8_lvt", "w": wbp, "l": PFET_L, "finger_w": PFET_FINGER,
                 "nf": sizes["bp_fingers"]},
-        "MS": {"model": "pfet_01v8_lvt", "w": ms_width, "l": PFET_L, "finger_w": PFET_FINGER,
-               "nf": sizes["ms_fingers"]},
+        "MS": {"model": "pfet_01v8_lvt", "w": ms_width, "l": MS_L, "finger_w": MS_FINGER,
+               "nf": round(ms_width / MS_FINGER)},
+        "MSR": {"model": "pfet_01v8_lvt", "w": round(msr_finger * msr_count, 2), "l": MS_L, "finger_w": msr_finger,
+                "nf": msr_count},
     }
     measured = measure_block(runs, design)
-    for line in b_report(nominal["b_eq6"], low, high, measured, B_CEILING_V):
+    for line in b_report(nominal["b_eq6"], BIAS_V, least, greatest, measured):
         report(line)
     design["design"]["measured_b_v"] = round(measured["b_v"], 4)
     design["design"]["measured_amp_df_v"] = round(measured["amp_df_v"], 4)

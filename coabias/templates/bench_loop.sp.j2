@@ -31,7 +31,7 @@ let out_v = v(out)
 let vq_v = v(vq)
 print out_v vq_v
 {%- if gap %}
-let drain_gap_mv = (v(xdut.bp_d) - v(xdut.m2d)) * 1e3
+let drain_gap_mv = (v(xdut.rep) - v(out)) * 1e3
 print drain_gap_mv
 {%- endif %}
 alterparam inj=0
