@@ -793,7 +793,7 @@ column gives what followed.
        2026-12-23, which was not committed), so the
        drives now sense each other: G3's NOR takes GS through three
        inverters and GS's NAND takes G3 through three (datasheet section
-       15.3). This change of the logic's topology was not reviewed again.
+       15.3). This change of the logic's topology had no second review.
      - new figure edge_gap_on of the twotone bench and own rows
        edge_gap_on, edge_gap_on_rlow and edge_gap_on_rhigh, at least
        150 ps (481 ps at worst in the sign-off run)
