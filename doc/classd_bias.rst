@@ -928,14 +928,12 @@ given below from the same run (section 15.5).
      - fs, res low, 1.95 V, 125 C, 5 MHz
    * - b_swing_3sigma (own)
      - at least 0.15 V
-     - mean 0.169 V, mean - 3 sigma 0.153 V (40 samples)
-     - sf, res high, 1.35 V, 30 C, 10 MHz
+     - mean 0.170 V, mean - 3 sigma 0.156 V (40 samples)
+     - ff, res high, 1.95 V, 125 C, 10 MHz
 
 The lowest B of the run is 0.1692 V at ff with res high, 1.95 V, 125 C,
 10 MHz, 0.1 mV under the 0.1693 V of sf with res high, 1.35 V, 30 C, where
-VQ is lowest and where b_swing_3sigma was read. The configuration now
-reads b_swing_3sigma at the ff point; this document gives no figure of
-that row yet.
+VQ is lowest; b_swing_3sigma is read at the ff point.
 
 With the unit current VQ0 / RS, B is a share beta of VQ0, so B and VQ are
 largest at one point. The sizing generator sets beta from both ends of the
@@ -1320,39 +1318,39 @@ the worse sideband of each copy and improve_db, from the run of section 6.
      - Sideband difference on OUT
    * - tt
      - -20.3 dBc to -15.4 dBc
-     - -19.1 dBc to -14.3 dBc
-     - -3.77 dB to 0.27 dB
-     - up to 0.63 dB
+     - -18.8 dBc to -14.2 dBc
+     - -3.94 dB to 0.20 dB
+     - up to 0.33 dB
    * - ss
-     - -22.8 dBc to -16.7 dBc
-     - -20.1 dBc to -14.8 dBc
-     - -6.26 dB to -0.04 dB
-     - up to 0.51 dB
+     - -23.2 dBc to -16.7 dBc
+     - -19.8 dBc to -14.6 dBc
+     - -6.60 dB to -0.12 dB
+     - up to 0.27 dB
    * - ff
      - -18.7 dBc to -14.4 dBc
-     - -18.2 dBc to -14.1 dBc
-     - -1.95 dB to 0.60 dB
-     - up to 0.84 dB
+     - -18.0 dBc to -14.0 dBc
+     - -2.13 dB to 0.56 dB
+     - up to 0.47 dB
    * - sf
      - -18.9 dBc to -14.4 dBc
-     - -18.5 dBc to -14.1 dBc
-     - -1.91 dB to 0.54 dB
-     - up to 0.75 dB
+     - -18.3 dBc to -14.1 dBc
+     - -1.96 dB to 0.50 dB
+     - up to 0.53 dB
    * - fs
-     - -23.2 dBc to -16.7 dBc
-     - -19.8 dBc to -14.7 dBc
-     - -6.58 dB to -0.03 dB
-     - up to 0.62 dB
+     - -23.1 dBc to -16.7 dBc
+     - -19.3 dBc to -14.4 dBc
+     - -6.90 dB to -0.24 dB
+     - up to 0.24 dB
 
 The row asks for at least 1.0 dB and is missed at all 20 points. The
-injection helps a little only at 1.35 V and 125 C (up to 0.60 dB at ff)
+injection helps a little only at 1.35 V and 125 C (up to 0.56 dB at ff)
 and costs most at 1.95 V and -40 C, where the fixed copy is most linear
-(-23.2 dBc at fs). The fixed copy sits at the VQ of each run, which the
+(-23.2 dBc at ss and fs). The fixed copy sits at the VQ of each run, which the
 repair of VQBUF's offset raised, so its
 sidebands moved against the former run as well (VQ at fs rose by 14 mV
 to 22 mV, section 6). The two sidebands of the
-fixed copy agree within 0.1 dB; on OUT they part by up to 0.84 dB, the
-lower one worse at 18 of the 20 points.
+fixed copy agree within 0.1 dB; on OUT they part by up to 0.53 dB, the
+lower one worse at 17 of the 20 points.
 
 The injection study of the sizing report (section 6) reads OUT of the same
 bench at tt, sf and fs and applies its parts to the driver alone, from the
@@ -1617,16 +1615,14 @@ Over the crossings B is least at ff with res high, 1.35 V, 125 C
 (0.1672 V) and largest at ss with res low, 1.35 V, 125 C (0.1949 V), and
 the top is highest at fs with res low, 1.95 V, 125 C (0.9424 V). The rows
 run at these points, each at both spacings and four phases; they moved
-there from the points of the former sweep with the repair of section 15,
-so the table gives their figures from this sweep, whose ripple deck is
-the sign-off deck, and not from the sign-off run of section 6, which
-read them at the former points. The least top is 0.8583 V (sf, 1.35 V,
--40 C), far under its limit, so no row holds it. The two ripple_b_move
-rows read how far the ripple moves B against the same run without it,
-at sf, 1.35 V, -40 C, where B follows VDD most (section 13.3), and at fs,
-1.35 V, 125 C, where XCBP is least in accumulation (design review DR37);
-their figures, with pm_vbp and drain_match, are from the sign-off run of
-section 6.
+there from the points of the former sweep with the repair of section 15.
+The least top is 0.8583 V (sf, 1.35 V, -40 C), far under its limit, so no
+row holds it. The two ripple_b_move rows read how far the ripple moves B
+against the same run without it, at sf, 1.35 V, -40 C, where B follows
+VDD most (section 13.3), and at fs, 1.35 V, 125 C, where XCBP is least in
+accumulation (design review DR37). The table gives the rows from the
+sign-off run of section 6, whose ripple figures equal the sweep's at the
+same points.
 
 .. list-table::
    :header-rows: 1
@@ -1989,7 +1985,9 @@ edge_gap_on, with their crossing rows, hold 150 ps. Over every corner and
 crossing, the gap is 504 ps to 1301 ps at the end of an injection (least
 at ff, res low, 1.95 V, -40 C) and 481 ps to 1234 ps at its start, from
 the same run. M3 therefore turns on about 0.5 ns to 1.3 ns after MS
-opens; the fall's 90 % to 10 % time does not count that delay.
+opens, while RL alone starts the fall; the fall row's 90 % to 10 % time
+includes that start where OUT passes its 90 % point first (7.54 ns at
+worst, section 7).
 
 With MS in M2's source, M2's source node still carries charge when MS
 opens and discharges it through M2 for about a nanosecond: 972 fC after
@@ -2055,8 +2053,8 @@ The rows vout_max, b_swing, kick and the two edge gaps run at the
 crossings through the command benches twotone_rlow and twotone_rhigh,
 which write the twotone deck with the crossing's res and cap corner
 around the netlist that sign-off hands them: vout_max and b_swing with
-res low at ss and fs, b_swing with res high at sf (also at 30 C, where
-VQ is lowest there), and the kick and the gaps with res low at ss and fs
+res low at ss and fs, b_swing with res high at ff and sf (also at 30 C,
+where VQ is lowest at sf), and the kick and the gaps with res low at ss and fs
 and res high at ff and sf, each at both supply and temperature ends and
 both spacings. vout_max_3sigma and b_swing_3sigma read 40 mismatch
 samples at the highest top and the lowest B of those points. The
@@ -2077,7 +2075,7 @@ its line (section 4.2), while the block's rows hold. The centre of VQ has
 1.4 mV of slack (section 6.2), so a later change of the reference or of
 VQBUF that widens the span or sigma moves one end under its 20 mV target.
 zrail_3sigma keeps 0.55 ohm, iq_3sigma 10.0 uA, b_swing_3sigma
-2.5 mV and pm_rail 4.9 degrees of margin on the schematic, which
+5.6 mV and pm_rail 4.9 degrees of margin on the schematic, which
 extraction will spend; the logic added by the repair of the top of the
 output leaks about 8 uA more at fs, 1.95 V, 125 C (section 8). While the
 rail sinks 0.75 mA, VQ sits up to 6.1 mV above vq0f (design review
