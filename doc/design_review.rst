@@ -732,9 +732,9 @@ requirements of the repair, the plan and the schematic, ran the fall and
 two-tone benches at the corners and crossings at both supply and
 temperature ends with their own decks on the kit models, with a 60 mV
 offset on the rail and current senses in series with M2 and M3, and
-reported the four findings DR41 to DR44. The reviewed netlist had M3's
-body on VQ, six fingers of M3D gated by g3_b and MS at 70 um; the fix
-column gives what followed.
+reported the four findings DR41 to DR44. The netlist given to the
+reviewer had M3's body on VQ, six fingers of M3D gated by g3_b and MS at
+70 um; the fix column gives what followed.
 
 .. list-table::
    :header-rows: 1
