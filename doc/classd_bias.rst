@@ -285,13 +285,13 @@ both supply and temperature ends, from the sign-off run of section 6.
      - 50 MHz
    * - rail injecting (pm_rail)
      - 40
-     - 54.0 degrees
+     - 53.8 degrees
      - ff, 1.95 V, 125 C, 20 pF
-     - 49 MHz
+     - 50 MHz
 
 At 125 C with res low, where the review of the former schematic found 38
 to 42 degrees, the core loop keeps 72.5 to 80.4 degrees and the unit loop
-82.4 to 83.1 degrees (ff and sf). The VQ0 filter is outside both loops.
+82.3 to 83.0 degrees (ff and sf). The VQ0 filter is outside both loops.
 More capacitance on the VQ pin lowers the rail's margin, so the port
 table bounds it at 20 pF; the rail's own 340 pF of CQ sits inside the
 block.
@@ -555,7 +555,7 @@ distance from the worst value to the nearer limit.
      - 53 mV
    * - iq
      - at most 500 uA
-     - 313 uA to 425 uA (45 points)
+     - 314 uA to 425 uA (45 points)
      - sf, 1.95 V, -40 C
      - 75 uA
    * - vq_mismatch
@@ -585,7 +585,7 @@ distance from the worst value to the nearer limit.
      - 55 mV
    * - pm_ref (own)
      - at least 45 degrees
-     - 59.5 to 83.1 degrees (40 values, core and unit loops)
+     - 59.5 to 83.0 degrees (40 values, core and unit loops)
      - fs, 1.95 V, -40 C, core
      - 14.5 degrees
    * - pm_rail (own)
@@ -625,7 +625,7 @@ distance from the worst value to the nearer limit.
      - 35 mV
    * - vqbuf_offset_rhigh (own, crossing)
      - -5 mV to +5 mV
-     - -0.31 mV to +0.30 mV (12 values)
+     - -0.31 mV to +0.31 mV (12 values)
      - sf, 1.35 V, -40 C
      - 4.69 mV
    * - vqbuf_offset_rlow (own, crossing)
@@ -682,12 +682,12 @@ supply and temperature points, from the same run.
      - powerup_peak, V
    * - tt
      - 0.692 to 0.703
-     - 348 to 375
+     - 349 to 375
      - 5.4 to 20.1
      - 0.697 to 0.799
    * - ss
      - 0.704 to 0.714
-     - 313 to 342
+     - 314 to 342
      - 5.9 to 21.7
      - 0.706 to 0.805
    * - ff
@@ -702,11 +702,11 @@ supply and temperature points, from the same run.
      - 0.676 to 0.759
    * - fs
      - 0.713 to 0.725
-     - 323 to 349
+     - 324 to 357
      - 5.7 to 21.2
      - 0.717 to 0.847
 
-The mismatch of VQ has a sigma of 4.36 mV to 5.26 mV over the four points
+The mismatch of VQ has a sigma of 4.36 mV to 5.27 mV over the four points
 of vq_mismatch in the same run (40 samples each), against 7.0 mV to 7.4 mV
 with the former rail amplifier. The reference gives about 3.9 mV of it
 (section 6.2) and VQBUF's offset about 2.1 mV. The row holds with 67 mV
