@@ -732,7 +732,7 @@ VQ of each corner with the temperature where it falls.
    * - tt, nominal
      - 1.35 V / 1.95 V
      - 0.6920 V / 0.6952 V at 30 C
-     - 0.6998 V / 0.7031 V at 125 C
+     - 0.6999 V / 0.7032 V at 125 C
    * - ss, high
      - 1.35 V / 1.95 V
      - 0.7037 V / 0.7068 V at 30 C
@@ -744,7 +744,7 @@ VQ of each corner with the temperature where it falls.
    * - ff, low
      - 1.35 V / 1.95 V
      - 0.6822 V / 0.6856 V at 20 C
-     - 0.6910 V / 0.6951 V at 125 C
+     - 0.6911 V / 0.6951 V at 125 C
    * - ff, high
      - 1.35 V / 1.95 V
      - 0.6638 V / 0.6668 V at 30 C
@@ -764,7 +764,7 @@ VQ of each corner with the temperature where it falls.
    * - fs, low
      - 1.35 V / 1.95 V
      - 0.7313 V / 0.7350 V at 20 C
-     - 0.7412 V / 0.7457 V at 125 C
+     - 0.7414 V / 0.7457 V at 125 C
 
 VQ is lowest at 0.6544 V (sf, res high, 1.35 V, 30 C), an interior
 temperature, and highest at 0.7457 V (fs, res low, 1.95 V, 125 C). Every
@@ -796,19 +796,19 @@ mean - 3 sigma and mean + 3 sigma there.
      - 4.46 mV
      - 0.6412 V
      - 0.6679 V
-     - 2.13 mV
+     - 2.14 mV
    * - fs, res low, 1.95 V, 125 C
      - 0.7459 V
-     - 4.63 mV
+     - 4.64 mV
      - 0.7320 V
      - 0.7598 V
-     - 2.05 mV
+     - 2.06 mV
    * - tt, 1.5 V, 27 C
      - 0.6932 V
      - 4.50 mV
-     - 0.6797 V
+     - 0.6796 V
      - 0.7067 V
-     - 2.10 mV
+     - 2.11 mV
 
 Mean - 3 sigma at the lowest point sits 21.2 mV above 0.62 V and mean + 3
 sigma at the highest point 20.2 mV under 0.78 V, so both ends are at least
