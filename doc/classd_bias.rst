@@ -19,8 +19,8 @@ The schematic is written by ``make`` from ``classd_bias.spice.j2`` into
 MS and MSR) take their sizes from the committed file of the sizing generator
 (``doc/sizing.rst``); the others are set in ``coabias/blocks/classd_bias.py``.
 Only kit devices are used: nfet_01v8_lvt, pfet_01v8_lvt, res_high_po, MOS
-capacitors built from them, one accumulation-mode capacitor of pfet_01v8 on
-VBP (section 13) and the MIM capacitor CC (section 15.4). There is no layout
+capacitors built from the two transistors, and the MIM capacitor CC
+(section 15.4), the block's one capacitor that is not a MOS capacitor. There is no layout
 yet (milestone 3), so every figure below is from the schematic.
 
 .. figure:: figures/classd_twotone.png
@@ -97,7 +97,7 @@ the nodes that the benches probe.
        through MC
    * - CMP
      - ITH, Ih, C1, the E gate, NOR and NAND, drivers
-     - ITH = 1.5 I1q meets I1 at X; E = NOR(X, su) goes high above the
+     - ITH = 1.5 I1q meets I1 at X; E = NOR(X, su_d) goes high above the
        threshold and is buffered to EB; G3 = NOR(EB, g3_s) falls at once
        and rises once GS has risen, GS = NAND(EB, gs_s) rises at once and
        falls once G3 has fallen, g3_s and gs_s being GS and G3 each
@@ -115,18 +115,19 @@ the nodes that the benches probe.
      - MBP, MSR, IBP sink, TOP branch and RLR, replica amplifier, XCBP
      - MBP's source sits on MSR, MS scaled by MBP to M2, and its drain on
        the IBP sink; the amplifier sets VBP so that this drain equals VQ
-       plus IBP times RLR, the top of OUT; XCBP holds VBP to VDD, so M2's
-       source-to-gate voltage stays put above the loop's bandwidth
-       (section 13)
+       plus IBP times RLR, the top of OUT; XCBP and XCBI hold VBP to
+       MBP's source, so M2's source-to-gate voltage stays put above the
+       loop's bandwidth (section 13)
 
 A unit of the reference is two pfet fingers of 10 x 2 um on pg and carries
 12.2 uA at tt. No bench gives ngspice a node set: the dc, release and rail
 benches find the running state from the operating point, and the powerup
 bench starts from 0 V everywhere (section 4.5).
 
-su is high until the reference runs. It keeps E low, so a block whose
-reference has not started never injects, and it arms the kick of the
-start-up (section 4.5).
+su is high until the reference runs. It arms the kick of the start-up
+and holds the tail bias of the core amplifier on (section 4.5). su_d
+follows su up at once and falls some 10 us after it; it keeps E low, so
+a block whose reference has not started and settled never injects.
 
 4. Reference
 ============

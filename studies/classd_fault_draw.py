@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # classd_fault_draw.py    figures moved by the survivors of the fault draw
 # ----------------------------------------------------------------------------
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,11 +10,13 @@ from pathlib import Path
 from coabias.blocks import classd_bias
 from coabias.sim import loop
 from coabias.sim.deck import standalone
+from coabias.post import twotone
+from coabias.post.spread import three_sigma
 from coabias.sim.ngspice import Corner, model_header, run
 from coabias.sizing.generator import load_limits, locked_corners
 
 RUN = Path("build/studies/classd_fault_draw")
-JOBS = 2
+JOBS = int(os.environ.get("JOBS", 2))
 
 
 def scaled(netlist, instance, key, factor):
@@ -35,12 +38,30 @@ def wider_bar(netlist, instance):
     return pattern.sub(lambda match: match.group(1) + widths[match.group(2)], netlist, count=1)
 
 
-# the survivors of the draw of seed 20261223
+def one_more_bar(netlist, instance):
+    """A copy of one poly bar beside it, between the same nets."""
+    pattern = re.compile(rf"^{re.escape(instance)} (.*res_high_po_.*)$", re.M)
+    found = pattern.search(netlist)
+    if not found:
+        raise ValueError(f"no poly bar {instance}")
+    return netlist.replace(found.group(0), f"{found.group(0)}\n{instance}_added {found.group(1)}", 1)
+
+
+# the survivors of the draws of seed 20261223 and 20261224
 FAULTS = {
     "XRLR1 length x2": lambda netlist: scaled(netlist, "XRLR1", "l", 2),
     "XR212 width x2":  lambda netlist: wider_bar(netlist, "XR212"),
     "XENB width x0.5": lambda netlist: scaled(netlist, "XENB", "w", 0.5),
+    "XEND width x2":   lambda netlist: scaled(netlist, "XEND", "w", 2),
+    "XRQ3 one more bar": lambda netlist: one_more_bar(netlist, "XRQ3"),
 }
+
+# the rows of the rail that RQ exists to set, run whole on that fault
+RAIL_FAULT = "XRQ3 one more bar"
+RAIL_SUPPLIES = (1.35, 1.95)
+RAIL_TEMPERATURES = (-40, 125)
+RAIL_WORST = Corner("sf", 1.35, 125, "high", "high")
+RAIL_SAMPLES = 40
 
 # figures and the points they are read at
 CROSSED = {"vq_low": Corner("sf", 1.35, 30, "high", "high"), "vq_high": Corner("fs", 1.95, 125, "low", "low")}
@@ -65,7 +86,11 @@ def measure(netlist, folder):
             (place / "header.sp").write_text(model_header(corner))
             net, values, state = loop.LOOPS["vbp"]["inject_0p"]
             return task, loop.run_case("inject_0p", net, values, state, place / "header.sp", netlist, place)
-        return task, run(standalone(classd_bias.bench(bench), corner, netlist, parameters), place)
+        figures = run(standalone(classd_bias.bench(bench), corner, netlist, parameters), place)
+        if bench == "twotone":
+            figures.update({name: value for name, value in twotone.figures(place).items()
+                            if not isinstance(value, list)})
+        return task, figures
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return list(pool.map(one, tasks))
@@ -73,12 +98,37 @@ def measure(netlist, folder):
 
 FIGURES = {
     "dc": ("vq_v", "iq_ua", "vqbuf_offset_mv"),
-    "twotone": ("b_v", "vmax_v"),
+    "twotone": ("b_v", "vmax_v", "kick_mv", "edge_gap_ps", "edge_gap_on_ps"),
     "powerup": ("vq_v", "peak_v"),
     "loop_vbp": ("pm_deg", "drain_gap_mv"),
 }
 SCALE = {"vq_v": 1e3, "b_v": 1e3, "vmax_v": 1e3, "peak_v": 1e3}
-UNITS = {"iq_ua": "uA", "pm_deg": "deg"}
+UNITS = {"iq_ua": "uA", "pm_deg": "deg", "edge_gap_ps": "ps", "edge_gap_on_ps": "ps"}
+
+
+def rail_rows(netlist, folder):
+    """Least phase margin of the rail loop over its cases at the locked corners and supply and
+    temperature ends, and mean + 3 sigma of zrail at rest at its worst point."""
+    corners = locked_corners(load_limits())
+    points = [Corner(corner.process, vdd, temp, corner.res, corner.cap)
+              for corner in corners.values() for vdd in RAIL_SUPPLIES for temp in RAIL_TEMPERATURES]
+
+    def margin(point):
+        place = folder / "loop_rail" / point.name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "header.sp").write_text(model_header(point))
+        return min(loop.run_case(name, net, values, state, place / "header.sp", netlist, place / name)["pm_deg"]
+                   for name, (net, values, state) in loop.LOOPS["rail"].items())
+
+    def impedance(seed):
+        deck = standalone(classd_bias.bench("rail"), RAIL_WORST, netlist)
+        deck = deck.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH=1\n.option seed={seed}", 1)
+        return run(deck, folder / "zrail" / f"sample_{seed}", expect=("zrail_rest_ohm",))["zrail_rest_ohm"]
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        margins = list(zip(points, pool.map(margin, points)))
+        samples = list(pool.map(impedance, range(1, RAIL_SAMPLES + 1)))
+    return min(margins, key=lambda pair: pair[1]), three_sigma(samples)
 
 
 def main():
@@ -101,6 +151,14 @@ def main():
             low, high = min(values), max(values)
             unit = UNITS.get(key.split(".")[1].split()[0], "mV")
             print(f"    {key:<24} {low[0]:+9.3f} to {high[0]:+9.3f} {unit:<4} (least at {low[1]}, most at {high[1]})")
+
+    print(f"run {RUN}/rail, pm_rail over its cases at the locked corners and both supply and temperature ends, "
+          f"and zrail at rest over {RAIL_SAMPLES} samples at {RAIL_WORST.name}, the point of zrail_3sigma")
+    for name, netlist in (("without the fault", classd_bias.schematic()),
+                          (RAIL_FAULT, FAULTS[RAIL_FAULT](classd_bias.schematic()))):
+        (point, least), spread = rail_rows(netlist, RUN / "rail" / name.replace(" ", "_"))
+        print(f"  {name:<20} pm_rail least {least:.2f} deg at {point.name}; zrail mean {spread.mean:.3f} ohm, "
+              f"sigma {spread.sigma:.3f} ohm, mean + 3 sigma {spread.high:.3f} ohm")
     return 0
 
 

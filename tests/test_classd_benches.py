@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from coabias.blocks import classd_bias
-from coabias.post import imd3, twotone
+from coabias.post import imd3, supply, twotone
 from coabias.sim.deck import standalone
 from coabias.sim.ngspice import Corner, SimulationError, figure_lists, model_header, run
 from coabias.sizing.driver import injection_deck
@@ -245,3 +245,42 @@ def test_reference_restarts_after_a_longer_stop(tmp_path):
     figures, limits = core_stopped(tmp_path, 10e-6)
     assert figures["stopped"] < limits["min"] - 0.01
     assert limits["min"] <= figures["restarted"] <= limits["max"]
+
+
+# supply step and power-up with X held, on stand-ins
+
+def supply_step(name, edge, folder):
+    netlist = (CASES / "standin_supply_step.sp").read_text()
+    run(standalone(classd_bias.bench(name), Corner("tt", 1.35), netlist, f"edge_s={edge:g}"), folder)
+    return supply.figures(folder)
+
+
+@pytest.mark.parametrize("edge", [1e-6, 1e-8])
+def test_supply_step_reads_the_stand_in_at_rest(tmp_path, edge):
+    # VQ ends the 20 us hold within 0.1 mV of 0.70 V + 0.1 x 0.6 V
+    figures = supply_step("supply", edge, tmp_path)
+    assert figures["vq_v"] == [pytest.approx(0.70, abs=1e-4), pytest.approx(0.76, abs=1e-4)]
+    assert figures["peak_v"] == pytest.approx(0.76, abs=1e-4)
+
+
+@pytest.mark.parametrize("edge", [1e-6, 1e-8])
+def test_supply_step_holds_x_of_the_stand_in(tmp_path, edge):
+    figures = supply_step("supply_inject", edge, tmp_path)
+    assert "vq_v" not in figures
+    assert figures["peak_v"] == pytest.approx(0.96, abs=1e-4)
+    assert figures["rail_v"] == [pytest.approx(0.70, abs=1e-4), pytest.approx(0.76, abs=1e-4)]
+
+
+def test_powerup_with_x_held_prints_its_peak(tmp_path):
+    netlist = (CASES / "standin_supply_step.sp").read_text()
+    figures = run_bench("powerup_inject", netlist, tmp_path, ("peak_v", "rail_v"))
+    # at 1.5 V VQ settles at 0.715 V and OUT 0.2 V above it
+    assert figures["peak_v"] == [pytest.approx(0.915, abs=1e-3)] * 2
+
+
+def test_powerup_without_injection_prints_no_peak(tmp_path):
+    # the force misses: the stand-in's X is renamed, so OUT stays on VQ
+    netlist = (CASES / "standin_supply_step.sp").read_text().replace("X VDD 100k", "xinner VDD 100k")
+    netlist = netlist.replace("v(X) < 0.6", "v(xinner) < 0.6")
+    figures = run_bench("powerup_inject", netlist, tmp_path, ())
+    assert "peak_v" not in figures and "rail_v" not in figures

@@ -131,6 +131,24 @@ def test_crossing_runs_the_bench_at_the_other_poly(monkeypatch, tmp_path, capsys
     assert crossed == pytest.approx(values["high"], abs=1e-5)
 
 
+def test_crossing_takes_its_figures_from_the_post_script(monkeypatch, tmp_path, capsys):
+    # the supply deck prints nothing itself; its post script reads the waveform
+    netlist = (CASES / "standin_supply_step.sp").read_text()
+    signoff_folder(monkeypatch, tmp_path / "crossing", Corner("ff", 1.35, 27, "low", "low"), netlist)
+    monkeypatch.setenv("SIGNOFF_EDGE_S", "1e-08")
+    assert crossing.main(["supply_inject", "high", "--post", "supply"]) == 0
+    figures = figure_lists(capsys.readouterr().out)
+    assert figures["peak_v"] == [pytest.approx(0.96, abs=1e-4)]
+    assert "vq_v" not in figures
+
+
+def test_crossing_with_no_figure_fails(monkeypatch, tmp_path):
+    netlist = (CASES / "standin_supply_step.sp").read_text()
+    signoff_folder(monkeypatch, tmp_path / "crossing", Corner("ff", 1.35, 27, "low", "low"), netlist)
+    monkeypatch.setenv("SIGNOFF_EDGE_S", "1e-08")
+    assert crossing.main(["supply", "high"]) == 1
+
+
 def test_crossing_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)

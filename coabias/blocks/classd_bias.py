@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
+from coabias.sim.loop import FORCE_V, INJECTING_V
 from coabias.sizing.driver import driver_values
 from coabias.templates import render
 
@@ -25,6 +26,7 @@ SIZES = {
     "rs_top": 2, "rs_bottom": 33, "rs_l": 2.34,
     "ota_in_w": 10, "ota_l": 6, "ota_in_fingers": 4, "ref_load_w": 10, "ref_load_l": 10, "ref_load_fingers": 1,
     "ota_tail_w": 2, "ota_tail_m": 1, "ota_diode_m": 1, "core_tail_l": 20, "core_tail_m": 4, "ota_bias_l": 2.5, "ota_bias_m": 1,
+    "tail_filter_bars": 32, "tail_filter_l": 80, "tail_filter_units": 24,
     "cap_w": 10, "cap_l": 10, "small_cap_w": 5, "small_cap_l": 5,
     "pg_cap_units": 24, "rz_bars": 1, "vq0_cap_units": 24, "rf_bars": 1, "rf_l": 80.1,
     "sense_w": 2, "startup_l": 20, "kick_l": 4, "kick_sense_w": 2, "kick_sense_m": 1, "su_sense_m": 4,
@@ -36,6 +38,7 @@ SIZES = {
     "m1r_w": 2.86, "m1r_m": 1, "m1_w": 2.86, "m1_l": 1, "m1_m": 5, "mc_w": 5, "mc_l": 0.35, "mcb_w": 1, "mcb_l": 2, "cg_units": 4, "rg_bars": 2, "rg_l": 20, "cc_w": 32, "cc_l": 32,
     # CMP
     "ith_fingers": 14, "ih_fingers": 1, "switch_w": 2, "c1_units": 0, "logic_l": 0.35,
+    "su_delay_bars": 27, "su_delay_l": 80, "su_delay_units": 8,
     "inv_wn": 1, "inv_wp": 2, "buf_e_wn": 1, "buf_e_wp": 2, "sense_stages": 3, "delay_wp": 1, "m3d_fingers": 16, "gate_wn": 1, "gate_wp": 2,
     "buf3_wn": 2, "buf3_wp": 2, "m3d_wn": 4, "m3d_wp": 1, "drv3_wn": 15, "drv3_wp": 10, "drv3_m": 1,
     "bufs_wn": 2, "bufs_wp": 4, "drvs_wn": 10, "drvs_wp": 20, "drvs_m": 2,
@@ -93,7 +96,11 @@ def supply_pfets(netlist):
 BENCHES = {
     "dc": ("bench_dc.sp.j2", {}),
     "powerup": ("bench_powerup.sp.j2", {"ramps": ["1u", "100u"], "ramp_s": [1e-6, 100e-6], "hold": 20e-6,
-                                        "step": "10n"}),
+                                        "step": "50n", "force": None}),
+    "powerup_inject": ("bench_powerup.sp.j2", {"ramps": ["1u", "100u"], "ramp_s": [1e-6, 100e-6], "hold": 40e-6,
+                                               "step": "50n", "force": FORCE_V, "injecting_v": INJECTING_V}),
+    "powerup_inject_fast": ("bench_powerup.sp.j2", {"ramps": ["1u"], "ramp_s": [1e-6], "hold": 40e-6, "step": "50n",
+                                                    "force": FORCE_V, "injecting_v": INJECTING_V}),
     "release": ("bench_release.sp.j2", {"levels": [1.0, 0.0], "hold": 5e-6, "step": "5n"}),
     "twotone": ("bench_twotone.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p"}),
     "ripple": ("bench_ripple.sp.j2", {"quiet_settle": 10e-9, "carrier": 1.85e9, "step": "30p",
@@ -107,8 +114,9 @@ BENCHES = {
                                   "carrier": 1.85e9, "step": "30p", "cload": "20p"}),
     "imd3": ("bench_imd3.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "25p",
                                   "settle_periods": 1, "window_periods": 2}),
-    "supply": ("bench_supply.sp.j2", {"start": "2u", "edge": "1u", "hold": "20u", "top": 1.95, "step": "5n",
-                                      "edge_s": 1e-6, "settle_s": 10e-6}),
+    "supply": ("bench_supply.sp.j2", {"start": "2u", "hold": "20u", "top": 1.95, "step": "20n", "force": None}),
+    "supply_inject": ("bench_supply.sp.j2", {"start": "2u", "hold": "20u", "top": 1.95, "step": "20n",
+                                             "force": FORCE_V}),
     "rail": ("bench_rail.sp.j2", {"sinks": [0, 0.75e-3], "points": 100, "start": 1e6, "stop": 1e8,
                                   "band_hz": 1e6, "limit_hz": 30e6}),
 }

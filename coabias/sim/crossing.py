@@ -29,9 +29,9 @@ def main(argv=None):
         text = deck(args.bench, crossed_header(header.read_text(), args.spread), netlist.resolve(), parameters())
         run(text, folder)
         printed = figure_lists((folder / "run.log").read_text())
-        if not printed:
-            raise BenchError(f"bench {args.bench} printed no figure")
         extra = importlib.import_module(f"coabias.post.{args.post}").figures(folder) if args.post else {}
+        if not printed and not extra:
+            raise BenchError(f"bench {args.bench} printed no figure")
     except (BenchError, SimulationError, WaveformError) as error:
         print(f"crossing {args.bench} {args.spread}: {error}", file=sys.stderr)
         return 1

@@ -68,11 +68,19 @@ XIHS X E ih_d VDD {{ p }} w={{ s.switch_w }} l={{ s.logic_l }}
 {%- if s.c1_units %}
 XC1 VSS X VSS VSS {{ n }} w={{ s.small_cap_w }} l={{ s.small_cap_l }} m={{ s.c1_units }}
 {%- endif %}
-* E: NOR of X and su, so the injection stays off while the reference is down
+* E: NOR of X and su_d, so the injection stays off while the reference is
+* down. su_d follows su up at once through XSDP and falls only through RSD
+* onto XCSD, some 10 us after su, because the reference overshoots for
+* several microseconds after su lets go. XSDP is long, so that its leakage
+* at the fast hot corners does not hold su_d up against RSD.
+{{ inverter("INVSU", "su", "su_n", s.inv_wn, s.inv_wp) }}
+XSDP su_d su_n VDD VDD {{ p }} w=0.42 l={{ s.kick_l }}
+{{- chain("RSD", "su_d", "VSS", s.su_delay_bars, "0p35", s.su_delay_l) }}
+XCSD VSS su_d VSS VSS {{ n }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.su_delay_units }}
 XENA E X VSS VSS {{ n }} w={{ s.inv_wn }} l={{ s.logic_l }}
-XENB E su VSS VSS {{ n }} w={{ s.inv_wn }} l={{ s.logic_l }}
+XENB E su_d VSS VSS {{ n }} w={{ s.inv_wn }} l={{ s.logic_l }}
 XENC E X en_m VDD {{ p }} w={{ 2 * s.inv_wp }} l={{ s.logic_l }}
-XEND en_m su VDD VDD {{ p }} w={{ 2 * s.inv_wp }} l={{ s.logic_l }}
+XEND en_m su_d VDD VDD {{ p }} w={{ 2 * s.inv_wp }} l={{ s.logic_l }}
 * EB: E buffered, because X crosses the threshold slowly under the
 * carrier's ripple and E's own edge is slow
 {{ inverter("INVE1", "E", "e_b", s.inv_wn, s.inv_wp) }}
@@ -145,9 +153,13 @@ XBPD b_oad b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.bota_load_l }}
 XBPO VBP b_oad VDD VDD {{ p }} w={{ s.bota_load_w }} l={{ s.bota_load_l }}
 XBT b_ot ng VSS VSS {{ n }} w={{ s.bota_tail_w }} l={{ s.unit_l }} m={{ 2 * s.bota_tail_units }}
 
-* VBP held to VDD, so M2's source-to-gate voltage ignores supply ripple
-* above the loop's bandwidth; a standard-Vt pfet in accumulation, gate on
-* VDD and its own well on VBP, keeps its capacitance at the small VSG of
-* the fast hot corners
-XCBP VBP VDD VBP VBP sky130_fd_pr__pfet_01v8 w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vbp_cap_units }}
+* VBP held to bp_s, MBP's source, which MSR keeps at M2's source while
+* injecting, so M2's source-to-gate voltage ignores ripple and steps of VDD
+* above the loop's bandwidth, the change of MS's drop with VDD included.
+* XCBP is a low-Vt pfet in accumulation (gate on bp_s, its well on VBP)
+* and XCBI the same in inversion (gate on VBP). A unit of either keeps only
+* about 0.21 pF where the other is strongest: XCBI at the large VSG of the
+* cold slow corners, XCBP at the small VSG of the fast hot ones
+XCBP VBP bp_s VBP VBP {{ p }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vbp_cap_units }}
+XCBI bp_s VBP bp_s bp_s {{ p }} w={{ s.cap_w }} l={{ s.cap_l }} m={{ s.vbp_cap_units }}
 .ends {{ cell }}
