@@ -300,12 +300,144 @@ block.
 4.4 Supply step
 ---------------
 
-The supply bench settles the block at 1.35 V, steps VDD to 1.95 V in 1 us
-and back 20 us later; supply_step is OUT from 10 us after each edge, and
-supply_peak the highest OUT throughout. In the sign-off run of section 6,
-OUT stayed at 0.673 V to 0.730 V (40 values, nearest a limit at fs,
-125 C) and peaked at 0.765 V (fs, 125 C) against 1.00 V. The tests check the reading
-just past each limit and on a garbled input.
+The block shares VDD with the PA, whose supply can step. Two benches settle
+the block at 1.35 V, step VDD to 1.95 V in 1 us or in 10 ns (the parameter
+edge_s) and back 20 us later, and write OUT, VQ and VDD at every time
+point: ``supply`` at rest, and ``supply_inject`` with X held at 0.3 V
+from the start by a bench source on the inner net, so that the injection
+runs through both edges as under a long burst above the threshold. The
+post script reads the highest OUT over the whole run (peak_v), the lowest
+and highest OUT from the first edge to the end at rest (vq_v, vq_low_v,
+vq_high_v) and the rail over the same span (rail_v). It refuses a run
+whose VDD does not step, whose waveform does not cover the run, and a run
+whose OUT stands more than 0.1 V above VQ before the step at rest, or
+less with X held, so a force that misses X fails rather than passing at
+rest. The powerup_inject bench is the powerup bench with X held the same
+way and a hold of 40 us; it prints no figure when OUT does not end the
+hold 0.1 V above VQ.
+
+On the schematic before this repair the step lifted VQ by up to 45 mV for
+several microseconds (case SR3). The tail bias of the core amplifier,
+XCTB, had VDD as its source-to-gate voltage, so a step moved the tail
+current about 2.6 times at once (1.4 uA to 3.7 uA at ss, 125 C, in
+operating points of the candidates, which the project does not keep). The amplifier's pfet mirror follows a tail step
+only after the pole of its 20 x 20 um diode, so for some 0.6 us its output
+current is out of balance, and the charge lands on pc, which falls
+behind VDD (pc's lag). The core current rises by
+lag / (n VT + I RD), VR by that share of I R2 + n VT, and the excursion
+decays with the core loop. XCTB's gate is now carried with VDD by XCTF (24
+units of pfet_01v8_lvt in inversion) and returns to VSS through RTF (32
+bars of res_high_po 0.35 um, 80 um long) over about 50 us, ten times the
+core loop's time constant, so the loop follows the tail's change. XCTS
+holds the gate at VSS while su is high, so the tail still runs at once
+in a power-up. The candidate named in the review, 48 units on pc in place
+of 24, halves the lag but slows the core loop, whose tail must slew the
+larger capacitor: in the same candidate runs OUT stood at 0.58 V (48
+units) and 0.03 V (72 units) 20 us after a 1 us ramp at ss, 1.35 V,
+125 C, so vq_powerup failed, and the change was not kept.
+
+A fast edge lifts the injection by a second path. MS's gate sits at VSS
+while injecting, so its drop falls as VDD rises and M2's source rises by
+more than VDD, while XCBP used to hold VBP to VDD alone. XCBP now holds
+VBP to bp_s, MBP's source, which MSR keeps at M2's source (section 13.1).
+What is left of a 10 ns edge is M2's own output conductance over the
+0.6 V step of its source-to-drain voltage, which the VBP loop removes in
+about 0.3 us.
+
+The tests check the hand figure once, on the schematic with the former
+tail, at fs, res low, 1.35 V, 125 C and a 1 us edge: the excursion must
+lie between half the figure from pc's lag and the whole of it, and its
+decay toward the level at 1.95 V within 0.4 to 1.0 of 1 / (2 pi f_c) of
+the core loop (``tests/test_supply_step.py``). The post script is checked
+on written waveforms just past each limit, on peaks and extremes in both
+orders, on a one-sample peak, on a state before the step that does not
+match the bench, and on missing or garbled files (``tests/test_supply.py``),
+and both benches and the crossing command on a stand-in whose VQ follows
+VDD with a 2 us time constant.
+
+The run ``build/venv/bin/python -m studies.classd_supply_step`` on
+2026-12-23 (``build/studies/classd_supply_step/report.txt``) sweeps both
+benches at every corner and crossing at -40 C, 0 C, 30 C, 60 C, 90 C and
+125 C with both edges, power-up with the injection on at both supply
+ends and -40 C, 30 C and 125 C, and 40 mismatch samples at the extremes.
+No point misses. The table gives the extremes and their samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst of the sweep
+     - At
+     - 40 samples
+   * - lowest OUT at rest
+     - 0.6533 V
+     - sf, res high, 1.35 V, 30 C, 10 ns
+     - mean - 3 sigma 0.6367 V (sigma 5.44 mV)
+   * - highest OUT at rest
+     - 0.7464 V
+     - fs, res low, 1.35 V, 125 C, 10 ns
+     - mean + 3 sigma 0.7612 V (sigma 5.02 mV)
+   * - highest OUT, injection on
+     - 0.9686 V
+     - fs, res low, 1.35 V, 125 C, 10 ns
+     - mean + 3 sigma 0.9935 V (sigma 8.54 mV)
+   * - highest OUT in power-up, injection on
+     - 0.9548 V
+     - fs, res low, 1.95 V, 125 C, 1 us ramp
+     - mean + 3 sigma 0.9794 V (sigma 8.42 mV)
+
+The same run gives the repair against the schematic before it at those
+points. The former design has XCTB's gate on VSS, XCBP to VDD and E
+gated by su itself; "tail filter only" keeps the rest of the former
+design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - OUT injecting, 10 ns edge
+     - OUT at rest, 10 ns edge
+     - lowest OUT at rest
+     - power-up injecting
+   * - former
+     - 0.9952 V
+     - 0.7861 V
+     - 0.6245 V
+     - 0.9746 V
+   * - former, 48 units on pc
+     - 0.9895 V
+     - 0.7674 V
+     - 0.6390 V
+     - 0.9441 V
+   * - tail filter only
+     - 0.9895 V
+     - 0.7463 V
+     - 0.6533 V
+     - 0.9710 V
+   * - present
+     - 0.9686 V
+     - 0.7464 V
+     - 0.6533 V
+     - 0.9548 V
+
+The supply benches run at a largest time step of 20 ns and the power-up
+benches at 50 ns, against 5 ns and 10 ns before; the same run puts the
+extremes within 0.2 mV of the finer steps (section 6 of its report), and
+a run takes about a third of the time. Power-up with the injection on peaks
+where the reference settles after su lets go; E now follows su_d, which
+falls some 10 us after su (section 4.5), so the injection waits for the
+reference.
+
+Own rows hold the steps at the points the sweep found: supply_step and
+supply_peak at rest and supply_peak_inject at every locked corner, at
+1.35 V, both temperature ends and both edges; supply_step_rlow and
+supply_peak_inject_rlow with res and cap low at ss and fs;
+supply_step_rhigh with res and cap high at ff and sf, also at 30 C;
+powerup_peak_inject at every corner and powerup_peak_inject_rlow at ss
+and fs with res and cap low, at both supply and temperature ends; and
+supply_inject_3sigma, powerup_inject_3sigma, supply_step_3sigma_high and
+supply_step_3sigma_low with 40 samples at the four extremes of the table
+above. Section 6 gives their figures in the sign-off run.
 
 4.5 Start-up
 ------------
@@ -323,6 +455,20 @@ larger CQ, and that test is a listed miss). With
 both loops running, XSU3 is off and su is low. The powerup rows start
 from 0 V on every node, with no node set, after ramps of 1 us and
 100 us; the fault no_startup (XSU3 left out) leaves OUT at 0 V.
+
+While su is high, XCTS holds the gate of the core amplifier's tail bias
+at VSS, so the filter of section 4.4 does not delay the tail. su_d, the
+signal that keeps E low, follows su up at once through XSDP, a long pfet
+whose leakage at the fast hot corners stays far under what RSD draws,
+and falls through RSD (27 bars of res_high_po 0.35 um, 80 um long) onto
+XCSD (8 units of nfet MOS capacitor) some 10 us after su. After su lets
+go the reference overshoots: VQ0 reached 0.944 V at fs, res high,
+1.95 V, -40 C in the review's run (design review DR45, DR46), and with
+the injection on OUT followed it. OUT at rest still overshoots the vq
+window there during power-up (0.8475 V, the listed miss
+``test_out_stays_in_the_vq_window_once_it_is_up``), which powerup_peak
+bounds at 1.00 V; no row holds OUT at rest under 0.78 V while the block
+powers up.
 
 4.6 Mismatch and the pessimism of m
 -----------------------------------
@@ -461,6 +607,9 @@ the kit device; every finger of a row is the same device.
    * - pc capacitor
      - pfet MOS capacitor
      - 24 units of 10 x 10 um
+   * - tail filter XCTF, RTF; XCTS
+     - pfet MOS capacitor; res_high_po 0.35 um; nfet_01v8_lvt
+     - 24 units of 10 x 10 um; 32 bars of 80 um in series; 0.42 x 4 um
    * - RS
      - res_high_po 0.69 um
      - 35 bars of 2.34 um, tap two bars below the top
@@ -525,21 +674,30 @@ the kit device; every finger of a row is the same device.
      - nfet; res_high_po 0.69 um; pfet_01v8_lvt; nfet
      - 2 x 6 um each; 2 bars of 80 um in series each; 4 x 2 um each; 2
        fingers of 2 x 2 um (a third of a unit)
-   * - VBP capacitor XCBP
-     - pfet_01v8 in accumulation, gate on VDD, source, drain and its own
-       n-well on VBP
-     - 48 units of 10 x 10 um (about 36 pF)
+   * - VBP capacitors XCBP, XCBI
+     - pfet_01v8_lvt in accumulation (gate on bp_s, the rest on VBP) and
+       in inversion (gate on VBP, the rest on bp_s)
+     - 96 units of 10 x 10 um each (about 44 pF to 70 pF together, from
+       the unit table of section 13.1)
+   * - su_d: INVSU; XSDP; RSD; XCSD
+     - logic inverter; pfet_01v8_lvt; res_high_po 0.35 um; nfet MOS
+       capacitor
+     - 1 and 2 um at L = 0.35 um; 0.42 x 4 um; 27 bars of 80 um in
+       series; 8 units of 10 x 10 um
 
 6. Quiescent figures
 ====================
 
 The figures below and in sections 4, 7, 11 and 13 are those of one
 ``signoff run signoff/classd_bias.toml`` on 2026-12-23 with every bench of
-milestones 2b to 2e (``build/signoff/classd_bias``, run by ``make test``),
-which ended in SIGNOFF OPEN: every binding and own row is met on the
-schematic as ``ROW/schematic``, the planted faults are caught, and the
-rows themselves stay pending until the layout exists. The margin is the
-distance from the worst value to the nearer limit.
+milestones 2b to 2e, made by ``make test`` in a clean clone of the repair
+of section 4.4 (``build/signoff/classd_bias``). It ended in SIGNOFF OPEN:
+every binding and own row is met on the schematic as ``ROW/schematic``,
+the four planted faults are caught, and the rows themselves stay pending
+until the layout exists. Rows that the repair moved by under 1 mV (or
+1 % of their margin) keep the figures of the run before it, on the
+schematic of ef74ab7. The margin is the distance from the worst value to
+the nearer limit.
 
 .. list-table::
    :header-rows: 1
@@ -571,9 +729,24 @@ distance from the worst value to the nearer limit.
      - 54 mV
    * - powerup_peak (own)
      - at most 1.00 V
-     - 0.676 V to 0.847 V
+     - 0.675 V to 0.848 V
      - fs, 1.95 V, -40 C
-     - 153 mV
+     - 152 mV
+   * - powerup_peak_inject (own)
+     - at most 1.00 V
+     - 0.856 V to 0.934 V (1 us and 100 us ramps, 40 values)
+     - fs, 1.95 V, 125 C
+     - 66 mV
+   * - powerup_peak_inject_rlow (own, crossing)
+     - at most 1.00 V
+     - 0.921 V to 0.955 V (16 values)
+     - fs, res low, 1.95 V, 125 C
+     - 45 mV
+   * - powerup_inject_3sigma (own)
+     - mean + 3 sigma at most 1.00 V
+     - 0.9794 V (40 samples, 1 us ramp)
+     - fs, res low, 1.95 V, 125 C
+     - 20.6 mV
    * - zrail (own)
      - at most 25 ohm
      - 4.9 ohm to 21.7 ohm (40 values, at rest and sinking 0.75 mA)
@@ -596,14 +769,49 @@ distance from the worst value to the nearer limit.
      - 4.9 degrees
    * - supply_step (own)
      - 0.62 V to 0.78 V
-     - 0.673 V to 0.730 V (40 values)
-     - sf, 125 C
-     - 50 mV
+     - 0.678 V to 0.725 V (20 points, 1 us and 10 ns edges)
+     - fs, 1.35 V, -40 C, 10 ns
+     - 55 mV
    * - supply_peak (own)
      - at most 1.00 V
-     - 0.710 V to 0.765 V (10 values)
-     - fs, 125 C
-     - 235 mV
+     - 0.685 V to 0.725 V (20 points)
+     - fs, 1.35 V, -40 C, 10 ns
+     - 275 mV
+   * - supply_peak_inject (own)
+     - at most 1.00 V
+     - 0.868 V to 0.942 V (20 points)
+     - fs, 1.35 V, -40 C, 10 ns
+     - 58 mV
+   * - supply_step_rlow (own, crossing)
+     - 0.62 V to 0.78 V
+     - 0.727 V to 0.746 V (8 points)
+     - fs, res low, 1.35 V, 125 C, 10 ns
+     - 34 mV
+   * - supply_step_rhigh (own, crossing)
+     - 0.62 V to 0.78 V
+     - 0.653 V to 0.677 V (12 points)
+     - sf, res high, 1.35 V, 30 C, 10 ns
+     - 33 mV
+   * - supply_peak_inject_rlow (own, crossing)
+     - at most 1.00 V
+     - 0.930 V to 0.969 V (8 points)
+     - fs, res low, 1.35 V, 125 C, 10 ns
+     - 31 mV
+   * - supply_inject_3sigma (own)
+     - mean + 3 sigma at most 1.00 V
+     - 0.9935 V (40 samples)
+     - fs, res low, 1.35 V, 125 C, 10 ns
+     - 6.5 mV
+   * - supply_step_3sigma_high (own)
+     - mean + 3 sigma at most 0.78 V
+     - 0.7612 V (40 samples)
+     - fs, res low, 1.35 V, 125 C, 10 ns
+     - 18.8 mV
+   * - supply_step_3sigma_low (own)
+     - mean - 3 sigma at least 0.62 V
+     - 0.6367 V (40 samples)
+     - sf, res high, 1.35 V, 30 C, 10 ns
+     - 16.7 mV
    * - vqbuf_offset (own)
      - -5 mV to +5 mV
      - -0.44 mV to +0.35 mV (45 points)
@@ -641,34 +849,34 @@ distance from the worst value to the nearer limit.
      - 2.1 ohm
    * - vq_mismatch_low (own)
      - 0.62 V to 0.78 V
-     - 0.644 V to 0.663 V (40 samples)
-     - sf, res high, 1.35 V, 30 C, sample 3
-     - 24 mV
+     - 0.641 V to 0.663 V (40 samples)
+     - sf, res high, 1.35 V, 30 C, sample 40
+     - 21 mV
    * - vq_3sigma_low (own)
      - mean - 3 sigma at least 0.62 V
-     - 0.6412 V
+     - 0.6383 V
      - sf, res high, 1.35 V, 30 C
-     - 21.2 mV
+     - 18.3 mV
    * - vq_mismatch_high (own)
      - 0.62 V to 0.78 V
-     - 0.735 V to 0.755 V (40 samples)
-     - fs, res low, 1.95 V, 125 C, sample 36
+     - 0.732 V to 0.755 V (40 samples)
+     - fs, res low, 1.95 V, 125 C, sample 31
      - 25 mV
    * - vq_3sigma_high (own)
      - mean + 3 sigma at most 0.78 V
-     - 0.7598 V
+     - 0.7614 V
      - fs, res low, 1.95 V, 125 C
-     - 20.2 mV
+     - 18.6 mV
    * - iq_3sigma (own)
      - mean + 3 sigma at most 500 uA
-     - 490.0 uA (40 samples)
+     - 492.4 uA (40 samples)
      - fs, res low, 1.95 V, 125 C
-     - 10.0 uA
+     - 7.6 uA
    * - zrail_3sigma (own)
      - mean + 3 sigma at most 25 ohm
-     - 24.45 ohm (40 samples, at rest)
+     - 24.66 ohm (40 samples, at rest)
      - sf, res high, 1.35 V, 125 C
-     - 0.55 ohm
+     - 0.34 ohm
 
 The table gives vq, iq, zrail and powerup_peak at each corner over its
 supply and temperature points, from the same run.
@@ -718,7 +926,8 @@ highest, and the mismatch rows there.
 ---------------------
 
 The run ``build/venv/bin/python -m studies.classd_vq_spread`` on
-2026-12-23 (``build/studies/classd_vq_spread/report.txt``) sweeps the dc
+2026-12-23 after the repair of section 4.4
+(``build/studies/classd_vq_spread/report.txt``) sweeps the dc
 bench from -40 C to 125 C in 10 C steps at every corner and crossing and
 at both supply ends (324 points). The table gives the lowest and highest
 VQ of each corner with the temperature where it falls.
@@ -793,39 +1002,41 @@ mean - 3 sigma and mean + 3 sigma there.
      - Mean + 3 sigma
      - Sigma of the offset
    * - sf, res high, 1.35 V, 30 C
-     - 0.6546 V
-     - 4.46 mV
-     - 0.6412 V
-     - 0.6679 V
-     - 2.14 mV
+     - 0.6541 V
+     - 5.24 mV
+     - 0.6383 V
+     - 0.6698 V
+     - 1.96 mV
    * - fs, res low, 1.95 V, 125 C
-     - 0.7459 V
-     - 4.64 mV
-     - 0.7320 V
-     - 0.7598 V
-     - 2.06 mV
+     - 0.7454 V
+     - 5.34 mV
+     - 0.7294 V
+     - 0.7614 V
+     - 1.87 mV
    * - tt, 1.5 V, 27 C
-     - 0.6932 V
-     - 4.50 mV
-     - 0.6796 V
-     - 0.7067 V
-     - 2.11 mV
+     - 0.6927 V
+     - 5.26 mV
+     - 0.6769 V
+     - 0.7084 V
+     - 1.93 mV
 
-Mean - 3 sigma at the lowest point sits 21.2 mV above 0.62 V and mean + 3
-sigma at the highest point 20.2 mV under 0.78 V, so both ends are at least
-20 mV inside the window. The same run puts VQ 8.1 mV to 9.2 mV lower at
+Mean - 3 sigma at the lowest point sits 18.3 mV above 0.62 V and mean + 3
+sigma at the highest point 18.6 mV under 0.78 V, short of the 20 mV
+target at both ends over these 40 seeds (section 16 gives why the draw
+moved, and the test is a listed miss); before the repair of section 4.4
+the same seeds left 21.2 mV and 20.2 mV. The same run puts VQ 8.1 mV to 9.2 mV lower at
 the three points with the former tap of RS (section 4.1), which would
 leave the low end 13.1 mV inside. The sweep spans 91.3 mV and 3 sigma at the two ends adds
 27.3 mV, which leaves 1.4 mV of the 120 mV between the two targets. The
 next tap of RS would move VQ0 by about 3 %, so the tap cannot trim that
 slack further.
 
-Of sigma, the reference gives 3.9 mV to 4.2 mV at the two ends and
-VQBUF's offset 2.1 mV. The 40-sample figures are those of the rows; at tt, 200 samples
-of the same design give 3.82 mV, so the 40 seeds of sign-off sit on the
-high side. The same 200 samples with every kit device of m = K repeated as
-K instances give 3.97 mV: the m groups left on the path of VQ (section
-4.6) carry no share of sigma that 200 samples resolve.
+Of sigma, the reference gave 3.9 mV to 4.2 mV at the two ends before that repair, and
+VQBUF's offset 1.9 mV. The 40-sample figures are those of the rows; at tt,
+200 samples of the same design give 4.15 mV, so the 40 seeds of sign-off
+sit on the high side. The same 200 samples with every kit device of m = K
+repeated as K instances give 4.06 mV: the m groups left on the path of VQ
+(section 4.6) carry 2 % of sigma.
 
 7. Transient figures
 ====================
@@ -925,11 +1136,11 @@ given below from the same run (section 15.5).
      - ff, res high, 1.95 V, -40 C, 0.40 V, 5 MHz, at the start
    * - vout_max_3sigma (own)
      - at most 1.00 V
-     - mean 0.920 V, mean + 3 sigma 0.963 V (40 samples)
+     - mean 0.940 V, mean + 3 sigma 0.965 V (40 samples)
      - fs, res low, 1.95 V, 125 C, 5 MHz
    * - b_swing_3sigma (own)
      - at least 0.15 V
-     - mean 0.170 V, mean - 3 sigma 0.156 V (40 samples)
+     - mean 0.169 V, mean - 3 sigma 0.152 V (40 samples)
      - ff, res high, 1.95 V, 125 C, 10 MHz
 
 The lowest B of the run is 0.1692 V at ff with res high, 1.95 V, 125 C,
@@ -1525,27 +1736,29 @@ ripple on VDD, follows the RF envelope, so the ripple arrives at the tone
 spacing and in step with the injection. B is a mirror current into RL,
 and the mirror's gate VBP decides how far it follows VDD.
 
-13.1 VBP held to VDD
---------------------
+13.1 VBP held to MBP's source
+-----------------------------
 
-XCBP holds VBP, the gate of M2 and MBP, to VDD: 48 units of pfet_01v8 in
-accumulation, gate on VDD, source, drain and its own n-well on VBP.
-Above the VBP loop's crossover the capacitor and M2's own gate
-capacitance keep M2's source-to-gate voltage where the loop left it, so
-I2 does not follow VDD. The former capacitor, 24 units of nfet to VSS,
-held VBP to ground instead, and 50 mV of ripple at 5 MHz then moved b_v
-from 0.229 V to 0.316 V at tt. The planted fault vbp_cap_to_vss returns
-XCBP to VSS on the present sizes (section 7).
+XCBP and XCBI hold VBP, the gate of M2 and MBP, to bp_s, MBP's source,
+which MSR (MS scaled by MBP to M2, its gate at VSS) keeps at M2's source
+while injecting. Above the VBP loop's crossover the capacitors keep M2's
+source-to-gate voltage where the loop left it, so I2 follows neither
+ripple on VDD nor a step of it, and the change of MS's drop with VDD is
+held off as well, because MSR's drop changes alike. The capacitors were
+48 units of the standard-Vt pfet_01v8 from VBP to VDD until the repair of
+section 4.4; that device is outside the block's device set (case SR4),
+and a fast supply step lifted OUT by up to 54 mV for some 0.3 us while M2's
+source rose with MS's falling drop and VBP with VDD alone. Before that the
+capacitor was 24 units of nfet to VSS, and 50 mV of ripple at 5 MHz then
+moved b_v from 0.229 V to 0.316 V at tt. The planted fault vbp_cap_to_vss
+returns both capacitors to VSS as one nfet capacitor (section 7).
 
-M2's source-to-gate voltage, VDD - VBP, runs from 0.253 V (fs, 1.95 V,
-125 C) to 0.900 V (sf, 1.35 V, -40 C, injecting) over the locked corners, from the
-run ``build/venv/bin/python -m studies.classd_supply_rejection`` on
-2026-12-23 (``build/studies/classd_supply_rejection``). Over that span a
-low-Vt pfet in inversion with its well on VDD loses most of its
-capacitance near its threshold at the cold corners, while the
-accumulation capacitor of pfet_01v8 keeps the most. The table gives one
-10 x 10 um unit of each candidate at 1 MHz over the locked corners and
-0.2 V to 0.8 V of source-to-gate voltage, from the same run.
+The bias across the capacitors is MBP's source-to-gate voltage, which
+runs from about 0.25 V at the fast hot corners to about 0.9 V at the cold
+ones. The table gives one 10 x 10 um unit of each candidate at 1 MHz over
+the locked corners and 0.2 V to 0.8 V of bias, from the run
+``build/venv/bin/python -m studies.classd_supply_rejection`` on
+2026-12-23 (``build/studies/classd_supply_rejection``).
 
 .. list-table::
    :header-rows: 1
@@ -1553,34 +1766,45 @@ accumulation capacitor of pfet_01v8 keeps the most. The table gives one
    * - Candidate
      - Per unit
      - Least at
-   * - pfet_01v8 in accumulation, well on VBP (XCBP)
+   * - pfet_01v8 in accumulation (the former XCBP, not a listed device)
      - 0.358 pF to 0.800 pF
      - fs, 1.95 V, 125 C, 0.2 V
-   * - pfet_01v8_lvt in inversion, well on VDD
+   * - pfet_01v8_lvt in inversion (XCBI)
      - 0.193 pF to 0.729 pF
      - sf, 1.35 V, -40 C, 0.55 V
-   * - pfet_01v8_lvt in accumulation, well on VBP
+   * - pfet_01v8_lvt in accumulation (XCBP)
      - 0.212 pF to 0.638 pF
      - fs, 1.95 V, 125 C, 0.2 V
    * - MIM capacitor of metal 3 and 4
      - 0.180 pF to 0.234 pF
      - ff, 1.95 V, -40 C
 
-A MIM capacitor keeps its value at every bias and has no well, but needs
-about four times the area of XCBP in full accumulation. XCBP is
-least at fs and ff, 125 C, where M2's source-to-gate voltage is smallest,
-and the loop's margin and the ripple rows hold there with the capacitance
-as it is (design review DR37).
+Neither listed pfet keeps its value over the whole span: in accumulation
+it is least at the small bias of the fast hot corners, in inversion at
+the cold corners, where the bias sits near its threshold. XCBP is 96
+units in accumulation (gate on bp_s, its well on VBP) and XCBI 96 units
+in inversion (gate on VBP, its well on bp_s), so one is strong where the
+other is weak. The MIM capacitor is kept for CC alone. The review of the
+repair found that 82 units in accumulation alone, the size that matches
+the former capacitance at its least, held B less well in short
+injections (design review DR48): MSR holds bp_s through some 2.4 kohm,
+so the charge that M2's gate takes when MS switches moves VBP until it
+has passed through MSR. B at 3 sigma where it is least (ff, res high,
+1.35 V, 30 C, 10 MHz, the row b_swing_3sigma) decides the size: over the
+40 seeds of sign-off mean - 3 sigma there was 0.1497 V with 48 + 48
+units, 0.1505 V with 64 + 64, and 0.1516 V with 96 + 96, in runs the
+project does not keep apart from the last (section 7).
 
 XCBP's n-well sits on VBP, so its junction to the substrate puts a
-capacitance from VBP to VSS that no model carries. The same run adds 2 pF
-there, a round bound until the layout gives its extracted value: at tt,
-injecting, VDD - VBP then follows 0.053 of VDD at 5 MHz instead of
-0.0088, and B 0.161 of it instead of 0.101. With 20 mV of ripple that is
-about 1.2 mV more on B and on OUT's top, inside the margins of the ripple
-rows below; the rows run again on the extracted netlist.
+capacitance from VBP to VSS that no model carries (XCBI's well sits on
+bp_s, which MSR holds). The same run adds 2 pF there, a round bound until
+the layout gives its extracted value: at tt, injecting, B then follows
+0.184 of VDD at 5 MHz and 0.228 at 10 MHz instead of 0.057 and 0.062.
+With 20 mV of ripple that is about 2.5 mV to 3.3 mV more on B and on OUT's
+top, inside the margins of the ripple rows below; the rows run again on
+the extracted netlist.
 
-The VBP loop is cut at VBP (the gates of M2 and MBP and XCBP) by the
+The VBP loop is cut at VBP (the gates of M2 and MBP and XCBI) by the
 loop bench of section 4.3, at rest and with the injection held on, each
 with 0 pF and 20 pF on the VQ pin. The amplifier's tail is a third of a
 unit, with each input degenerated by two bars of 80 um of res_high_po
@@ -1607,17 +1831,18 @@ degrees off its phase, or whose VDD leaves the supply range
 (``coabias/post/ripple.py``).
 
 The run ``build/venv/bin/python -m studies.classd_ripple_sweep`` on
-2026-12-23 (``build/studies/classd_ripple_sweep/report.txt``) puts the
+2026-12-23 after the repair of section 4.4
+(``build/studies/classd_ripple_sweep/report.txt``) puts the
 bench at every corner and crossing at both supply and temperature ends,
 both spacings and four phases. Over the locked corners B is least at ff,
-1.35 V, 125 C (0.1734 V) and largest at ss, 1.95 V, -40 C (0.1909 V), and
-OUT's top at 0.40 V tones is highest at fs, 1.95 V, 125 C (0.9163 V).
+1.35 V, 125 C (0.1729 V) and largest at ss, 1.95 V, -40 C (0.1907 V), and
+OUT's top at 0.40 V tones is highest at fs, 1.95 V, 125 C (0.9158 V).
 Over the crossings B is least at ff with res high, 1.35 V, 125 C
-(0.1672 V) and largest at ss with res low, 1.35 V, 125 C (0.1949 V), and
-the top is highest at fs with res low, 1.95 V, 125 C (0.9424 V). The rows
+(0.1676 V) and largest at ss with res low, 1.35 V, 125 C (0.1946 V), and
+the top is highest at fs with res low, 1.95 V, 125 C (0.9419 V). The rows
 run at these points, each at both spacings and four phases; they moved
 there from the points of the former sweep with the repair of section 15.
-The least top is 0.8583 V (sf, 1.35 V, -40 C), far under its limit, so no
+The least top is 0.8571 V (sf, 1.35 V, -40 C), far under its limit, so no
 row holds it. The two ripple_b_move rows read how far the ripple moves B
 against the same run without it, at sf, 1.35 V, -40 C, where B follows
 VDD most (section 13.3), and at fs, 1.35 V, 125 C, where XCBP is least in
@@ -1635,9 +1860,9 @@ same points.
      - Margin
    * - pm_vbp (own)
      - at least 45 degrees
-     - 80.2 to 86.4 degrees (42 values)
-     - fs, 1.95 V, 125 C
-     - 35.2 degrees
+     - 78.9 to 84.5 degrees (42 values)
+     - ff, 1.95 V, 125 C
+     - 33.9 degrees
    * - drain_match (own)
      - -50 mV to +50 mV
      - -32.9 mV to -19.6 mV (20 points, injecting)
@@ -1645,47 +1870,47 @@ same points.
      - 17.1 mV
    * - ripple_b_move_low (own)
      - -10 mV to +10 mV
-     - -1.2 mV to +4.1 mV (8 values)
-     - sf, 1.35 V, -40 C, 5 MHz, 180 degrees
-     - 5.9 mV
+     - -0.9 mV to +2.4 mV (8 values)
+     - sf, 1.35 V, -40 C, 10 MHz, 180 degrees
+     - 7.6 mV
    * - ripple_b_move_high (own)
      - -10 mV to +10 mV
-     - -2.4 mV to +2.6 mV (8 values)
+     - -1.9 mV to +1.9 mV (8 values)
      - fs, 1.35 V, 125 C, 5 MHz, 180 degrees
-     - 7.4 mV
+     - 8.1 mV
    * - ripple_b_low (own)
      - 0.15 V to 0.30 V
-     - 0.1734 V to 0.1809 V (8 values)
+     - 0.1729 V to 0.1808 V (8 values)
      - ff, 1.35 V, 125 C, 10 MHz
-     - 23.4 mV
+     - 22.9 mV
    * - ripple_b_high (own)
      - 0.15 V to 0.30 V
-     - 0.1866 V to 0.1909 V (8 values)
+     - 0.1868 V to 0.1907 V (8 values)
      - ss, 1.95 V, -40 C, 5 MHz, 180 degrees
-     - 109.1 mV
+     - 109.3 mV
    * - ripple_top (own)
      - at most 1.00 V
-     - 0.9064 V to 0.9163 V (8 values)
+     - 0.9089 V to 0.9158 V (8 values)
      - fs, 1.95 V, 125 C, 5 MHz, 180 degrees
-     - 83.7 mV
+     - 84.2 mV
    * - ripple_b_low_rhigh (own, crossing)
      - 0.15 V to 0.30 V
-     - 0.1672 V to 0.1758 V (8 values)
+     - 0.1676 V to 0.1757 V (8 values)
      - ff, res high, 1.35 V, 125 C, 10 MHz
-     - 17.2 mV
+     - 17.6 mV
    * - ripple_b_high_rlow (own, crossing)
      - 0.15 V to 0.30 V
-     - 0.1861 V to 0.1949 V (8 values)
+     - 0.1851 V to 0.1946 V (8 values)
      - ss, res low, 1.35 V, 125 C, 5 MHz, 180 degrees
-     - 105.1 mV
+     - 105.4 mV
    * - ripple_top_rlow (own, crossing)
      - at most 1.00 V
-     - 0.9323 V to 0.9424 V (8 values)
+     - 0.9340 V to 0.9419 V (8 values)
      - fs, res low, 1.95 V, 125 C, 5 MHz, 180 degrees
-     - 57.6 mV
+     - 58.1 mV
 
-Without ripple, the top at fs with res low, 1.35 V, 125 C reads 0.9337 V
-at 5 MHz and 0.9285 V at 10 MHz in the sweep's run, against 1.0069 V and
+Without ripple, the top at fs with res low, 1.35 V, 125 C reads 0.9345 V
+at 5 MHz and 0.9294 V at 10 MHz in the sweep's run, against 1.0069 V and
 1.0149 V before the repair of section 15.
 
 13.3 Supply rejection
@@ -1718,52 +1943,49 @@ the worst locked corner.
      - 10 MHz
      - 1.85 GHz
    * - VQ at rest, tt
+     - 0.0063
      - 0.0066
-     - 0.090
-     - 0.0059
-     - 0.0011
+     - 0.0067
+     - 0.0013
      - 0.0004
      - 0.0096
    * - B injecting, tt
-     - 0.0020
-     - 0.039
-     - 0.093
-     - 0.101
-     - 0.095
-     - 0.023
+     - 0.0019
+     - 0.0066
+     - 0.043
+     - 0.057
+     - 0.062
+     - 0.022
    * - B injecting, worst corner
-     - 0.0068 (sf)
-     - 0.047 (sf)
-     - 0.168 (sf)
-     - 0.197 (sf)
-     - 0.186 (sf)
-     - 0.026 (ss)
-   * - M2's source-to-gate voltage at rest, tt
+     - 0.0067 (sf)
+     - 0.017 (sf)
+     - 0.058 (sf)
+     - 0.093 (sf)
+     - 0.110 (sf)
+     - 0.025 (ss)
+   * - VDD - VBP at rest, tt
      - 0.080
-     - 0.051
-     - 0.050
-     - 0.010
-     - 0.0046
-     - 0.0011
+     - 0.080
+     - 0.059
+     - 0.041
+     - 0.037
+     - 0.015
 
-From 1 MHz to 10 MHz B follows VDD at 0.036 (ff) to 0.197 (sf) over the
-corners, against 0.026 to 0.055 with MS in M2's drain. MS now sits in
-M2's source with its gate at VSS, so its drop, I2 times an on-resistance
-that falls as VDD rises, is a share of M2's source-to-gate voltage:
-VDD moves M2's source by 1 + drop / (VDD - |VTP|), about 1.05 at tt
-(57 mV of drop), while XCBP holds VBP to VDD alone above the VBP loop's
-bandwidth. With M2's gm / I of about 10 per volt in moderate inversion
-that is 0.18 V x 10 x 0.05 = 0.09 of VDD on B at tt, against 0.10 from the
-AC run; sf, with the largest drop (90 mV) and the weakest switch, is
-worst. The term is the price of keeping MS's gate charge off OUT
-(section 15.2). With 20 mV of ripple it moves B by up to 4.1 mV
-(ripple_b_move_low, section 13.2). VQ follows VDD most near 100 kHz
-(0.090 at tt, 0.099 at sf), where the rail's loop and the unit loop of
-the reference hand over; 20 mV of ripple there moves VQ by about 2 mV.
+From 1 MHz to 10 MHz B follows VDD at 0.029 (ff) to 0.110 (sf) over the
+corners, against 0.036 to 0.197 with XCBP on VDD. MS sits in M2's source
+with its gate at VSS, so its drop, I2 times an on-resistance that falls as
+VDD rises, is a share of M2's source-to-gate voltage; MSR's drop changes
+alike and the capacitors carry VBP with it, so VDD - VBP now follows VDD
+by a share (0.041 at tt, 5 MHz) where it used to stay put. What is left on
+B is largest at sf, 1.35 V, -40 C. With 20 mV of ripple it moves B by up
+to 2.4 mV (ripple_b_move_low, section 13.2). VQ follows VDD by under 0.01
+from 1 kHz to 10 MHz at tt, against 0.090 near 100 kHz before the repair
+of section 4.4, which filtered the core amplifier's tail against VDD; the
+study does not split that change by cause.
 
 The transient check of the same study puts the ripple bench at tt with
-0.20 V tones: the worst of four phases moves b_v by 0.129 mV per mV of
-ripple at 5 MHz and 0.125 at 10 MHz, against 0.103 and 0.096 from the AC
+0.20 V tones: the worst of four phases moves b_v by 0.077 mV per mV of
+ripple at 5 MHz and 0.084 at 10 MHz, against 0.057 and 0.062 from the AC
 response of OUT with the injection on. ``tests/test_supply_rejection.py``
 holds the two within 40 % at 10 MHz, and ``tests/test_ripple.py`` checks
 the post script on written waveforms: ripple just past each tolerance,
@@ -1782,17 +2004,17 @@ made before this version of VBP and screened by dc, twotone, fall and ramp
 at tt, ss and ff and then by the whole ``--only spec`` run, caught 4 of
 the 7 faults that change the circuit. The run ``build/venv/bin/python -m
 studies.classd_fault_draw`` on 2026-12-23
-(``build/studies/classd_fault_draw``) applies the three survivors to the
-present schematic and reads what each moves against the same schematic
-without the fault: the dc bench at the locked corners and at the lowest
-and highest points of VQ, the twotone bench at 0.20 V tones, power-up and
-the VBP loop injecting at the locked corners, and 0.40 V tones at fs. The
-table gives the moves, on the schematic of section 15. Each fault was
-also run through the whole ``signoff run signoff/classd_bias.toml --only
-spec`` on a copy of the project whose generated schematic carried the
-fault, on the schematic before the repair of section 15: XRLR1 and XENB
-survived it, and XR212 was caught. The whole runs were not repeated on
-the present schematic.
+(``build/studies/classd_fault_draw``, run again after the repair of
+section 4.4) applies the survivors of both draws to the present schematic
+and reads what each moves against the same schematic without the fault:
+the dc bench at the locked corners and at the lowest and highest points of
+VQ, the twotone bench at 0.20 V tones, power-up and the VBP loop injecting
+at the locked corners, and 0.40 V tones at fs. The table gives the moves
+on the present schematic. Each fault was also run through the whole
+``signoff run signoff/classd_bias.toml --only spec`` on a copy of the
+project whose generated schematic carried the fault, on the schematic
+before the repair of section 15: XRLR1 and XENB survived it, and XR212 was
+caught. The whole runs were not repeated on the present schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1823,12 +2045,47 @@ the present schematic.
        itself would be the budget line of +/- 45 mV (architecture section
        4.1), which the reference already exceeds by 0.4 mV (section 4.2),
        so no such row is written.
-   * - XENB (the nfet of su in the E gate) at half its width
-     - no figure by more than 0.1 mV
+   * - XENB (the nfet of su_d in the E gate) at half its width
+     - no figure by more than 0.15 mV; the edge gaps by under 4 ps
      - the half-width nfet still holds E low against the series pfets
        while su is high, and VBP now starts at VDD, so M2 is off at
        power-up in any case; powerup_peak and vq_powerup hold the
        function, and the fault survives the whole run
+
+A second draw (seed 20261224, twelve one-device faults screened by dc,
+fall and twotone, then a whole ``--only spec`` run of the survivor of the
+screen, on the schematic of ef74ab7) caught 9 of the 11 faults that
+change the circuit; moving XRDR0's body to VDD changed nothing, because
+the kit's resistor uses its body pin only for some 8 fF of capacitance.
+The same study, run again on the present schematic on 2026-12-23
+(``build/studies/classd_fault_draw``), gives what the two survivors move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Fault
+     - What it moves
+     - Why no row holds it
+   * - XEND (the pfet of su_d in the E gate) at twice its width
+     - iq by up to +0.8 uA, b_v and OUT's top by -0.3 mV to +0.1 mV,
+       the kick by -0.4 mV to 0, edge_gap by -3.2 ps to +0.1 ps and
+       edge_gap_on by 0 to +4.8 ps
+     - XEND is one of E's series pull-ups; its width sets no figure of
+       the block, and the rows that hold E's timing (edge_gap_on and the
+       kick) move by under 1 %. It survived the whole run.
+   * - XRQ3 (a bar of RQ, CQ's damping resistor) with one more bar in
+       parallel
+     - edge_gap_on by -11.1 ps to +1.0 ps; pm_rail's least margin from
+       49.85 to 48.43 degrees (ff, 1.95 V, 125 C, sinking, 0 pF to 20 pF);
+       zrail at rest at sf, res high, 1.35 V, 125 C from a mean of
+       22.958 ohm to 23.266 ohm over 40 samples, and mean + 3 sigma from
+       24.661 ohm to 25.003 ohm
+     - RQ sets the rail loop's damping zero, which pm_rail and
+       zrail_3sigma hold. In the study's samples zrail_3sigma misses by
+       3 mohm with the fault and holds without it, so the row catches it
+       there by a hair; a whole run of the fault was not made. No row is
+       added, because the rows that the part exists to set are there.
 
 15. Top of the output
 =====================
@@ -2072,22 +2329,33 @@ milestone 3. The stretch rows are measured and missed: r_ratio at 30 of 40
 points (section 7), imd3_gain at all 20 (section 11). VQ0's supply step
 reaches 5.9 mV in the feasibility study, 0.9 mV over its budget line, and
 its spread over process, sheet and temperature +/- 45.4 mV, 0.4 mV over
-its line (section 4.2), while the block's rows hold. The centre of VQ has
-1.4 mV of slack (section 6.2), so a later change of the reference or of
-VQBUF that widens the span or sigma moves one end under its 20 mV target.
-zrail_3sigma keeps 0.55 ohm, iq_3sigma 10.0 uA, b_swing_3sigma
-5.6 mV and pm_rail 4.9 degrees of margin on the schematic, which
-extraction will spend; the logic added by the repair of the top of the
-output leaks about 8 uA more at fs, 1.95 V, 125 C (section 8). While the
-rail sinks 0.75 mA, VQ sits up to 6.1 mV above vq0f (design review
-DR33). B follows VDD at up to 0.197 of it from 1 MHz to 10 MHz since
-MS moved into M2's source, against 0.055 before (section 13.3), and
-XCBP's well junction to the substrate is not modelled; a 2 pF bound
-raises B's response at tt from 0.101 to 0.161 at 5 MHz (section 13.1),
-so its extracted value decides how much of the ripple rows' margin is
-left. Two survivors of the fault draw, XRLR1 and XENB, move
-figures inside rows that hold them no tighter than their budgets
-(section 14). After MS opens, M2's source node discharges through M2,
-partly while M3 already conducts (section 15.3); no row holds that
-charge itself. The power-up with RF drive present was not run (design
-review section 10).
+its line (section 4.2), while the block's rows hold. Over the 40 seeds
+of sign-off the centre of VQ now falls 1.7 mV short of its 20 mV target at
+the lowest point and 1.4 mV at the highest, the listed miss
+``test_vq_centred_at_three_sigma`` (section 6.2): the repair of section
+4.4 added devices in the middle of the netlist, so every later device
+draws other values for each seed. At tt, 200 samples give 4.15 mV against
+3.82 mV before, and 3.82 mV again with the added devices moved to the end
+of the netlist, in a run that the project does not keep, so the circuit's
+sigma did not change. zrail_3sigma keeps
+0.34 ohm, iq_3sigma 7.6 uA, b_swing_3sigma 2.5 mV, supply_inject_3sigma
+6.5 mV and pm_rail 4.9 degrees of margin on the schematic, which
+extraction will spend; b_swing_3sigma had 5.6 mV before the repair of
+section 4.4, with its mean unchanged and its sigma from 4.5 mV to 5.7 mV
+over 40 samples, whose draws are new as well. While the rail sinks 0.75 mA, VQ sits up to 6.1 mV above
+vq0f (design review DR33). XCBP's well junction to the substrate is not
+modelled; a 2 pF bound raises B's response at tt from 0.057 to 0.184 at
+5 MHz (section 13.1), so its extracted value decides how much of the
+ripple rows' margin is left. During power-up at rest OUT overshoots the vq
+window to 0.8475 V at fs, res high, 1.95 V, -40 C once the reference
+lets go (design review DR46, a listed miss, section 4.5); powerup_peak
+bounds it at 1.00 V, and no row holds it under 0.78 V. A dip of VDD under
+its range with the injection on takes OUT over 1.00 V on the return
+(1.273 V after a dip from 1.95 V to 0.9 V, design review DR47). Short
+injections lose a little B to the impedance of bp_s (design review DR48).
+The survivors of the fault draws move figures inside rows that hold them
+no tighter than their budgets (section 14). After MS opens, M2's source
+node discharges through M2, partly while M3 already conducts (section
+15.3); no row holds that charge itself. A power-up with RF drive present
+was not run (design review section 10); the powerup_inject benches hold X
+low instead.

@@ -21,8 +21,10 @@ after extraction. Section 5 holds the review of the schematic itself,
 section 6 the review of plan version 4 and its new reference, section 7
 the review of that reference as built, section 8 the review of the
 folded rail amplifier that replaced VQBUF's OTA (both milestone 2e),
-section 9 the review of VBP's capacitor moved to VDD, and section 10 the
-repair of the top of the output.
+section 9 the review of VBP's capacitor moved to VDD, section 10 the
+repair of the top of the output, and section 11 the repair of the supply
+step with the injection on, of XCBP's device and of the fault draw's
+survivors.
 
 2. Findings
 ===========
@@ -834,3 +836,138 @@ scale with the device. A power-up with 0.40 V tones present, run for
 it was not run again here with a longer window, because the reference
 takes longer than 3 us to start in the powerup bench as well (row
 vq_powerup reads OUT 20 us after the ramp).
+
+
+11. Repair of the supply step (milestone 2e)
+============================================
+
+A review of the schematic of ef74ab7 raised three cases: the reference
+recovers slowly from a supply step with the injection on (SR3), XCBP was
+a standard-Vt pfet outside the block's device set (SR4), and a fault
+draw of seed 20261224 left two survivors. The table gives each case, the
+change that followed and the rows that now cover it (classd_bias
+datasheet, sections 4.4, 4.5, 13.1 and 14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR3
+     - VDD from 1.35 V to 1.95 V in 1 us with X held low at fs, res low,
+       125 C: OUT 0.9946 V, and 1.0164 V at mean + 3 sigma over 40
+       samples; VQ at rest 0.7856 V. pc lagged VDD and the core loop
+       recovered slowly.
+     - high
+     - The tail bias of the core amplifier, whose current followed VDD
+       at once, is filtered against VDD over about 50 us (XCTF, RTF,
+       XCTS); XCBP and XCBI hold VBP to MBP's source; E is held off by
+       su_d. The candidate of doubling the units on pc failed
+       vq_powerup (datasheet section 4.4).
+     - own rows supply_step, supply_peak and supply_peak_inject at the
+       locked corners with 1 us and 10 ns edges, supply_step_rlow,
+       supply_step_rhigh and supply_peak_inject_rlow at the crossings,
+       powerup_peak_inject and powerup_peak_inject_rlow, and the four
+       rows at 3 sigma at the extremes of the sweep
+   * - SR4
+     - XCBP, the VBP capacitor, was 48 units of pfet_01v8, outside the
+       device set.
+     - medium
+     - 96 units of pfet_01v8_lvt in accumulation (XCBP) and 96 in
+       inversion (XCBI), both on MBP's source (DR48).
+     - pm_vbp, drain_match and the ripple rows; the unit test
+       ``test_block_uses_its_device_set_only``
+   * - Fault draw
+     - Seed 20261224: XEND at twice its width survived the whole run;
+       XRQ3 with one more parallel bar survived the screen. m or mult on
+       a res_high_po bar is ignored by the kit's model.
+     - low
+     - none in the circuit: XEND moves the kick and the edge gaps by
+       under 0.4 mV and 11 ps, and XRQ3 takes zrail at rest to 25.003 ohm
+       at mean + 3 sigma in the draw study's own 40 samples, against
+       24.661 ohm without it; the datasheet lists both with their
+       figures. Every bar of the block stays on its own line.
+     - zrail_3sigma and pm_rail for XRQ3; the unit test
+       ``test_block_bars_carry_no_multiplier``
+
+The change had one review. The reviewer had only the requirements of the
+repair, the plan and the schematic (with 82 units of pfet_01v8_lvt in
+accumulation as XCBP and E gated by su), ran supply steps, power-up,
+supply dips, ripple, injection trains, the VBP loop and 40 mismatch
+samples with their own decks on the kit models, and reported the four
+findings DR45 to DR48. The fix column gives what followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR45
+     - Power-up with X held low from the start, fs, res high, 125 C,
+       1 us ramp to 1.95 V: OUT 0.9786 V, and mean + 3 sigma 1.0047 V
+       over 40 samples (1.0033 V at 105 C with a 0.3 us ramp). su lets go
+       while VQ0 still overshoots, and the injection follows it.
+     - medium
+     - E takes su_d in place of su: su_d follows su up at once and falls
+       some 10 us after it (XSDP, RSD, XCSD). The powerup_inject bench
+       holds 40 us, because the first injection now comes later.
+       Mean + 3 sigma at the highest point of the sweep (fs, res low,
+       1.95 V, 125 C) is 0.9794 V.
+     - powerup_peak_inject, powerup_peak_inject_rlow and
+       powerup_inject_3sigma
+   * - DR46
+     - Power-up at rest, fs, res high, -40 C, 1 us ramp to 1.95 V: OUT
+       comes into the vq window and overshoots to 0.847 V for about
+       3.6 us; 0.833 V on the schematic before the repair.
+     - medium
+     - none: the overshoot comes from the reference's start-up, which
+       this repair does not change.
+     - powerup_peak (1.00 V); the listed miss
+       ``test_out_stays_in_the_vq_window_once_it_is_up``
+   * - DR47
+     - VDD dipping from 1.95 V to 0.9 V for 10 us and returning in 10 ns,
+       X held low, fs, res low, 125 C: OUT 1.39 V after the return
+       (1.25 V on the former schematic). The VBP loop saturates in the
+       dip, and XCBP carries VBP up with bp_s on the return.
+     - low
+     - none: the dip leaves the supply range. With XCBI and su_d the
+       same dip gives 1.273 V, and 1.161 V, 1.096 V and 0.999 V for dips
+       to 1.0 V, 1.35 V to 0.9 V and 1.95 V to 0.6 V (the reviewer's
+       decks, run again on the final schematic).
+     - none; named in the datasheet's open items
+   * - DR48
+     - XCBP of 82 units in accumulation gives 17.5 pF at fs, res low,
+       125 C, against about 26 pF for the former; VBP kicks by +64 mV
+       and -80 mV at each injection edge, and 30 ns injections every
+       100 ns give b_v 0.1500 V at ff, res high, 1.35 V, 125 C (0.1626 V
+       before).
+     - low
+     - XCBP 48 units in accumulation and XCBI 48 in inversion: b_v at
+       ff, res high, 1.95 V, 125 C, 10 MHz is 0.1697 V in the sign-off
+       run, against 0.1692 V on the former schematic; the 30 ns train
+       gives 0.1545 V (the reviewer's deck on the final schematic), so
+       short injections still lose about 8 mV.
+     - b_swing_rhigh and b_swing_3sigma
+
+The attacks that did not break the change were: supply steps at the
+nine process and res points at both temperature ends, at 27 C, 60 C and
+105 C, with edges from 30 ns to 10 us, half steps and a step down first
+(0.9690 V at most with the injection on); ripple of 1.65 V +/- 0.3 V and
+1.45 V +/- 0.1 V at 5 MHz and 10 MHz; the AC supply rejection (worst
+peak -18.5 dB against -13.8 dB before); two-tone b_v and vmax_v (within
+2 mV of the former schematic); and pm_vbp (94.6 degrees at least in the
+reviewer's cut). The reviewer did not run the core loop's margin, the
+kick, fall, release, ramp, IMD3, zrail and pm_rail rows, mismatch on
+DR46 and DR47, or an extracted netlist.
+
+The fixes of DR45 (su_d, a change of the enable's topology) and DR48
+(XCBI beside XCBP) had no second review; the sign-off run of the
+datasheet's section 6 and the study of its section 4.4 hold them.

@@ -207,9 +207,10 @@ sizes. Eq. (6) gives the amplitude of a two-sided injection at the spacing,
 while b_v is the peak of a one-sided injection above VQ (case DR7). Once
 the sizes are set, the generator draws the block with them and runs its
 two-tone bench at tt with two 0.20 V tones 5 MHz apart. The run of ``make
-sizes`` on 2026-12-23 (``build/sizing``) gave b_v = 0.180 V, an amplitude
-of OUT at the spacing of 0.085 V and r = 0.63, so the amplitude falls
-0.115 V short of eq. (6); the report and the sizes file quote all three.
+sizes`` on 2026-12-23 after the repair of the supply step
+(``build/sizing``) gave b_v = 0.181 V, an amplitude of OUT at the spacing
+of 0.086 V and r = 0.60, so the amplitude falls 0.114 V short of eq. (6);
+the report and the sizes file quote all three.
 Section 6 shows that the driver itself wants less than eq. (6) gives.
 
 5. Injection devices

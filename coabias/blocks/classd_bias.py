@@ -44,7 +44,7 @@ SIZES = {
     "bufs_wn": 2, "bufs_wp": 4, "drvs_wn": 10, "drvs_wp": 20, "drvs_m": 2,
     # VBP
     "ibp_units": 3, "bota_in_w": 2, "bota_in_l": 6, "bota_load_w": 4, "bota_load_l": 2, "bota_tail_units": 1, "bota_tail_w": 2, "bota_deg_bars": 2, "bota_deg_l": 80,
-    "vbp_cap_units": 48,
+    "vbp_cap_units": 96,
 }
 
 

@@ -71,7 +71,7 @@ none is replaced.
 | coabias/post/      | bench post scripts: r_ratio and IMD3 by FFT, edge count, loop gain and phase margin, supply step, the ripple on VDD and its worst phase; extremes and three-sigma spread of VQ |
 | coabias/sizing/    | transfer-curve coefficients, eq. (6), device sizing of classd_bias |
 | coabias/blocks/    | generated sizes of classd_bias                          |
-| coabias/checks/    | structural layout check (guard rings, dummies, deep n-well, LVTN over low-Vt gates) |
+| coabias/checks/    | structural layout check (guard rings, dummies, deep n-well, LVTN over low-Vt gates); device set and bar multipliers of a block schematic |
 | studies/           | study scripts whose results the docs quote, run as `build/venv/bin/python -m studies.NAME` |
 | signoff/           | sign-off configurations, locked limits, pending list    |
 | tests/             | unit tests; tests/misses lists failing cases kept in    |
