@@ -378,13 +378,13 @@ No point misses. The table gives the extremes and their samples.
      - fs, res low, 1.35 V, 125 C, 10 ns
      - mean + 3 sigma 0.7612 V (sigma 5.02 mV)
    * - highest OUT, injection on
-     - 0.9686 V
+     - 0.9682 V
      - fs, res low, 1.35 V, 125 C, 10 ns
-     - mean + 3 sigma 0.9935 V (sigma 8.54 mV)
+     - mean + 3 sigma 0.9930 V (sigma 8.53 mV)
    * - highest OUT in power-up, injection on
-     - 0.9548 V
+     - 0.9470 V
      - fs, res low, 1.95 V, 125 C, 1 us ramp
-     - mean + 3 sigma 0.9794 V (sigma 8.42 mV)
+     - mean + 3 sigma 0.9717 V (sigma 8.44 mV)
 
 The same run gives the repair against the schematic before it at those
 points. The former design has XCTB's gate on VSS, XCBP to VDD and E
@@ -415,14 +415,14 @@ design.
      - 0.6533 V
      - 0.9710 V
    * - present
-     - 0.9686 V
+     - 0.9682 V
      - 0.7464 V
      - 0.6533 V
-     - 0.9548 V
+     - 0.9470 V
 
 The supply benches run at a largest time step of 20 ns and the power-up
 benches at 50 ns, against 5 ns and 10 ns before; the same run puts the
-extremes within 0.2 mV of the finer steps (section 6 of its report), and
+extremes within 0.1 mV of the finer steps (section 6 of its report), and
 a run takes about a third of the time. Power-up with the injection on peaks
 where the reference settles after su lets go; E now follows su_d, which
 falls some 10 us after su (section 4.5), so the injection waits for the
@@ -696,7 +696,9 @@ every binding and own row is met on the schematic as ``ROW/schematic``,
 the four planted faults are caught, and the rows themselves stay pending
 until the layout exists. Rows that the repair moved by under 1 mV (or
 1 % of their margin) keep the figures of the run before it, on the
-schematic of ef74ab7. The margin is the distance from the worst value to
+schematic of ef74ab7, and so do the IMD3 tables of section 11 and the
+crossing runs of section 12, which were not run again; in the sign-off
+run imd3_gain reads -6.76 dB to +0.53 dB and r_ratio 0.346 to 0.709. The margin is the distance from the worst value to
 the nearer limit.
 
 .. list-table::
@@ -734,19 +736,19 @@ the nearer limit.
      - 152 mV
    * - powerup_peak_inject (own)
      - at most 1.00 V
-     - 0.856 V to 0.934 V (1 us and 100 us ramps, 40 values)
+     - 0.856 V to 0.932 V (1 us and 100 us ramps, 40 values)
      - fs, 1.95 V, 125 C
-     - 66 mV
+     - 68 mV
    * - powerup_peak_inject_rlow (own, crossing)
      - at most 1.00 V
-     - 0.921 V to 0.955 V (16 values)
+     - 0.919 V to 0.947 V (16 values)
      - fs, res low, 1.95 V, 125 C
-     - 45 mV
+     - 53 mV
    * - powerup_inject_3sigma (own)
      - mean + 3 sigma at most 1.00 V
-     - 0.9794 V (40 samples, 1 us ramp)
+     - 0.9717 V (40 samples, 1 us ramp)
      - fs, res low, 1.95 V, 125 C
-     - 20.6 mV
+     - 28.3 mV
    * - zrail (own)
      - at most 25 ohm
      - 4.9 ohm to 21.7 ohm (40 values, at rest and sinking 0.75 mA)
@@ -779,9 +781,9 @@ the nearer limit.
      - 275 mV
    * - supply_peak_inject (own)
      - at most 1.00 V
-     - 0.868 V to 0.942 V (20 points)
+     - 0.871 V to 0.941 V (20 points)
      - fs, 1.35 V, -40 C, 10 ns
-     - 58 mV
+     - 59 mV
    * - supply_step_rlow (own, crossing)
      - 0.62 V to 0.78 V
      - 0.727 V to 0.746 V (8 points)
@@ -794,14 +796,14 @@ the nearer limit.
      - 33 mV
    * - supply_peak_inject_rlow (own, crossing)
      - at most 1.00 V
-     - 0.930 V to 0.969 V (8 points)
+     - 0.932 V to 0.968 V (8 points)
      - fs, res low, 1.35 V, 125 C, 10 ns
-     - 31 mV
+     - 32 mV
    * - supply_inject_3sigma (own)
      - mean + 3 sigma at most 1.00 V
-     - 0.9935 V (40 samples)
+     - 0.9930 V (40 samples)
      - fs, res low, 1.35 V, 125 C, 10 ns
-     - 6.5 mV
+     - 7.0 mV
    * - supply_step_3sigma_high (own)
      - mean + 3 sigma at most 0.78 V
      - 0.7612 V (40 samples)
@@ -1055,9 +1057,9 @@ bench, and the edge rows at the ramp bench.
      - Margin
    * - b_swing
      - 0.15 V to 0.30 V
-     - 0.175 V to 0.190 V (40 points)
-     - ff, 1.95 V, 125 C, 10 MHz (low); ss, 1.95 V, -40 C, 5 MHz (high)
-     - 25 mV
+     - 0.177 V to 0.190 V (40 points)
+     - ff, 1.35 V, -40 C, 10 MHz (low); ss, 1.95 V, -40 C, 5 MHz (high)
+     - 27 mV
    * - vout_max
      - at most 1.00 V
      - 0.858 V to 0.915 V (40 points)
@@ -1120,12 +1122,12 @@ given below from the same run (section 15.5).
      - fs, res low, 1.95 V, 125 C, 5 MHz
    * - b_swing_rlow (own)
      - 0.15 V to 0.30 V
-     - 0.185 V to 0.194 V (16 points)
-     - fs, res low, 1.95 V, 125 C, 10 MHz
+     - 0.190 V to 0.195 V (16 points)
+     - fs, res low, 1.35 V, -40 C, 10 MHz
    * - b_swing_rhigh (own)
      - 0.15 V to 0.30 V
-     - 0.169 V to 0.177 V (24 points at ff and sf)
-     - ff, res high, 1.95 V, 125 C, 10 MHz
+     - 0.171 V to 0.176 V (24 points at ff and sf)
+     - sf, res high, 1.35 V, 30 C, 10 MHz
    * - kick_rlow, kick_rhigh (own)
      - at most 10 mV
      - 0.79 mV to 4.18 mV; 1.09 mV to 3.72 mV (32 points each)
@@ -1136,30 +1138,31 @@ given below from the same run (section 15.5).
      - ff, res high, 1.95 V, -40 C, 0.40 V, 5 MHz, at the start
    * - vout_max_3sigma (own)
      - at most 1.00 V
-     - mean 0.940 V, mean + 3 sigma 0.965 V (40 samples)
+     - mean 0.941 V, mean + 3 sigma 0.966 V (40 samples)
      - fs, res low, 1.95 V, 125 C, 5 MHz
    * - b_swing_3sigma (own)
      - at least 0.15 V
-     - mean 0.169 V, mean - 3 sigma 0.152 V (40 samples)
-     - ff, res high, 1.95 V, 125 C, 10 MHz
+     - mean 0.171 V, mean - 3 sigma 0.150 V (40 samples; 0.1504 V)
+     - sf, res high, 1.35 V, 30 C, 10 MHz
 
-The lowest B of the run is 0.1692 V at ff with res high, 1.95 V, 125 C,
-10 MHz, 0.1 mV under the 0.1693 V of sf with res high, 1.35 V, 30 C, where
-VQ is lowest; b_swing_3sigma is read at the ff point.
+The lowest B of the run is 0.1709 V at sf with res high, 1.35 V, 30 C,
+10 MHz, where VQ is lowest, 0.4 mV under ff at the same point;
+b_swing_3sigma is read there and keeps 0.4 mV of margin (section 16). B
+over interior temperatures other than 30 C was not swept.
 
 With the unit current VQ0 / RS, B is a share beta of VQ0, so B and VQ are
 largest at one point. The sizing generator sets beta from both ends of the
 window (section 15.1), MS sits in M2's source and M3D takes back the
-charge of G3's edge (section 15.2), so the kick is under 4.2 mV and
+charge of G3's edge (section 15.2), so the kick is under 3.7 mV and
 b_v and vout_max read the flat top. The low end of b_swing is ff and sf
 with res high, where VQ0 is lowest.
 
 The output is a one-sided train of pulses at the spacing, high for about
 70 % of each envelope period, so its second harmonic is strong and of the
-opposite sign to the reference paper's: r_ratio lies between 0.40 and 0.74,
-and 10 of the 40 points (2 of 20 at 5 MHz, 8 of 20 at 10 MHz) fall inside
+opposite sign to the reference paper's: r_ratio lies between 0.35 and 0.71,
+and 14 of the 40 points (4 of 20 at 5 MHz, 10 of 20 at 10 MHz) fall inside
 the stretch window. At tt with 0.20 V tones 5 MHz apart, the amplitude of
-OUT at the spacing is 0.085 V against the 0.200 V of eq. (6) (case DR7,
+OUT at the spacing is 0.087 V against the 0.200 V of eq. (6) (case DR7,
 reported by the sizing generator). Section 11 gives what this shape does to
 the driver.
 
@@ -1799,8 +1802,8 @@ XCBP's n-well sits on VBP, so its junction to the substrate puts a
 capacitance from VBP to VSS that no model carries (XCBI's well sits on
 bp_s, which MSR holds). The same run adds 2 pF there, a round bound until
 the layout gives its extracted value: at tt, injecting, B then follows
-0.184 of VDD at 5 MHz and 0.228 at 10 MHz instead of 0.057 and 0.062.
-With 20 mV of ripple that is about 2.5 mV to 3.3 mV more on B and on OUT's
+0.157 of VDD at 5 MHz and 0.218 at 10 MHz instead of 0.053 and 0.060.
+With 20 mV of ripple that is about 2.1 mV to 3.2 mV more on B and on OUT's
 top, inside the margins of the ripple rows below; the rows run again on
 the extracted netlist.
 
@@ -1860,9 +1863,9 @@ same points.
      - Margin
    * - pm_vbp (own)
      - at least 45 degrees
-     - 78.9 to 84.5 degrees (42 values)
+     - 83.8 to 88.6 degrees (42 values)
      - ff, 1.95 V, 125 C
-     - 33.9 degrees
+     - 38.8 degrees
    * - drain_match (own)
      - -50 mV to +50 mV
      - -32.9 mV to -19.6 mV (20 points, injecting)
@@ -1870,44 +1873,44 @@ same points.
      - 17.1 mV
    * - ripple_b_move_low (own)
      - -10 mV to +10 mV
-     - -0.9 mV to +2.4 mV (8 values)
+     - -0.8 mV to +2.5 mV (8 values)
      - sf, 1.35 V, -40 C, 10 MHz, 180 degrees
-     - 7.6 mV
+     - 7.5 mV
    * - ripple_b_move_high (own)
      - -10 mV to +10 mV
-     - -1.9 mV to +1.9 mV (8 values)
+     - -2.0 mV to +2.0 mV (8 values)
      - fs, 1.35 V, 125 C, 5 MHz, 180 degrees
-     - 8.1 mV
+     - 8.0 mV
    * - ripple_b_low (own)
      - 0.15 V to 0.30 V
-     - 0.1729 V to 0.1808 V (8 values)
+     - 0.1766 V to 0.1820 V (8 values)
      - ff, 1.35 V, 125 C, 10 MHz
-     - 22.9 mV
+     - 26.6 mV
    * - ripple_b_high (own)
      - 0.15 V to 0.30 V
-     - 0.1868 V to 0.1907 V (8 values)
+     - 0.1878 V to 0.1909 V (8 values)
      - ss, 1.95 V, -40 C, 5 MHz, 180 degrees
-     - 109.3 mV
+     - 109.1 mV
    * - ripple_top (own)
      - at most 1.00 V
-     - 0.9089 V to 0.9158 V (8 values)
-     - fs, 1.95 V, 125 C, 5 MHz, 180 degrees
-     - 84.2 mV
+     - 0.9134 V to 0.9169 V (8 values)
+     - fs, 1.95 V, 125 C, 5 MHz, 270 degrees
+     - 83.1 mV
    * - ripple_b_low_rhigh (own, crossing)
      - 0.15 V to 0.30 V
-     - 0.1676 V to 0.1757 V (8 values)
+     - 0.1712 V to 0.1769 V (8 values)
      - ff, res high, 1.35 V, 125 C, 10 MHz
-     - 17.6 mV
+     - 21.2 mV
    * - ripple_b_high_rlow (own, crossing)
      - 0.15 V to 0.30 V
-     - 0.1851 V to 0.1946 V (8 values)
+     - 0.1886 V to 0.1959 V (8 values)
      - ss, res low, 1.35 V, 125 C, 5 MHz, 180 degrees
-     - 105.4 mV
+     - 104.1 mV
    * - ripple_top_rlow (own, crossing)
      - at most 1.00 V
-     - 0.9340 V to 0.9419 V (8 values)
+     - 0.9383 V to 0.9420 V (8 values)
      - fs, res low, 1.95 V, 125 C, 5 MHz, 180 degrees
-     - 58.1 mV
+     - 58.0 mV
 
 Without ripple, the top at fs with res low, 1.35 V, 125 C reads 0.9345 V
 at 5 MHz and 0.9294 V at 10 MHz in the sweep's run, against 1.0069 V and
@@ -1947,47 +1950,48 @@ the worst locked corner.
      - 0.0066
      - 0.0067
      - 0.0013
-     - 0.0004
+     - 0.0005
      - 0.0096
    * - B injecting, tt
      - 0.0019
-     - 0.0066
-     - 0.043
-     - 0.057
-     - 0.062
+     - 0.0094
+     - 0.046
+     - 0.053
+     - 0.060
      - 0.022
    * - B injecting, worst corner
      - 0.0067 (sf)
-     - 0.017 (sf)
-     - 0.058 (sf)
-     - 0.093 (sf)
-     - 0.110 (sf)
+     - 0.022 (sf)
+     - 0.062 (sf)
+     - 0.088 (sf)
+     - 0.107 (sf)
      - 0.025 (ss)
    * - VDD - VBP at rest, tt
      - 0.080
      - 0.080
-     - 0.059
-     - 0.041
-     - 0.037
+     - 0.052
+     - 0.043
+     - 0.040
      - 0.015
 
-From 1 MHz to 10 MHz B follows VDD at 0.029 (ff) to 0.110 (sf) over the
+From 1 MHz to 10 MHz B follows VDD at 0.032 (ff) to 0.107 (sf) over the
 corners, against 0.036 to 0.197 with XCBP on VDD. MS sits in M2's source
 with its gate at VSS, so its drop, I2 times an on-resistance that falls as
 VDD rises, is a share of M2's source-to-gate voltage; MSR's drop changes
 alike and the capacitors carry VBP with it, so VDD - VBP now follows VDD
-by a share (0.041 at tt, 5 MHz) where it used to stay put. What is left on
+by a share (0.043 at tt, 5 MHz) where it used to stay put. What is left on
 B is largest at sf, 1.35 V, -40 C. With 20 mV of ripple it moves B by up
-to 2.4 mV (ripple_b_move_low, section 13.2). VQ follows VDD by under 0.01
+to 2.5 mV (ripple_b_move_low, section 13.2). VQ follows VDD by under 0.01
 from 1 kHz to 10 MHz at tt, against 0.090 near 100 kHz before the repair
 of section 4.4, which filtered the core amplifier's tail against VDD; the
 study does not split that change by cause.
 
 The transient check of the same study puts the ripple bench at tt with
-0.20 V tones: the worst of four phases moves b_v by 0.077 mV per mV of
-ripple at 5 MHz and 0.084 at 10 MHz, against 0.057 and 0.062 from the AC
-response of OUT with the injection on. ``tests/test_supply_rejection.py``
-holds the two within 40 % at 10 MHz, and ``tests/test_ripple.py`` checks
+0.20 V tones: the worst of four phases moves b_v by 0.078 mV per mV of
+ripple at 5 MHz and 0.088 at 10 MHz, against 0.053 and 0.060 from the AC
+response of OUT with the injection on, 1.46 times it at 10 MHz, past the
+40 % that ``tests/test_supply_rejection.py`` allows; that test is a listed
+miss, and the cause of the gap is not established. ``tests/test_ripple.py`` checks
 the post script on written waveforms: ripple just past each tolerance,
 VDD just outside its range, a phase either side of zero, the phase read
 from windows that start at other offsets, the worst phase picked in both
@@ -2069,14 +2073,14 @@ The same study, run again on the present schematic on 2026-12-23
      - Why no row holds it
    * - XEND (the pfet of su_d in the E gate) at twice its width
      - iq by up to +0.8 uA, b_v and OUT's top by -0.3 mV to +0.1 mV,
-       the kick by -0.4 mV to 0, edge_gap by -3.2 ps to +0.1 ps and
-       edge_gap_on by 0 to +4.8 ps
+       the kick by -0.4 mV to 0, edge_gap by -0.8 ps to 0 and
+       edge_gap_on by -2.5 ps to +3.5 ps
      - XEND is one of E's series pull-ups; its width sets no figure of
        the block, and the rows that hold E's timing (edge_gap_on and the
        kick) move by under 1 %. It survived the whole run.
    * - XRQ3 (a bar of RQ, CQ's damping resistor) with one more bar in
        parallel
-     - edge_gap_on by -11.1 ps to +1.0 ps; pm_rail's least margin from
+     - edge_gap_on by -0.1 ps to +2.9 ps; pm_rail's least margin from
        49.85 to 48.43 degrees (ff, 1.95 V, 125 C, sinking, 0 pF to 20 pF);
        zrail at rest at sf, res high, 1.35 V, 125 C from a mean of
        22.958 ohm to 23.266 ohm over 40 samples, and mean + 3 sigma from
@@ -2096,7 +2100,10 @@ on it at the end of each injection. Three changes hold that top under
 and DR26). B is a share beta of VQ0 set from both ends of the window, MS
 sits in M2's source so that its gate charge stays off OUT, and M3D takes
 back the charge of G3's edge. The two gate drives sense each other, and
-CC is a MIM capacitor.
+CC is a MIM capacitor. The studies quoted in this section ran on the
+schematic of ef74ab7, before the repair of section 4.4, and were not run
+again; the sign-off rows of section 7 hold the same figures on the
+present schematic.
 
 15.1 beta
 ---------
@@ -2325,7 +2332,7 @@ Section 7 gives the figures of the sign-off run.
 ==============
 
 The layout and with it drc, lvs, pex and the out_vdd_short fault come with
-milestone 3. The stretch rows are measured and missed: r_ratio at 30 of 40
+milestone 3. The stretch rows are measured and missed: r_ratio at 26 of 40
 points (section 7), imd3_gain at all 20 (section 11). VQ0's supply step
 reaches 5.9 mV in the feasibility study, 0.9 mV over its budget line, and
 its spread over process, sheet and temperature +/- 45.4 mV, 0.4 mV over
@@ -2344,7 +2351,7 @@ extraction will spend; b_swing_3sigma had 5.6 mV before the repair of
 section 4.4, with its mean unchanged and its sigma from 4.5 mV to 5.7 mV
 over 40 samples, whose draws are new as well. While the rail sinks 0.75 mA, VQ sits up to 6.1 mV above
 vq0f (design review DR33). XCBP's well junction to the substrate is not
-modelled; a 2 pF bound raises B's response at tt from 0.057 to 0.184 at
+modelled; a 2 pF bound raises B's response at tt from 0.053 to 0.157 at
 5 MHz (section 13.1), so its extracted value decides how much of the
 ripple rows' margin is left. During power-up at rest OUT overshoots the vq
 window to 0.8475 V at fs, res high, 1.95 V, -40 C once the reference

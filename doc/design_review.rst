@@ -887,7 +887,7 @@ datasheet, sections 4.4, 4.5, 13.1 and 14).
        a res_high_po bar is ignored by the kit's model.
      - low
      - none in the circuit: XEND moves the kick and the edge gaps by
-       under 0.4 mV and 11 ps, and XRQ3 takes zrail at rest to 25.003 ohm
+       under 0.4 mV and 4 ps, and XRQ3 takes zrail at rest to 25.003 ohm
        at mean + 3 sigma in the draw study's own 40 samples, against
        24.661 ohm without it; the datasheet lists both with their
        figures. Every bar of the block stays on its own line.
@@ -920,7 +920,7 @@ findings DR45 to DR48. The fix column gives what followed.
        some 10 us after it (XSDP, RSD, XCSD). The powerup_inject bench
        holds 40 us, because the first injection now comes later.
        Mean + 3 sigma at the highest point of the sweep (fs, res low,
-       1.95 V, 125 C) is 0.9794 V.
+       1.95 V, 125 C) is 0.9717 V.
      - powerup_peak_inject, powerup_peak_inject_rlow and
        powerup_inject_3sigma
    * - DR46
@@ -950,11 +950,13 @@ findings DR45 to DR48. The fix column gives what followed.
        100 ns give b_v 0.1500 V at ff, res high, 1.35 V, 125 C (0.1626 V
        before).
      - low
-     - XCBP 48 units in accumulation and XCBI 48 in inversion: b_v at
-       ff, res high, 1.95 V, 125 C, 10 MHz is 0.1697 V in the sign-off
-       run, against 0.1692 V on the former schematic; the 30 ns train
-       gives 0.1545 V (the reviewer's deck on the final schematic), so
-       short injections still lose about 8 mV.
+     - XCBP 96 units in accumulation and XCBI 96 in inversion, sized
+       for b_swing_3sigma where B is least (sf, res high, 1.35 V, 30 C,
+       10 MHz, mean - 3 sigma 0.1504 V, 0.4 mV of margin); b_v at ff,
+       res high, 1.95 V, 125 C, 10 MHz reads 0.1734 V in the sign-off
+       run against 0.1692 V on the former schematic. The reviewer's
+       30 ns train gives 0.1545 V with 48 + 48 units and 0.1585 V with
+       96 + 96, so short injections still lose about 4 mV to bp_s.
      - b_swing_rhigh and b_swing_3sigma
 
 The attacks that did not break the change were: supply steps at the

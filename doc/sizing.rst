@@ -209,7 +209,7 @@ the sizes are set, the generator draws the block with them and runs its
 two-tone bench at tt with two 0.20 V tones 5 MHz apart. The run of ``make
 sizes`` on 2026-12-23 after the repair of the supply step
 (``build/sizing``) gave b_v = 0.181 V, an amplitude of OUT at the spacing
-of 0.086 V and r = 0.60, so the amplitude falls 0.114 V short of eq. (6);
+of 0.087 V and r = 0.59, so the amplitude falls 0.113 V short of eq. (6);
 the report and the sizes file quote all three.
 Section 6 shows that the driver itself wants less than eq. (6) gives.
 
