@@ -1835,23 +1835,23 @@ degrees off its phase, or whose VDD leaves the supply range
 
 The run ``build/venv/bin/python -m studies.classd_ripple_sweep`` on
 2026-12-23 after the repair of section 4.4
-(``build/studies/classd_ripple_sweep/report.txt``) puts the
-bench at every corner and crossing at both supply and temperature ends,
-both spacings and four phases. Over the locked corners B is least at ff,
-1.35 V, 125 C (0.1729 V) and largest at ss, 1.95 V, -40 C (0.1907 V), and
-OUT's top at 0.40 V tones is highest at fs, 1.95 V, 125 C (0.9158 V).
-Over the crossings B is least at ff with res high, 1.35 V, 125 C
-(0.1676 V) and largest at ss with res low, 1.35 V, 125 C (0.1946 V), and
-the top is highest at fs with res low, 1.95 V, 125 C (0.9419 V). The rows
-run at these points, each at both spacings and four phases; they moved
-there from the points of the former sweep with the repair of section 15.
-The least top is 0.8571 V (sf, 1.35 V, -40 C), far under its limit, so no
-row holds it. The two ripple_b_move rows read how far the ripple moves B
-against the same run without it, at sf, 1.35 V, -40 C, where B follows
-VDD most (section 13.3), and at fs, 1.35 V, 125 C, where XCBP is least in
-accumulation (design review DR37). The table gives the rows from the
-sign-off run of section 6, whose ripple figures equal the sweep's at the
-same points.
+(``build/studies/classd_ripple_sweep/report.txt``) puts the bench at every
+corner and crossing at both supply and temperature ends, both spacings and
+four phases. Over the locked corners B is least at sf and ff, 1.35 V, 125
+C (0.1760 V and 0.1766 V) and largest at ss, 1.95 V, -40 C (0.1909 V), and
+OUT's top at 0.40 V tones is highest at fs, 1.95 V, 125 C (0.9169 V). Over
+the crossings B is least at sf and ff with res high, 1.35 V, 125 C (0.1712
+V at both) and largest at ss with res low, 1.35 V, 125 C (0.1959 V), and
+the top is highest at fs with res low, 1.95 V, 125 C (0.9420 V). The rows
+run at these points, each at both spacings and four phases; the rows of
+the least B took sf beside ff with the repair of section 4.4. The least
+top is 0.8581 V (sf, 1.35 V, -40 C), far under its limit, so no row holds
+it. The two ripple_b_move rows read how far the ripple moves B against the
+same run without it, at sf, 1.35 V, -40 C, where B follows VDD most
+(section 13.3), and at fs, 1.35 V, 125 C, where XCBP is least in
+accumulation (design review DR37). The table gives the rows from the sign-
+off run of section 6, whose ripple figures equal the sweep's at the same
+points.
 
 .. list-table::
    :header-rows: 1
@@ -1912,8 +1912,8 @@ same points.
      - fs, res low, 1.95 V, 125 C, 5 MHz, 180 degrees
      - 58.0 mV
 
-Without ripple, the top at fs with res low, 1.35 V, 125 C reads 0.9345 V
-at 5 MHz and 0.9294 V at 10 MHz in the sweep's run, against 1.0069 V and
+Without ripple, the top at fs with res low, 1.35 V, 125 C reads 0.9355 V
+at 5 MHz and 0.9328 V at 10 MHz in the sweep's run, against 1.0069 V and
 1.0149 V before the repair of section 15.
 
 13.3 Supply rejection
