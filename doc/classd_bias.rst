@@ -1849,9 +1849,9 @@ top is 0.8581 V (sf, 1.35 V, -40 C), far under its limit, so no row holds
 it. The two ripple_b_move rows read how far the ripple moves B against the
 same run without it, at sf, 1.35 V, -40 C, where B follows VDD most
 (section 13.3), and at fs, 1.35 V, 125 C, where XCBP is least in
-accumulation (design review DR37). The table gives the rows from the sign-
-off run of section 6, whose ripple figures equal the sweep's at the same
-points.
+accumulation (design review DR37). The table gives the rows from the
+sign-off run of section 6, whose ripple figures equal the sweep's at the
+same points.
 
 .. list-table::
    :header-rows: 1
@@ -2336,33 +2336,34 @@ milestone 3. The stretch rows are measured and missed: r_ratio at 26 of 40
 points (section 7), imd3_gain at all 20 (section 11). VQ0's supply step
 reaches 5.9 mV in the feasibility study, 0.9 mV over its budget line, and
 its spread over process, sheet and temperature +/- 45.4 mV, 0.4 mV over
-its line (section 4.2), while the block's rows hold. Over the 40 seeds
-of sign-off the centre of VQ now falls 1.7 mV short of its 20 mV target at
+its line (section 4.2), while the block's rows hold. Over the 40 seeds of
+sign-off the centre of VQ now falls 1.7 mV short of its 20 mV target at
 the lowest point and 1.4 mV at the highest, the listed miss
 ``test_vq_centred_at_three_sigma`` (section 6.2): the repair of section
 4.4 added devices in the middle of the netlist, so every later device
 draws other values for each seed. At tt, 200 samples give 4.15 mV against
 3.82 mV before, and 3.82 mV again with the added devices moved to the end
 of the netlist, in a run that the project does not keep, so the circuit's
-sigma did not change. zrail_3sigma keeps
-0.34 ohm, iq_3sigma 7.6 uA, b_swing_3sigma 2.5 mV, supply_inject_3sigma
-6.5 mV and pm_rail 4.9 degrees of margin on the schematic, which
-extraction will spend; b_swing_3sigma had 5.6 mV before the repair of
-section 4.4, with its mean unchanged and its sigma from 4.5 mV to 5.7 mV
-over 40 samples, whose draws are new as well. While the rail sinks 0.75 mA, VQ sits up to 6.1 mV above
-vq0f (design review DR33). XCBP's well junction to the substrate is not
-modelled; a 2 pF bound raises B's response at tt from 0.053 to 0.157 at
-5 MHz (section 13.1), so its extracted value decides how much of the
-ripple rows' margin is left. During power-up at rest OUT overshoots the vq
-window to 0.8475 V at fs, res high, 1.95 V, -40 C once the reference
-lets go (design review DR46, a listed miss, section 4.5); powerup_peak
-bounds it at 1.00 V, and no row holds it under 0.78 V. A dip of VDD under
-its range with the injection on takes OUT over 1.00 V on the return
-(1.273 V after a dip from 1.95 V to 0.9 V, design review DR47). Short
-injections lose a little B to the impedance of bp_s (design review DR48).
-The survivors of the fault draws move figures inside rows that hold them
-no tighter than their budgets (section 14). After MS opens, M2's source
-node discharges through M2, partly while M3 already conducts (section
-15.3); no row holds that charge itself. A power-up with RF drive present
-was not run (design review section 10); the powerup_inject benches hold X
-low instead.
+sigma did not change. zrail_3sigma keeps 0.34 ohm, iq_3sigma 7.6 uA,
+supply_inject_3sigma 7.0 mV, pm_rail 4.9 degrees and b_swing_3sigma 0.4 mV
+of margin on the schematic, which extraction will spend. b_swing_3sigma
+now runs at sf with res high, 1.35 V, 30 C, 10 MHz, where B is least since
+the repair of section 4.4; at its former point (ff, res high, 1.95 V, 125
+C) it kept 5.6 mV before that repair, over seeds that drew other values. B
+over interior temperatures other than 30 C was not swept. While the rail
+sinks 0.75 mA, VQ sits up to 6.1 mV above vq0f (design review DR33).
+XCBP's well junction to the substrate is not modelled; a 2 pF bound raises
+B's response at tt from 0.053 to 0.157 at 5 MHz (section 13.1), so its
+extracted value decides how much of the ripple rows' margin is left.
+During power-up at rest OUT overshoots the vq window to 0.8475 V at fs,
+res high, 1.95 V, -40 C once the reference lets go (design review DR46, a
+listed miss, section 4.5); powerup_peak bounds it at 1.00 V, and no row
+holds it under 0.78 V. A dip of VDD under its range with the injection on
+takes OUT over 1.00 V on the return (1.179 V after a dip from 1.95 V to
+0.9 V, design review DR47). Short injections lose a little B to the
+impedance of bp_s (design review DR48). The survivors of the fault draws
+move figures inside rows that hold them no tighter than their budgets
+(section 14). After MS opens, M2's source node discharges through M2,
+partly while M3 already conducts (section 15.3); no row holds that charge
+itself. A power-up with RF drive present was not run (design review
+section 10); the powerup_inject benches hold X low instead.

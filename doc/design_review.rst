@@ -938,10 +938,10 @@ findings DR45 to DR48. The fix column gives what followed.
        (1.25 V on the former schematic). The VBP loop saturates in the
        dip, and XCBP carries VBP up with bp_s on the return.
      - low
-     - none: the dip leaves the supply range. With XCBI and su_d the
-       same dip gives 1.273 V, and 1.161 V, 1.096 V and 0.999 V for dips
-       to 1.0 V, 1.35 V to 0.9 V and 1.95 V to 0.6 V (the reviewer's
-       decks, run again on the final schematic).
+     - none: the dip leaves the supply range. With XCBI, 96 + 96 units
+       and su_d the same dip gives 1.179 V, and 1.111 V, 1.074 V and
+       0.943 V for dips to 1.0 V, 1.35 V to 0.9 V and 1.95 V to 0.6 V
+       (the reviewer's decks, run again on the final schematic).
      - none; named in the datasheet's open items
    * - DR48
      - XCBP of 82 units in accumulation gives 17.5 pF at fs, res low,
