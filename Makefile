@@ -23,7 +23,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 unit: venv
-	$(PY) -m pytest tests
+	$(PY) -m pytest -n 2 tests
 
 # rewrites the committed sizes file and its figure; make never runs it
 sizes: venv
@@ -37,7 +37,7 @@ check-layout: all
 # printed last
 test: all
 	@status=0; \
-	$(PY) -m pytest tests || status=1; \
+	$(PY) -m pytest -n 2 tests || status=1; \
 	$(PY) -m coabias.checks.structure --schematics $(BUILD)/schematic $(BUILD)/gds/*.gds || status=1; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \

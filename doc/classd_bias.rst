@@ -1451,7 +1451,11 @@ holds OUT with 20 pF and the CS gate of the bench driver of
        (section 15)
    * - fall
      - one tone of twice tone_v from 30 ns for 185 carrier periods, then
-       500 ns without drive, 40 ps steps
+       500 ns without drive, steps of at most 100 ps (40 ps before the
+       repair of section 4.4; at five points of the fall rows the two gave
+       t90_10_ns within 0.04 ns and rail_pct within 0.02 %, in runs that the
+       project does not keep, and the wider step takes about two thirds of
+       the time)
      - t90_10_ns from the high level to the quiet level, rail_pct (VQ
        3 ns after the 10 % crossing, as a share of the step)
    * - ramp
@@ -1844,7 +1848,7 @@ the crossings B is least at sf and ff with res high, 1.35 V, 125 C (0.1712
 V at both) and largest at ss with res low, 1.35 V, 125 C (0.1959 V), and
 the top is highest at fs with res low, 1.95 V, 125 C (0.9420 V). The rows
 run at these points, each at both spacings and four phases; the rows of
-the least B took sf beside ff with the repair of section 4.4. The least
+the least B moved from ff to sf with the repair of section 4.4. The least
 top is 0.8581 V (sf, 1.35 V, -40 C), far under its limit, so no row holds
 it. The two ripple_b_move rows read how far the ripple moves B against the
 same run without it, at sf, 1.35 V, -40 C, where B follows VDD most

@@ -20,6 +20,9 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_sessionfinish(session, exitstatus):
+    # the controller of a parallel run judges the misses from every worker's reports
+    if hasattr(session.config, "workerinput"):
+        return
     if session.config.getoption("collectonly") or session.config.args_have_selection:
         return
     listed = misslist.parse(misslist.MISSES.read_text())

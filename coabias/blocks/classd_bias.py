@@ -109,7 +109,7 @@ BENCHES = {
                                            "ripple_v": 0.02, "supply_low": 1.35, "supply_high": 1.95,
                                            "reference": True}),
     "fall": ("bench_fall.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "drive": f"{round(100e-9 * 1.85e9)}/1.85e9",
-                                  "fall": "500n", "carrier": 1.85e9, "step": "40p", "high_window": 20e-9}),
+                                  "fall": "500n", "carrier": 1.85e9, "step": "100p", "high_window": 20e-9}),
     "ramp": ("bench_ramp.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "ramp": "500n", "amax": 0.3, "tail": "100n",
                                   "carrier": 1.85e9, "step": "30p", "cload": "20p"}),
     "imd3": ("bench_imd3.sp.j2", {"quiet": "30n", "quiet_settle": 10e-9, "carrier": 1.85e9, "step": "25p",

@@ -57,9 +57,9 @@ PyPI into build/venv.
 | signoff    | the project's sign-off tool                           |
 | sky130A    | the process kit under $PDK_ROOT                       |
 
-Every Python package that the project imports (Jinja2, NumPy, pytest,
-klayout, Matplotlib for the figures of doc/) is served by the registry, so
-none is replaced.
+Every Python package that the project imports (Jinja2, NumPy, pytest with
+pytest-xdist, which runs the unit tests on two cores, klayout, Matplotlib
+for the figures of doc/) is served by the registry, so none is replaced.
 
 ## 4. Layout
 
