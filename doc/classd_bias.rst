@@ -125,9 +125,12 @@ benches find the running state from the operating point, and the powerup
 bench starts from 0 V everywhere (section 4.5).
 
 su is high until the reference runs. It arms the kick of the start-up
-and holds the tail bias of the core amplifier on (section 4.5). su_d
-follows su up at once and falls some 10 us after it; it keeps E low, so
-a block whose reference has not started and settled never injects.
+and holds the tail bias of the core amplifier on (section 4.5). E takes
+su_d, not su. su_d rises through XSDP some time after su and falls some
+10 us after it, so E is free to follow X for a while in every power-up.
+In a power-up from 0 V nothing is injected then, because VBP and pg rise
+with VDD and keep M2 and the rail's source XPSRC off; after a short
+power-off they do not (section 16).
 
 4. Reference
 ============
@@ -458,9 +461,10 @@ from 0 V on every node, with no node set, after ramps of 1 us and
 
 While su is high, XCTS holds the gate of the core amplifier's tail bias
 at VSS, so the filter of section 4.4 does not delay the tail. su_d, the
-signal that keeps E low, follows su up at once through XSDP, a long pfet
-whose leakage at the fast hot corners stays far under what RSD draws,
-and falls through RSD (27 bars of res_high_po 0.35 um, 80 um long) onto
+signal that keeps E low, rises some time after su through XSDP, a long
+pfet whose leakage at the fast hot corners stays far under what RSD
+draws, so E is free for a while in every power-up (section 3); su_d
+falls through RSD (27 bars of res_high_po 0.35 um, 80 um long) onto
 XCSD (8 units of nfet MOS capacitor) some 10 us after su. After su lets
 go the reference overshoots: VQ0 reached 0.944 V at fs, res high,
 1.95 V, -40 C in the review's run (design review DR45, DR46), and with
@@ -2364,10 +2368,14 @@ res high, 1.95 V, -40 C once the reference lets go (design review DR46, a
 listed miss, section 4.5); powerup_peak bounds it at 1.00 V, and no row
 holds it under 0.78 V. A dip of VDD under its range with the injection on
 takes OUT over 1.00 V on the return (1.179 V after a dip from 1.95 V to
-0.9 V, design review DR47). Short injections lose a little B to the
-impedance of bp_s (design review DR48). The survivors of the fault draws
+0.9 V, design review DR47). A power-off of 10 us to 50 us that returns
+in about 1 us, with the injection on or with the strongest tones
+present, also takes OUT over 1.00 V once VDD is back in its range, at
+typical conditions too and further than the dips of DR47: this case
+fails, and no row or bench holds it. Short injections lose a little B to
+the impedance of bp_s (design review DR48). The survivors of the fault draws
 move figures inside rows that hold them no tighter than their budgets
 (section 14). After MS opens, M2's source node discharges through M2,
 partly while M3 already conducts (section 15.3); no row holds that charge
-itself. A power-up with RF drive present was not run (design review
-section 10); the powerup_inject benches hold X low instead.
+itself. A power-up from 0 V with RF drive present was not run (design
+review section 10); the powerup_inject benches hold X low instead.

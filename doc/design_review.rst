@@ -942,6 +942,9 @@ findings DR45 to DR48. The fix column gives what followed.
        and su_d the same dip gives 1.179 V, and 1.111 V, 1.074 V and
        0.943 V for dips to 1.0 V, 1.35 V to 0.9 V and 1.95 V to 0.6 V
        (the reviewer's decks, run again on the final schematic).
+       A power-off of tens of microseconds with a 1 us return fails
+       further than these dips, so the trend of these figures does not
+       extend to a power-off.
      - none; named in the datasheet's open items
    * - DR48
      - XCBP of 82 units in accumulation gives 17.5 pF at fs, res low,
