@@ -8,6 +8,9 @@ VENV    := $(BUILD)/venv
 PY      := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# one thread for numpy in the post scripts and tests, as for each ngspice run
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all venv unit check-layout sizes test clean
 
 all: venv

@@ -1177,7 +1177,11 @@ the driver.
    from 90 % to 10 %, with the rail 2.12 % of the step away from its quiet
    level 3 ns after the 10 % crossing.
 
-The four planted faults are caught in the same run as the table gives.
+Each planted fault is judged on one row, as the table gives. The figures
+of no_startup and m3_one_finger are from the clean-clone CI run of
+2026-12-24 on cda63cb, and those of pullup_1to1 and vbp_cap_to_vss from
+``signoff run --only =spec`` of their rows alone on the patched copies the
+same day.
 
 .. list-table::
    :header-rows: 1
@@ -1187,22 +1191,21 @@ The four planted faults are caught in the same run as the table gives.
      - Caught by
    * - no_startup
      - the start-up device XSU3 left out
-     - vq_powerup: OUT down to 0 V, 37 of 40 values outside
+     - vq_powerup: OUT down to 0.011 V, 38 of 40 values outside
    * - m3_one_finger
      - M3 drawn as one 10 um finger
-     - fall: 16.57 ns at fs, 1.35 V, -40 C, 4 of 20 values outside, 1.57 ns
+     - fall: 16.52 ns at fs, 1.35 V, -40 C, 4 of 20 values outside, 1.52 ns
        past the limit
    * - pullup_1to1
      - M2 at the width of M3, MBP unchanged
-     - b_swing: at most 0.058 V, 40 of 40 values outside
+     - b_swing_rlow: at most 0.061 V, 16 of 16 values outside
    * - vbp_cap_to_vss
      - XCBP returned to VSS as an nfet MOS capacitor
-     - ripple_b_move_high: B moved by +27.9 mV at fs, 1.35 V, 125 C,
-       5 MHz, 180 degrees, 4 of 8 values outside. The top of the output
-       sits 85 mV under its limit since the repair of section 15, so
-       ripple_top, which caught this fault before, no longer does, and
-       the own row ripple_b_move_high holds what XCBP is there for
-       (section 13.2)
+     - supply_peak_inject: OUT up to 1.655 V at fs, 1.35 V, 125 C, 20 of
+       20 values outside: VBP is held to VSS above the VBP loop's
+       bandwidth, so a fast step of VDD reaches M2's source-to-gate
+       voltage. ripple_b_move_high fails on it too (+38.7 mV at fs,
+       1.35 V, 125 C in the same CI run)
 
 8. Quiescent current
 ====================
@@ -1729,9 +1732,9 @@ the three benches that the crossing stresses (case DR26).
 
 The top of the output, which missed at fs, 1.35 V, 125 C with res low
 before the repair of section 15 (1.007 V), reaches 0.941 V at fs, 1.95 V,
-125 C with res low, and the seven vout_max cases of
-``tests/test_crossings.py`` pass. The two-tone rows at these crossings
-are own rows of the sign-off run since that repair (section 15.5).
+125 C with res low. The two-tone rows at these crossings are own rows of
+the sign-off run since that repair (section 15.5); vout_max_rlow holds
+the top at all eight points with res low.
 
 Rows that pass at a crossing with little left: zrail 22.9 ohm at sf,
 1.35 V, 125 C with res high (24.45 ohm at mean + 3 sigma, row

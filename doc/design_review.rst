@@ -447,8 +447,7 @@ as built.
      - beta from both ends of the window in the sizing generator (sizing
        document, section 4); own rows kick, edge_gap and edge_gap_on at
        the locked corners and vout_max_rlow, kick_rlow and kick_rhigh at
-       the crossings (section 10); the seven vout_max cases of
-       ``tests/test_crossings.py`` pass
+       the crossings (section 10)
    * - DR26
      - Four more corners would take the transient rows past the 60 minutes
        of CI once extracted.
@@ -679,8 +678,7 @@ the sizes that followed.
      - medium
      - none in this change: the top of the output at the crossings is
        the next repair (architecture section 4.3)
-     - own row ripple_top_rlow, pending with its figure; the vout_max
-       case of ``tests/test_crossings.py``, listed in ``tests/misses``
+     - own rows ripple_top_rlow and vout_max_rlow
    * - DR37
      - XCBP is not in accumulation where M2's source-to-gate voltage is
        small: 0.205 V to 0.29 V at fs and ff, 125 C, where 48 units give

@@ -14,7 +14,9 @@ OWN_ROWS = Path(__file__).parents[1] / "signoff" / "classd_bias.toml"
 
 # The crossing runs of studies/classd_crossings.py that missed a row on the
 # reference of milestone 2b; each is kept as a case. Corner: process, vdd,
-# temp, res and cap.
+# temp, res and cap. vout_max at ss and fs with res and cap low has no case
+# here: the own sign-off row vout_max_rlow holds all eight of those points
+# at both spacings and both drives.
 CASES = [
     ("vq",         Corner("ff", 1.35, 125, "high", "high")),
     ("vq",         Corner("ff", 1.95, 125, "high", "high")),
@@ -24,20 +26,12 @@ CASES = [
     ("vq_powerup", Corner("ff", 1.95, 125, "high", "high")),
     ("vq_powerup", Corner("sf", 1.35, 125, "high", "high")),
     ("vq_powerup", Corner("sf", 1.95, 125, "high", "high")),
-    ("vout_max",   Corner("ss", 1.35, -40, "low", "low")),
-    ("vout_max",   Corner("ss", 1.35, 125, "low", "low")),
-    ("vout_max",   Corner("ss", 1.95, 125, "low", "low")),
-    ("vout_max",   Corner("fs", 1.35, -40, "low", "low")),
-    ("vout_max",   Corner("fs", 1.35, 125, "low", "low")),
-    ("vout_max",   Corner("fs", 1.95, -40, "low", "low")),
-    ("vout_max",   Corner("fs", 1.95, 125, "low", "low")),
 ]
 
-# bench and parameters of each row, as the limits give them at 5 MHz
+# bench and parameters of each row
 BENCHES = {
     "vq":         ("dc", ""),
     "vq_powerup": ("powerup", ""),
-    "vout_max":   ("twotone", "tone_v=0.4 spacing_hz=5e6 cload=20p"),
 }
 
 
