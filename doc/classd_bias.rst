@@ -1178,10 +1178,9 @@ the driver.
    level 3 ns after the 10 % crossing.
 
 Each planted fault is judged on one row, as the table gives. The figures
-of no_startup and m3_one_finger are from the clean-clone CI run of
-2026-12-24 on cda63cb, and those of pullup_1to1 and vbp_cap_to_vss from
-``signoff run --only =spec`` of their rows alone on the patched copies the
-same day.
+are from the clean-clone CI run of 2026-12-24 on 35cedf8, apart from that
+of ripple_b_move_high, which is from the CI run of cda63cb, when that row
+judged vbp_cap_to_vss.
 
 .. list-table::
    :header-rows: 1
@@ -1205,7 +1204,7 @@ same day.
        20 values outside: VBP is held to VSS above the VBP loop's
        bandwidth, so a fast step of VDD reaches M2's source-to-gate
        voltage. ripple_b_move_high fails on it too (+38.7 mV at fs,
-       1.35 V, 125 C in the same CI run)
+       1.35 V, 125 C)
 
 8. Quiescent current
 ====================

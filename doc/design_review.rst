@@ -721,7 +721,7 @@ benches, the 100 us power-up ramp, ripple at interior temperatures, or an
 extracted netlist.
 
 10. Repair of the top of the output (milestone 2e)
-=================================================
+==================================================
 
 The repair set B as beta = B / VQ0 from both ends of the window, moved MS
 from M2's drain to its source, added M3D, buffered E and lengthened ED,
