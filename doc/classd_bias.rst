@@ -2374,7 +2374,9 @@ takes OUT over 1.00 V on the return (1.179 V after a dip from 1.95 V to
 in about 1 us, with the injection on or with the strongest tones
 present, also takes OUT over 1.00 V once VDD is back in its range, at
 typical conditions too and further than the dips of DR47: this case
-fails, and no row or bench holds it. Short injections lose a little B to
+fails. The listed miss ``test_out_stays_under_its_limit_after_a_short_power_off``
+holds it at tt, 1.50 V, 27 C (a 10 us power-off, X held at VSS); no row
+holds it. Short injections lose a little B to
 the impedance of bp_s (design review DR48). The survivors of the fault draws
 move figures inside rows that hold them no tighter than their budgets
 (section 14). After MS opens, M2's source node discharges through M2,

@@ -943,7 +943,9 @@ findings DR45 to DR48. The fix column gives what followed.
        A power-off of tens of microseconds with a 1 us return fails
        further than these dips, so the trend of these figures does not
        extend to a power-off.
-     - none; named in the datasheet's open items
+     - none; named in the datasheet's open items. The listed miss
+       ``test_out_stays_under_its_limit_after_a_short_power_off`` holds
+       a 10 us power-off at tt
    * - DR48
      - XCBP of 82 units in accumulation gives 17.5 pF at fs, res low,
        125 C, against about 26 pF for the former; VBP kicks by +64 mV

@@ -104,3 +104,46 @@ def test_out_stays_in_the_vq_window_once_it_is_up(tmp_path):
     assert entered.size
     up = out[entered[0]:]
     assert WINDOW_V[0] <= up.min() and up.max() <= WINDOW_V[1], (up.min(), up.max())
+
+
+# A short power-off with the injection on: VDD falls from 1.50 V to 0 V in
+# 10 ns, stays off for 10 us and returns in 1 us, with X held at VSS, at
+# tt, 27 C. Once VDD is back in its range, OUT should stay at or under the
+# 1.00 V of vout_max (classd_bias datasheet, section 16; design review
+# DR47).
+
+OFF_POINT = Corner("tt", 1.50, 27, "nom", "nom")
+OFF_START_S, OFF_FALL_S, OFF_HOLD_S, OFF_RETURN_S, OFF_AFTER_S = 2e-6, 10e-9, 10e-6, 1e-6, 8e-6
+SUPPLY_LOW_V = 1.35
+OUT_MAX_V = 1.00
+
+
+def power_off_bench():
+    """The supply bench with the injection held on, its step replaced by the power-off and X held
+    at VSS."""
+    down = OFF_START_S + OFF_FALL_S
+    back = down + OFF_HOLD_S
+    lines = classd_bias.bench("supply_inject").splitlines()
+    first = next(number for number, line in enumerate(lines) if line.startswith("Vsupply"))
+    assert lines[first + 1].startswith("+")
+    lines[first:first + 2] = [f"Vsupply vdd 0 pwl(0 {{vdd}} {OFF_START_S:g} {{vdd}} {down:g} 0 {back:g} 0"
+                              f" {back + OFF_RETURN_S:g} {{vdd}})"]
+    replaced = {".csparam end_s=": f".csparam end_s={back + OFF_RETURN_S + OFF_AFTER_S:g}",
+                "Vforce xdut.x 0 ": "Vforce xdut.x 0 0"}
+    for start, line in replaced.items():
+        found = [number for number, text in enumerate(lines) if text.startswith(start)]
+        assert len(found) == 1, start
+        lines[found[0]] = line
+    return "\n".join(lines) + "\n"
+
+
+def test_out_stays_under_its_limit_after_a_short_power_off(tmp_path):
+    run(standalone(power_off_bench(), OFF_POINT, classd_bias.schematic(), f"edge_s={OFF_FALL_S:g}"), tmp_path)
+    data = np.loadtxt(tmp_path / "out.txt")
+    time, out, vdd = data[:, 0], data[:, 1], data[:, 3]
+    assert vdd[time < OFF_START_S].min() > SUPPLY_LOW_V
+    assert vdd[(time > OFF_START_S + OFF_FALL_S) & (time < OFF_START_S + OFF_FALL_S + OFF_HOLD_S)].max() < 0.01
+    back = time > OFF_START_S + OFF_FALL_S + OFF_HOLD_S
+    in_range = back & (vdd >= SUPPLY_LOW_V)
+    assert in_range.any() and time[-1] > OFF_START_S + OFF_FALL_S + OFF_HOLD_S + OFF_RETURN_S + OFF_AFTER_S / 2
+    assert out[in_range].max() <= OUT_MAX_V, out[in_range].max()
