@@ -914,8 +914,8 @@ findings DR45 to DR48. The fix column gives what followed.
        over 40 samples (1.0033 V at 105 C with a 0.3 us ramp). su lets go
        while VQ0 still overshoots, and the injection follows it.
      - medium
-     - E takes su_d in place of su: su_d follows su up at once and falls
-       some 10 us after it (XSDP, RSD, XCSD). The powerup_inject bench
+     - E takes su_d in place of su: su_d rises some time after su and
+       falls some 10 us after it (XSDP, RSD, XCSD). The powerup_inject bench
        holds 40 us, because the first injection now comes later.
        Mean + 3 sigma at the highest point of the sweep (fs, res low,
        1.95 V, 125 C) is 0.9717 V.

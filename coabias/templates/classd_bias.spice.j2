@@ -68,11 +68,11 @@ XIHS X E ih_d VDD {{ p }} w={{ s.switch_w }} l={{ s.logic_l }}
 {%- if s.c1_units %}
 XC1 VSS X VSS VSS {{ n }} w={{ s.small_cap_w }} l={{ s.small_cap_l }} m={{ s.c1_units }}
 {%- endif %}
-* E: NOR of X and su_d, so the injection stays off while the reference is
-* down. su_d follows su up at once through XSDP and falls only through RSD
-* onto XCSD, some 10 us after su, because the reference overshoots for
-* several microseconds after su lets go. XSDP is long, so that its leakage
-* at the fast hot corners does not hold su_d up against RSD.
+* E: NOR of X and su_d, so the injection stays off while su_d is high. su_d
+* rises through XSDP some time after su, so E follows X for a while in every
+* power-up, and falls only through RSD onto XCSD, some 10 us after su, as the
+* reference overshoots for several microseconds after su lets go. XSDP is
+* long, so that its leakage at fast hot corners does not hold su_d up.
 {{ inverter("INVSU", "su", "su_n", s.inv_wn, s.inv_wp) }}
 XSDP su_d su_n VDD VDD {{ p }} w=0.42 l={{ s.kick_l }}
 {{- chain("RSD", "su_d", "VSS", s.su_delay_bars, "0p35", s.su_delay_l) }}
